@@ -1,0 +1,46 @@
+function: matchguard powers up, then amplifies a -40 dBm 5.8 GHz tone (the whole IP, one transient)
+* Supply ramps 0 to {vdd} in 1 us through the 1 nH bond wire; the reference current comes from
+* a bench source on the bench supply. At 3 us, once the bias has settled (startup bench), a
+* -40 dBm tone from a 50 ohm source: EMF amplitude sqrt(8 * 50 ohm * 1e-7 W) = 6.325 mV.
+* gain_db is the transducer gain: 20 log10(2 |Vout| / |Vemf|) at the fundamental, found by
+* projecting v(rfout) on cos and sin over 40 whole periods (6.9 ns) after 12 ns of settling.
+* power_mw is vdd times the bench supply's mean current over 2.99 to 3 us, before the tone;
+* that current includes the reference current, so it is the IP's power plus iref * vdd.
+.include ../circuit/matchguard.sp
+.include parts/bondwire.sp
+
+.param fin=5.8e9 vemf=6.3246m t0=3u
+Vsup sup 0 pwl(0 0 1u {vdd})
+Xbw  sup vdd bondwire
+Iref sup iref pwl(0 0 1u 100u)
+Vin  src 0 dc 0 sin(0 {vemf} {fin} {t0})
+Rs   src rfin_x 50
+Cin  rfin_x rfin 100p
+Rl   rfout 0 50
+Xdut rfin rfout vdd 0 iref matchguard
+.option method=trap
+
+.control
+set num_threads=1
+save v(rfout) i(vsup) v(sup)
+tran 4p 3.0189u 2.99u 10p
+* power before the tone
+meas tran isup avg i(vsup) from=2.99u to=3u
+let pw = -isup * v(sup)[length(v(sup))-1] * 1e3
+set pwr = "$&pw"
+* fundamental of v(rfout) over 40 periods ending at the run's end
+linearize v(rfout)
+let tw = 40/5.8e9
+let tend = time[length(time)-1]
+let tstart = tend - tw
+let n = length(time)
+let sel = time ge tstart
+let ph = 2*pi*5.8e9*(time - 3u)
+let a = 2*mean(v(rfout)*cos(ph)*sel)/mean(sel)
+let b = 2*mean(v(rfout)*sin(ph)*sel)/mean(sel)
+let vout = sqrt(a*a + b*b)
+let g = 20*log10(2*vout/6.3246e-3)
+echo "gain_db = $&g"
+echo "power_mw = $pwr"
+.endc
+.end

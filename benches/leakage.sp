@@ -1,0 +1,26 @@
+leakage: clamp current at rest after power-up, from a transient
+* The clamp cell alone (its supply current is the clamp's current), fed from {vdd} through the
+* bond wire and a 0 V sense source. Power-up: 0 to {vdd} in 1 us; then rest to 5 us.
+* clamp_ua: mean clamp current over the last 1 us (4 to 5 us), in uA. Taken from a transient, not
+* from .op: a failed operating point would silently start the hold keeper from an unknown state.
+* By 4 us the detector (tau1 about 30 ns) and the hold timer (tau2 about 250 ns) have settled for
+* more than 10 time constants, so what is left is the off devices' leakage.
+* The locked row runs this at 85 C and 1.32 V (signoff sets .temp and vdd).
+.include parts/bondwire.sp
+
+Vsup sup 0 pwl(0 0 1u {vdd})
+Xbw  sup vddb bondwire
+Vsense vddb vdd 0
+Xclamp vdd 0 clamp
+
+.save i(Vsense)
+.control
+set num_threads=1
+* keep data from 4 us only: the mean is the time integral over 4 to 5 us divided by its span
+tran 1n 5u 4u
+let q = integ(i(Vsense))
+let n = length(q) - 1
+let clamp = 1e6 * q[n] / (time[n] - time[0])
+echo "clamp_ua = $&clamp"
+.endc
+.end

@@ -1,0 +1,113 @@
+"""Bench post-processing: ``python3 -m matchguard.post KIND`` after each ngspice run.
+
+Reads the files the deck wrote in the folder named by $SIGNOFF_DIR and prints its figures as
+"name = number" lines, and nothing else in that form.  Every figure is computed before any is
+printed: on any error the message goes to stderr, the exit status is 1 and no figure is printed.
+
+KIND      reads                                   prints
+sp        sp_dec.s2p sp_fine.s2p sp_band.s2p      s21_db, s11_max_db, k_min, k_min_ghz, delta_max
+supply    supply_s.txt (wrdata, 3 ports)          rejection_db
+noise     noise.txt (wrdata inoise_spectrum)      nf_db  (source resistor noisy at 290 K)
+noise_quiet  noise.txt, the source resistor noisy=0  nf_db = 10 log10(1 + inoise^2 / 4 k T0 Rs)
+startup   startup.txt (wrdata time, current)      settle_us
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf
+from .noise import NoiseError, nf_db_at
+from .settle import SettleError, settle_us
+from .supply import rejection_db
+from .touchstone import TouchstoneError, read_touchstone, read_wrdata_sparams
+
+F0 = 5.8e9                 # Hz: the operating frequency
+S11_BAND = (5.7e9, 5.9e9)  # Hz: the S11 row's band; both edges and f0 must be grid points
+K_BAND = (0.1e9, 20e9)     # Hz: the K and |delta| rows' band
+
+
+class PostError(Exception):
+    """The post step cannot give its figures."""
+
+
+def _dir() -> Path:
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise PostError("SIGNOFF_DIR is not set: it must name the folder the deck wrote its files in")
+    p = Path(d)
+    if not p.is_dir():
+        raise PostError(f"SIGNOFF_DIR={d} is not a folder")
+    return p
+
+
+def figures_sp(d: Path) -> dict[str, float]:
+    dec = read_touchstone(d / "sp_dec.s2p")
+    fine = read_touchstone(d / "sp_fine.s2p")
+    band = read_touchstone(d / "sp_band.s2p")
+    for n in (dec, fine, band):
+        if n.nports != 2:
+            raise PostError(f"{n.source}: expected a 2-port")
+    s21 = float(rf.value_at(band.f, rf.db(band.s[:, 1, 0]), F0))
+    rf.index_at(band.f, F0)  # the band file must hold 5.8 GHz itself
+    s11, _ = rf.s11_max_db(band.f, band.s, *S11_BAND, require_edges=True)
+    f = np.concatenate([dec.f, fine.f, band.f])
+    s = np.concatenate([dec.s, fine.s, band.s])
+    lo, hi = K_BAND
+    if f.min() > lo + rf.FTOL_HZ or f.max() < hi - rf.FTOL_HZ:
+        raise PostError(
+            f"the sweeps span {f.min() / 1e9:.6g} to {f.max() / 1e9:.6g} GHz; K and |delta| need "
+            f"{lo / 1e9:g} to {hi / 1e9:g} GHz")
+    kmin, kf = rf.k_min(f, s, lo, hi)
+    dmax, _ = rf.delta_max(f, s, lo, hi)
+    return {"s21_db": s21, "s11_max_db": s11, "k_min": kmin, "k_min_ghz": kf / 1e9,
+            "delta_max": dmax}
+
+
+def figures_supply(d: Path) -> dict[str, float]:
+    net = read_wrdata_sparams(d / "supply_s.txt", nports=3)
+    return {"rejection_db": rejection_db(net, F0)}
+
+
+def figures_noise(d: Path) -> dict[str, float]:
+    return {"nf_db": nf_db_at(d / "noise.txt", F0)}
+
+
+def figures_noise_quiet(d: Path) -> dict[str, float]:
+    return {"nf_db": nf_db_at(d / "noise.txt", F0, quiet_source=True)}
+
+
+def figures_startup(d: Path) -> dict[str, float]:
+    return {"settle_us": settle_us(d / "startup.txt")}
+
+
+KINDS = {"sp": figures_sp, "supply": figures_supply, "noise": figures_noise,
+         "noise_quiet": figures_noise_quiet, "startup": figures_startup}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: python3 -m matchguard.post {{{'|'.join(KINDS)}}}", file=sys.stderr)
+        return 1
+    kind = argv[0]
+    try:
+        figs = KINDS[kind](_dir())
+        for name, v in figs.items():
+            if not math.isfinite(v):
+                raise PostError(f"{name} is not finite ({v})")
+    except (PostError, TouchstoneError, rf.RfError, NoiseError, SettleError, OSError) as exc:
+        print(f"matchguard.post {kind}: error: {exc}", file=sys.stderr)
+        return 1
+    for name, v in figs.items():
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+atten6q: test case for the noise_quiet post (the 6 dB pi of atten6.sp, source noiseless)
+* Every resistor at 290 K (.temp 16.85), source and load noiseless: NF = 10 log10(1 + inoise^2/4kT0Rs)
+* must equal the loss, 6.00 dB for these rounded values. Writes noise_quiet_ok/noise.txt.
+* Run from tests/cases: ngspice -b atten6q.sp
+.temp 16.85
+Vin src 0 dc 0 ac 1
+Rs src in 50 noisy=0
+R1 in 0 150.48
+R2 in out 37.35
+R3 out 0 150.48
+Rl out 0 50 noisy=0
+.control
+set num_threads=1
+noise v(out) Vin lin 3 5.7e9 5.9e9
+setplot noise1
+wrdata noise_quiet_ok/noise.txt inoise_spectrum
+.endc
+.end

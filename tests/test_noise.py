@@ -1,0 +1,102 @@
+"""NF from ngspice .noise: a matched resistive attenuator at 290 K has NF equal to its loss (F3)."""
+
+import numpy as np
+import pytest
+
+from matchguard.noise import K_BOLTZMANN, T0, NoiseError, nf_db, nf_db_at, nf_db_quiet_source, read_noise
+from matchguard.touchstone import TouchstoneError
+
+Z0 = 50.0
+
+
+def pi_attenuator(loss_db):
+    """Shunt and series resistors of a matched pi attenuator between 50 ohm ports."""
+    k = 10 ** (loss_db / 20)
+    return Z0 * (k + 1) / (k - 1), Z0 * (k * k - 1) / (2 * k)
+
+
+def deck(loss_db, source, circuit_temp=True):
+    rsh, rse = pi_attenuator(loss_db)
+    temp = ".temp 16.85\n" if circuit_temp else ""
+    return f"""matched pi attenuator, {loss_db} dB
+{temp}Vin src 0 dc 0 ac 1
+Rs src in 50 {source}
+R1 in 0 {rsh:.9g}
+R2 in out {rse:.9g}
+R3 out 0 {rsh:.9g}
+Rl out 0 50 noisy=0
+.control
+set num_threads=1
+noise v(out) Vin lin 3 5.7e9 5.9e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def test_formula_known_values():
+    e0 = np.sqrt(4 * K_BOLTZMANN * T0 * Z0)  # a noiseless amplifier: only the source's noise
+    assert nf_db(e0) == pytest.approx(0.0, abs=1e-12)
+    assert nf_db(e0 * np.sqrt(2)) == pytest.approx(10 * np.log10(2), abs=1e-12)
+    assert nf_db_quiet_source(e0) == pytest.approx(10 * np.log10(2), abs=1e-12)
+    assert K_BOLTZMANN == 1.380649e-23 and T0 == 290.0
+
+
+@pytest.mark.parametrize("loss_db", [3.0, 10.0])
+def test_attenuator_nf_equals_loss(ngspice, loss_db):
+    """Every resistor at 290 K (.temp 16.85), the load noiseless: NF = loss within 0.05 dB."""
+    d = ngspice(deck(loss_db, source=""))
+    nf = nf_db_at(d / "noise.txt", 5.8e9)
+    assert nf == pytest.approx(loss_db, abs=0.05)
+    # the tolerance catches a factor of 2 in the assumed source noise (2 k T0 Rs, not 4 k T0 Rs)
+    f, v = read_noise(d / "noise.txt")
+    wrong = 10 * np.log10(v[1] ** 2 / (2 * K_BOLTZMANN * T0 * Z0))
+    assert abs(wrong - loss_db) > 0.05
+
+
+@pytest.mark.parametrize("loss_db", [3.0, 10.0])
+def test_attenuator_quiet_source(ngspice, loss_db):
+    """Source noiseless, NF = 10 log10(1 + inoise^2 / 4kT0Rs): also the loss."""
+    d = ngspice(deck(loss_db, source="noisy=0"))
+    assert nf_db_at(d / "noise.txt", 5.8e9, quiet_source=True) == pytest.approx(loss_db, abs=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "ngspice-45 on this machine gives a resistor with the instance parameter temp=16.85 the noise "
+    "of 317 K (temp + 273.15 + TNOM in C), not 290 K: the source's own noise reads 0.39 dB high "
+    "and this attenuator's NF 3.20 dB; reported to the lead (the noise bench uses temp=16.85 on its source)"))
+def test_attenuator_source_at_temp_16_85(ngspice):
+    """As the architecture writes the bench: source temp=16.85, load noisy=0 (attenuator at 290 K)."""
+    d = ngspice(deck(3.0, source="temp=16.85"))
+    assert nf_db_at(d / "noise.txt", 5.8e9) == pytest.approx(3.0, abs=0.05)
+
+
+def _w(tmp_path, text):
+    p = tmp_path / "noise.txt"
+    p.write_text(text)
+    return p
+
+
+def test_off_grid_fails(tmp_path):
+    p = _w(tmp_path, " 5.70e9 1.3e-9\n 5.79e9 1.3e-9\n 5.90e9 1.3e-9\n")
+    with pytest.raises(NoiseError, match="not on the grid"):
+        nf_db_at(p, 5.8e9)
+
+
+def test_missing_garbled_ragged_fail(tmp_path):
+    with pytest.raises(TouchstoneError, match="no such file"):
+        nf_db_at(tmp_path / "absent.txt")
+    with pytest.raises(TouchstoneError, match="number"):
+        nf_db_at(_w(tmp_path, " 5.8e9 1.3e-9x\n"))
+    with pytest.raises(TouchstoneError, match="columns"):
+        nf_db_at(_w(tmp_path, " 5.7e9 1.3e-9\n 5.8e9\n"))
+    with pytest.raises(TouchstoneError, match="no data"):
+        nf_db_at(_w(tmp_path, ""))
+
+
+def test_non_positive_noise_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        nf_db_at(_w(tmp_path, " 5.8e9 0\n"))
+    with pytest.raises(NoiseError):
+        nf_db(-1e-9)
