@@ -24,12 +24,13 @@ Xdut rfin rfout vdd 0 iref matchguard
 set num_threads=1
 save v(rfout) i(vsup) v(sup)
 tran 4p 3.0189u 2.99u 10p
+* on a uniform 4 ps grid, so plain means are time averages (meas would print extra lines)
+linearize v(rfout) i(vsup) v(sup)
 * power before the tone
-meas tran isup avg i(vsup) from=2.99u to=3u
+let pre = time lt 3u
+let isup = mean(i(vsup)*pre)/mean(pre)
 let pw = -isup * v(sup)[length(v(sup))-1] * 1e3
-set pwr = "$&pw"
 * fundamental of v(rfout) over 40 periods ending at the run's end
-linearize v(rfout)
 let tw = 40/5.8e9
 let tend = time[length(time)-1]
 let tstart = tend - tw
@@ -41,6 +42,6 @@ let b = 2*mean(v(rfout)*sin(ph)*sel)/mean(sel)
 let vout = sqrt(a*a + b*b)
 let g = 20*log10(2*vout/6.3246e-3)
 echo "gain_db = $&g"
-echo "power_mw = $pwr"
+echo "power_mw = $&pw"
 .endc
 .end
