@@ -25,7 +25,7 @@ def main() -> int:
         value = None
         if vals.exists():
             for r in csv.DictReader(vals.open()):
-                if r["row"] == row["name"] and r["where"] == "tt":
+                if r["row"] == row["name"] and r["where"].split()[0] == "tt":
                     value = float(r["value"])
         lim = row.get("min", row.get("max"))
         kind = "min" if "min" in row else "max"
