@@ -16,7 +16,6 @@ are the figures. The netlist copies the result by hand, rounded to the kit's gri
 from __future__ import annotations
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -25,10 +24,13 @@ from pathlib import Path
 
 import numpy as np
 
+from kit import write_spiceinit
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+from matchguard.noise import nf_db_quiet_source  # noqa: E402  (the noise bench's own NF)
 OUT = Path(os.environ.get("REFINE_DIR", ROOT / "build/refine"))
-K_T0 = 1.380649e-23 * 290.0
 
 START = dict(w1="300u", ng1=60, w2="160u", ng2=32, cdcw="30u", coutw="14.5u", lg="2.83n",
              ls="0.144n", ld="2.11n", ibias="7m", rt="3k", rb="57k")
@@ -105,10 +107,7 @@ def _deck(p: dict, corner: str, temp: float, vsup: float, rc: str, body: str, po
 
 def evaluate(p: dict, corner="tt", temp=25, vsup=1.2, rc="typ") -> dict[str, float]:
     OUT.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    init = [f"osdi '{pdk}/osdi/{o}.osdi'" for o in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    init.append(f"setcs sourcepath = ( $sourcepath {pdk}/models )")
-    (OUT / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(OUT)
     sp_ports = ("V1 p1 0 dc 0 ac 1 portnum 1 z0 50\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n")
     nz_ports = "V1 p0 0 dc 0 ac 1\nRs p0 p1 50 noisy=0\nRl p2 0 50 noisy=0\n"
     out = ""
@@ -121,7 +120,7 @@ def evaluate(p: dict, corner="tt", temp=25, vsup=1.2, rc="typ") -> dict[str, flo
     res = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
     if set(res) != {"s11_max", "s21", "inoise"}:
         raise RuntimeError(f"refine: a run gave no figure; see {OUT}")
-    res["nf"] = 10 * math.log10(1 + res.pop("inoise") ** 2 / (4 * K_T0 * 50))
+    res["nf"] = float(nf_db_quiet_source(res.pop("inoise")))
     return res
 
 

@@ -37,6 +37,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kit import write_spiceinit
+
 HERE = Path(__file__).resolve().parent
 F0 = 5.8e9
 W0 = 2 * math.pi * F0
@@ -58,10 +60,7 @@ GAIN_MIN_DB = 17.0
 def sweep(folder: Path) -> dict[str, np.ndarray]:
     """Run nmos_sweep.sp in `folder` and read its table (per metre of width)."""
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    init = [f"osdi '{pdk}/osdi/{o}.osdi'" for o in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    init.append(f"setcs sourcepath = ( $sourcepath {pdk}/models )")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     shutil.copy(HERE / "nmos_sweep.sp", folder / "nmos_sweep.sp")
     run = subprocess.run(["ngspice", "-b", "nmos_sweep.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=600)
