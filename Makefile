@@ -22,11 +22,11 @@ signoff:
 
 check: test signoff
 
-# The datasheet's curves at tt (docs/img/*.png), from the sp and noise benches' netlists.
+# The datasheet's curves at tt (doc/img/*.png), from the sp and noise benches' netlists.
 plots:
 	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
-	python3 docs/plots/make_plots.py
+	python3 doc/plots/make_plots.py
 
 # Device tables and the first-cut sizes of the core (sizing/README.md).
 sizing:

@@ -19,17 +19,17 @@ Rvss vssn 0 1G
 Rout rfout 0 1G
 Riref iref 0 1G
 
-.save v(pad) v(vddn) v(vssn) v(xdut.xcas.g1) v(xdut.s) v(xdut.xclamp.gc)
+.save v(pad) v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc)
 .control
 set num_threads=1
 tran 0.05n 400n
 * a failed transient leaves no vectors: the lets and echoes below then error and void the run
-let vgs = v(xdut.xcas.g1) - v(xdut.s)
+let vgs = v(xdut.g1) - v(xdut.s)
 let vgs_peak = vecmax(abs(vgs))
 let pad_peak = vecmax(abs(v(pad)))
 let rail_peak = vecmax(abs(v(vssn)))
 let rail = v(vddn) - v(vssn)
-let gcs = v(xdut.xclamp.gc) - v(vssn)
+let gcs = v(xdut.gc) - v(vssn)
 let on = (gcs gt 0.5*rail) * (rail gt 0.5)
 let on_t = integ(on)
 let clamp_on = 1e9*on_t[length(on_t)-1]

@@ -19,7 +19,7 @@ Cin  rfin_x rfin 100p
 Rl   rfout 0 50
 Xdut rfin rfout vdd 0 iref matchguard
 * trapezoidal integration here: gear damps the tone by 0.1 to 0.4 dB at these steps
-* (docs/notes/function-bench-integration.md)
+* (doc/notes/function-bench-integration.md)
 .option method=trap
 
 .control

@@ -2,7 +2,7 @@ noise: matchguard noise figure at 5.8 GHz from .noise
 * Source: a 50 ohm resistor with noisy=0, so inoise holds the amplifier's noise alone and
 * NF = 10 log10(1 + inoise^2 / (4 k T0 50 ohm)) takes the source at exactly T0 = 290 K whatever
 * the corner's temperature (design-review F3). The architecture's `temp=16.85` on the source was
-* measured to give 317 K in this ngspice (docs/notes/noise-source-temperature.md), 0.25 dB high.
+* measured to give 317 K in this ngspice (doc/notes/noise-source-temperature.md), 0.25 dB high.
 * Load: 50 ohm with noisy=0, so the load's noise is not counted (F3).
 * Supply through the 1 nH bond wire; iref from an ideal 100 uA bench source on the bench supply.
 .include ../circuit/matchguard.sp

@@ -1,10 +1,11 @@
 * cascode: inductively degenerated cascode core of matchguard.
-* Ports: g s d out vg1 vg2 vss
+* Ports: g s d out vg1 vg2 vss g1
 *   g   : from LG (input network)        s  : M1 source, to LS
 *   d   : M2 drain, to LD                out: RF output (rfout), through Cout
 *   vg1 : M1 gate bias from the replica  vg2: M2 gate bias (filtered divider)
-* Sizes from sizing/size.py and the tt/corner runs recorded in docs/notes/core-sizing.md.
-.subckt cascode g s d out vg1 vg2 vss
+*   g1  : M1's gate, a port so the ESD benches can probe it after extraction
+* Sizes from sizing/size.py and the tt/corner runs recorded in doc/notes/core-sizing.md.
+.subckt cascode g s d out vg1 vg2 vss g1
 * Cdc: DC block from g to M1's gate, 1.35 pF. Large against Cgs (about 0.3 pF), so the gate
 * divider k = Cdc/(Cdc + Cgs) is about 0.82: gain is kept, and under ESD M1 sees only k of g's step.
 XCdc g g1 cap_cmim w=30u l=30u

@@ -1,5 +1,5 @@
 * clamp: RC-triggered power clamp of matchguard, vdd to vss (first cut).
-* Ports: vdd vss
+* Ports: vdd vss gc (MC's gate, a port so the ESD benches can probe it after extraction)
 *
 * Detector R1 (vdd to x) and C1 (x to vss): on a fast rail edge x lags the rail, the inverter
 * (MP, MN) drives gc to the rail and MC conducts. At rest x = vdd, gc = 0 and MC is off.
@@ -8,7 +8,7 @@
 * when y falls below MR's threshold the keeper lets go, x recharges through R1 and MC turns
 * off. At rest and in a slow ramp y stays near 0 (about S*tau2), so the keeper cannot latch.
 * There is no DC path from vdd to vss but the off devices' leakage.
-.subckt clamp vdd vss
+.subckt clamp vdd vss gc
 * ---- detector: tau1 = R1*C1 = 31 kohm * 1.0 pF = 31 ns at tt (25 ns at bcs, 38 ns at wcs).
 * Short, so a 1 us ramp leaves x only S*tau1 = 40 mV below the rail (MP stays off).
 * R1: 260 ohm/sq rppd, 0.5 um wide, 60 um long = 120 squares.

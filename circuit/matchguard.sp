@@ -4,19 +4,18 @@
 * LG, LS, LD. Included by the benches; never listed as a signoff cell, so the leaf cells
 * keep their own schematic (and later layout) views.
 .include coil.sp
+.include core.sp
+.include decap.sp
 
 .subckt matchguard rfin rfout vdd vss iref
 * ESD pair at the pad: its capacitance is part of the input match (sizing/).
-Xesd   rfin vdd vss esd_pair
 * LG: series gate coil; with LS and Cdc + Cgs it turns the pad's shunt capacitance into 50 ohm.
 Xlg    rfin g coil l=2.78n
 * LS: source degeneration; sets the real part R' = wT*LS + losses.
 Xls    s vss coil l=0.23n
 * LD: drain coil to the filtered core rail; shunt arm of the output L-section with Cout.
 Xld    vddc d coil l=2.47n
-Xcas   g s d rfout vg1 vg2 vss cascode
-Xbias  iref vg1 vg2 vddc vss bias
-Xclamp vdd vss clamp
+Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 core
 Xdecap vdd vddc vss decap
 
 * Estimated wire loads (estimates, not extracted): the kit's parasitic elements, which

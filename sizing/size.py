@@ -21,7 +21,7 @@ the width with the least predicted NF whose predicted gain is at least 17 dB is 
 prints each value with its reason, and the predicted NF, S21, S11, the gate divider
 k = Cdc/(Cdc + Cgg) and RB (Cdc + Cgg) (design-review F6, F8). The netlist copies values by hand;
 refine.py then tunes LG, LS, LD, Cout and the widths on whole-circuit ngspice runs, and the
-netlist holds the refined values (docs/notes/core-sizing.md).
+netlist holds the refined values (doc/notes/core-sizing.md).
 
 The classic noise constants (gamma, alpha, delta, c) are long-channel textbook values and make
 the NF prediction an estimate; the noise bench is the figure.
@@ -133,7 +133,7 @@ def main() -> int:
         print(f"no width reaches the predicted {GAIN_MIN_DB} dB", file=sys.stderr)
         return 1
     b = min(ok, key=lambda d: d["nf_db"])
-    print("\nFirst cut (the netlist holds refine.py's values; see docs/notes/core-sizing.md):")
+    print("\nFirst cut (the netlist holds refine.py's values; see doc/notes/core-sizing.md):")
     print(f"  M1 W  = {b['width'] * 1e6:.0f} um at {ID * 1e3:.0f} mA: least predicted NF with S21 >= {GAIN_MIN_DB} dB")
     print(f"  R'    = {b['r_p']:.1f} ohm, X' = {b['x_p']:.1f} ohm: Rs || Cp seen by the series branch")
     print(f"  LS    = {b['ls'] * 1e9:.3f} nH: gm LS / Cgg + coil and gate losses = R'")

@@ -1,4 +1,4 @@
-"""Generator of docs/img/rf_tt.png: S21, S11 and NF against frequency at tt (`make plots`).
+"""Generator of doc/img/rf_tt.png: S21, S11 and NF against frequency at tt (`make plots`).
 
 Reads the sp bench's Touchstone files from its last `signoff sim ... sp --corner tt` run, and
 reruns that run's noise deck (the netlist signoff wrote, with the kit's models) with the .noise
@@ -28,7 +28,7 @@ from matchguard.noise import nf_db_quiet_source, read_noise  # noqa: E402
 from matchguard.touchstone import read_touchstone  # noqa: E402
 
 SIM = ROOT / "build/signoff"
-OUT = ROOT / "docs/img/rf_tt.png"
+OUT = ROOT / "doc/img/rf_tt.png"
 
 
 def noise_sweep(work: Path) -> tuple[np.ndarray, np.ndarray]:

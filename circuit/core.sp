@@ -1,0 +1,12 @@
+* core: the drawn cell of matchguard (esd_pair, cascode, bias, clamp)
+.include esd_pair.sp
+.include cascode.sp
+.include bias.sp
+.include clamp.sp
+
+.subckt core rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2
+Xesd   rfin vdd vss esd_pair
+Xcas   g s d rfout vg1 vg2 vss g1 cascode
+Xbias  iref vg1 vg2 vddc vss bias
+Xclamp vdd vss gc clamp
+.ends core

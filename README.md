@@ -44,16 +44,16 @@ ff_cold and ff_hot.
 | NF, S21 over 20 mismatch seeds at tt | <= 4.3 dB, >= 11 dB | 1.99 to 2.06 dB, 16.03 to 16.51 dB | |
 | model NF against transistors (model) | <= 0.4 dB | not built (step 3) | |
 
-![S21, S11 and NF at tt](docs/img/rf_tt.png)
+![S21, S11 and NF at tt](doc/img/rf_tt.png)
 
-The figure is made by `make plots` (generator `docs/plots/make_plots.py`) from the sp and noise
+The figure is made by `make plots` (generator `doc/plots/make_plots.py`) from the sp and noise
 benches at tt, schematic with estimated wire loads.
 
 ## Commands
 
     make check     # the test command: pytest, then signoff run signoff/matchguard.toml
     make sim       # every bench at tt, then a table of figure, limit and margin
-    make plots     # docs/img/rf_tt.png
+    make plots     # doc/img/rf_tt.png
     make sizing    # device tables and the first-cut sizes of the core (sizing/size.py)
 
 `.ci/run` makes the Python environment (`.venv`, from requirements.txt: numpy, scipy,
@@ -70,7 +70,7 @@ stands in `signoff/pending` with its reason, which CI prints:
 
 - the four ESD rows, measured by their benches at every corner (above) but not judged: signoff asks
   these unpowered benches' locked rows for a reason that only the specification's owner can add
-  (docs/notes/esd-rows-unpowered.md);
+  (doc/notes/esd-rows-unpowered.md);
 - the model and its row (step 3), the drawn core with DRC, LVS, extraction and its layout fault
   (step 2), the model's fault;
 - two block budgets of the plan that no row holds (abs(v(vdd)/v(d)) and D_T's drop at -40 C);
@@ -84,7 +84,7 @@ counts the pad capacitance Cp of the ESD pair in the source the core must match
 least predicted noise (Shaeffer and Lee's power-constrained match, with the Q = 10 coils' loss),
 solves LS, LG and Cdc, and prints each value with its reason and the predicted NF, S21, the gate
 divider k and RB (Cdc + Cgs). `sizing/refine.py` tunes the sizes on whole-circuit ngspice runs.
-The netlist copies the values by hand (docs/notes/core-sizing.md).
+The netlist copies the values by hand (doc/notes/core-sizing.md).
 
 ## Files
 
@@ -96,5 +96,5 @@ The netlist copies the values by hand (docs/notes/core-sizing.md).
 | tests/ | pytest against scikit-rf on known two-ports, ngspice cases in tests/cases/, the planted faults in tests/faults/ |
 | sizing/ | device tables and the sizing scripts |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| docs/ | review table (docs/review.md), design notes (docs/notes/), plots |
+| doc/ | review table (doc/review.md), design notes (doc/notes/), plots |
 | doc/ | the second design review's cases (doc/design_review.rst) |
