@@ -26,21 +26,24 @@ Xdut rfin rfout vdd 0 iref matchguard
 set num_threads=1
 save v(rfout) i(vsup) v(sup)
 tran 4p 3.0189u 2.99u 10p
-* on a uniform 4 ps grid, so plain means are time averages (meas would print extra lines)
-linearize v(rfout) i(vsup) v(sup)
+* time averages as trapezoidal integrals over the simulator's own points: resampling the 10 ps
+* steps onto a finer grid read the gain 0.09 dB low
+let n = length(time)
 * power before the tone
-let pre = time lt 3u
-let isup = mean(i(vsup)*pre)/mean(pre)
-let pw = -isup * v(sup)[length(v(sup))-1] * 1e3
+let k3 = vecmax((time le 3u) * vector(n))
+let q = integ(i(vsup))
+let isup = q[k3]/(time[k3] - time[0])
+let pw = -isup * v(sup)[n-1] * 1e3
 * fundamental of v(rfout) over 40 periods ending at the run's end
 let tw = 40/5.8e9
-let tend = time[length(time)-1]
-let tstart = tend - tw
-let n = length(time)
-let sel = time ge tstart
+let tstart = time[n-1] - tw
+let k = vecmax((time lt tstart) * vector(n))
 let ph = 2*pi*5.8e9*(time - 3u)
-let a = 2*mean(v(rfout)*cos(ph)*sel)/mean(sel)
-let b = 2*mean(v(rfout)*sin(ph)*sel)/mean(sel)
+let ca = integ(v(rfout)*cos(ph))
+let cb = integ(v(rfout)*sin(ph))
+let fr = (tstart - time[k])/(time[k+1] - time[k])
+let a = 2*(ca[n-1] - ca[k] - fr*(ca[k+1] - ca[k]))/tw
+let b = 2*(cb[n-1] - cb[k] - fr*(cb[k+1] - cb[k]))/tw
 let vout = sqrt(a*a + b*b)
 let g = 20*log10(2*vout/6.3246e-3)
 echo "gain_db = $&g"

@@ -7,10 +7,10 @@
 .include core.sp
 .include decap.sp
 
-.subckt matchguard rfin rfout vdd vss iref
+.subckt matchguard rfin rfout vdd vss iref lg=2.78n
 * ESD pair at the pad: its capacitance is part of the input match (sizing/).
 * LG: series gate coil; with LS and Cdc + Cgs it turns the pad's shunt capacitance into 50 ohm.
-Xlg    rfin g coil l=2.78n
+Xlg    rfin g coil l={lg}
 * LS: source degeneration; sets the real part R' = wT*LS + losses.
 Xls    s vss coil l=0.23n
 * LD: drain coil to the filtered core rail; shunt arm of the output L-section with Cout.
