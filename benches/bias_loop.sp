@@ -12,7 +12,7 @@ bias_loop: stability of the replica bias loop (MR1, MR2 and Rv1 in the bias cell
 
 Vsup sup 0 {vdd}
 Xbw  sup vdd bondwire
-Iref sup iref pwl(0 100u 3u 100u 3.001u 105u)
+Iref sup iref pwl(0 200u 3u 200u 3.001u 210u)
 Rs   rfin 0 50
 Rl   rfout 0 50
 Xdut rfin rfout vdd 0 iref matchguard

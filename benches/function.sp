@@ -12,7 +12,7 @@ function: matchguard powers up, then amplifies a -40 dBm 5.8 GHz tone (the whole
 .param fin=5.8e9 vemf=6.3246m t0=3u
 Vsup sup 0 pwl(0 0 1u {vdd})
 Xbw  sup vdd bondwire
-Iref sup iref pwl(0 0 1u 100u)
+Iref sup iref pwl(0 0 1u 200u)
 Vin  src 0 dc 0 sin(0 {vemf} {fin} {t0})
 Rs   src rfin_x 50
 Cin  rfin_x rfin 100p

@@ -10,7 +10,7 @@ noise: matchguard noise figure at 5.8 GHz from .noise
 
 Vsup sup 0 {vdd}
 Xbw  sup vdd bondwire
-Iref sup iref 100u
+Iref sup iref 200u
 Vin  src 0 dc 0 ac 1
 Rs   src rfin_x 50 noisy=0
 * AC coupling of the bench source: a large cap so the pad's DC is the DUT's own

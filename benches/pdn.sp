@@ -17,7 +17,7 @@ pdn: matchguard supply network, abs(Z(vdd)) and abs(v(vdd)/v(d)) from 0.1 to 20 
 
 Vsup sup 0 {vdd}
 Xbw  sup vdd bondwire
-Iref sup iref 100u
+Iref sup iref 200u
 * 50 ohm source (no drive), AC coupled so the pad keeps its own DC; 50 ohm load straight on
 * rfout, which the DUT's Cout already blocks (a bench cap there would leave rfout floating)
 Rs   rfin_x 0 50

@@ -18,7 +18,7 @@ sp: matchguard S-parameters, 50 ohm ports at rfin and rfout, supply through the 
 
 Vsup sup 0 {vdd}
 Xbw  sup vdd bondwire
-Iref sup iref 100u
+Iref sup iref 200u
 Vp1  p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1  p1 rfin 100n
 Vp2  rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -16,7 +16,7 @@ Xbw  sup vdd bondwire
 * bench reference: 4.9 kohm sets about 100 uA at 1.2 V (Vsg about 0.7 V at L = 0.5 um)
 XMP1 pg pg sup sup sg13_lv_pmos w=8u l=0.5u ng=2
 XMP2 iref pg sup sup sg13_lv_pmos w=8u l=0.5u ng=2
-RSET pg 0 4.9k
+RSET pg 0 1.2k
 Rs   rfin 0 50
 Rl   rfout 0 50
 Xdut rfin rfout vdd 0 iref matchguard

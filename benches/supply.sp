@@ -18,7 +18,7 @@ Lfeed sup tee 10u
 Ctee  p3 tee 10n
 Vp3   p3 0 dc 0 ac 1 portnum 3 z0 50
 Xbw   tee vdd bondwire
-Iref  sup iref 100u
+Iref  sup iref 200u
 Vp1   p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1   p1 rfin 100n
 Vp2   rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,23 +1,30 @@
-* bias: replica-mirror bias of matchguard.
-* Ports: iref vg1 vg2 vddc vss
-*   iref: reference current in (bench: 100 uA)   vg1: to RB in the cascode (M1's gate)
-*   vg2 : M2's gate                               vddc: filtered core rail
+* bias: replica-mirror bias of matchguard
 .subckt bias iref vg1 vg2 vddc vss
-* Replica of one M1 finger and 1/60 of M2, N = 60: I(M1) = 60 x iref = 6 mA at 100 uA.
-* MR2 copies M2 (gate on vg2), so MR1 sees about M1's Vds (0.38 against 0.43 V at tt) and DIBL
-* does not pull M1 off the ratio: I(M1) measured 2.4, 2.8 and 1.6% under 60 x iref at tt, ss,
-* ff (a plain diode replica at Vds = Vgs gave 13% under). Separate instances from M1 and M2,
-* so they mismatch them as drawn.
-XMR2 iref vg2 xr vss sg13_lv_nmos w=2.66u l=0.13u ng=1 rfmode=0
-* MR1: its gate is fed from iref (through Rv1), closing the loop around MR1 and MR2.
-XMR1 xr vg1 vss vss sg13_lv_nmos w=3.66u l=0.13u ng=1 rfmode=0
-* Rv1: about 5 kohm from iref (MR2's drain) to vg1 (MR1's gate and RB): no DC
-* current flows in it; with the replica's Cgs it filters the reference's noise.
+* replica, N = 30
+* Two of M1's fingers and one of M2's, separate instances so that they mismatch M1 and M2 as
+* drawn: I(M1) = 30 x iref = 6 mA at 200 uA. MR1's area sets the spread of I(M1)/(N iref),
+* 3.9% sigma over 20 seeds at tt; one finger (N = 60) gave 4.7%.
+XMR1 xr vg1 sr vss sg13_lv_nmos w=7.32u l=0.13u ng=2 rfmode=0
+* MR2 runs at 40 uA/um against M2's 37.5, so MR1's Vds is within 50 mV of M1's. Both replica
+* devices must stay saturated inside vg1, which is only Vdsat(MR1) + Vdsat(MR2) + 75 mV at
+* ff, 85 C.
+XMR2 iref vg2 xr vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=0
+* Rs1: about 13 ohm, half of 30 x LS's series resistance (0.84 ohm in the coil model). With
+* MR1's source on vss the mirror read 4% low at ss, -40 C (LS drops 5 mV under M1). DIBL
+* makes up the other half: MR2's drain sits 0.4 V below M2's, so MR1 gets the lower Vds.
+XRs1 sr vss vss rppd w=15u l=0.5u b=0
+* Rv1: no DC current; with MR1's Cgs it filters iref's noise
 XRv1 iref vg1 vss rppd w=0.5u l=10u b=0
-* vg2: rppd divider on vddc at 0.95 (about 20 uA): M2's gate near the rail keeps M1 out of
-* triode at ss, -40 C, 1.08 V.
-XRt  vddc vg2 vss rppd w=0.5u l=5.6u b=0
-XRb  vg2 vss vss rppd w=0.5u l=110u b=0
-* Cf: 0.6 pF on vg2: with the 2.8 kohm top arm, a 95 MHz pole keeps rail noise off M2's gate.
+
+* cascode gate
+* Rp pulls vg2 up to vddc and MP holds it one pMOS Vsg above vg1, so it follows MR1's Vgs over
+* process and temperature and not vddc. At 1.08 V MP is off and vg2 sits at vddc, which leaves
+* M1 0.10 V over Vdsat at ss, -40 C. At 1.32 V MP holds vg2 at 0.91 V at ff, 85 C, where
+* MR2's Vds clears Vdsat by 20 mV. A fixed 0.95 of vddc put MR2 in triode at 1.32 V.
+XRp  vddc vg2 vss rppd w=0.5u l=19u b=0
+* MP wide, in weak inversion: Rp's current (20 to 43 uA at ff, 85 C) still doubles from
+* 1.08 to 1.32 V and moves vg2 by 40 mV. Own n-well on vg2, so no body effect.
+XMP  vss vg1 vg2 vg2 sg13_lv_pmos w=14u l=0.13u ng=2
+* Cf: 0.6 pF, with Rp and MP keeps vddc's noise off M2's gate (Cg2 in the cascode takes RF)
 XCf  vg2 vss cap_cmim w=20u l=20u
 .ends bias
