@@ -22,7 +22,9 @@ Iref sup iref 200u
 Vp1  p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1  p1 rfin 100n
 Vp2  rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vdd 0 iref matchguard
+* lgscale: the LG tolerance rows set it to 0.85 and 1.15
+.param lgscale=1
+Xdut rfin rfout vdd 0 iref matchguard lgscale={lgscale}
 
 .control
 set num_threads=1
