@@ -1,7 +1,7 @@
 bias_loop: stability of the replica bias loop (MR1, MR2 and Rv1 in the bias cell)
 * The replica is a feedback loop: iref's node drives MR1's gate through Rv1, and MR1's current,
 * through MR2, pulls that node back. Its stability is shown by the step response: once powered
-* up, iref steps from 100 to 105 uA with a 1 ns edge (a bench source on the bench supply), and
+* up, iref steps from 200 to 210 uA with a 1 ns edge (a bench source on the bench supply), and
 * the overshoot of M1's current (LS sense source) past its new final value is printed as a share
 * of the step. A second-order loop with 60 degrees of phase margin overshoots about 9%; a loop
 * near oscillation rings near 100%.

@@ -4,7 +4,7 @@ noise: matchguard noise figure at 5.8 GHz from .noise
 * the corner's temperature (design-review F3). The architecture's `temp=16.85` on the source was
 * measured to give 317 K in this ngspice (doc/notes/noise-source-temperature.md), 0.25 dB high.
 * Load: 50 ohm with noisy=0, so the load's noise is not counted (F3).
-* Supply through the 1 nH bond wire; iref from an ideal 100 uA bench source on the bench supply.
+* Supply through the 1 nH bond wire; iref from an ideal 200 uA bench source on the bench supply.
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 

@@ -14,7 +14,7 @@ XCdc g g1 cap_cmim w=30u l=30u
 XRB  vg1 g1 vss rppd w=0.5u l=40u b=0
 * M1: input device, rfmode = 0 (no fixed 40 ohm gate resistor, F9). 60 fingers of 3.66 um
 * (220 um): Cgs of about 0.3 pF, the width at which LG stays small enough for Q = 10 coil loss
-* while 6 mA gives fT of about 35 GHz. One finger is the bias replica (N = 60).
+* while 6 mA gives fT of about 35 GHz. The replica copies two of its fingers (N = 30).
 XM1  x g1 s vss sg13_lv_nmos w=219.6u l=0.13u ng=60 rfmode=0
 * M2: common-gate cascode, 32 fingers of 5 um (160 um): wide enough that its Vgs leaves
 * M1 about 0.28 V of Vds at ss, -40 C, 1.08 V.

@@ -1,0 +1,171 @@
+"""Join kpex's capacitance netlist of the whole core with its resistance netlist of the straps.
+
+kpex's RC mode does not finish on the clamp's 480 fingers wired as one network, so the core is
+extracted twice: the whole cell for capacitance (one node a net), and a view of the ESD path and
+supply straps alone (build/gds/core_straps.gds, written by layout/core.py) for resistance. In the
+strap view every strap end carries its own label, and kpex gives a resistor network between them.
+Here the device terminals that sit on a strap end are moved from the port net to that end, and
+the network is added, so that the pad, vdd and vss nets carry the straps' resistance.
+
+    python3 layout/pexmerge.py CAP.spice STRAPS.spice SCHEMATIC.sp OUT.spice
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# the strap ends: which device terminals move from a port net to a node of the strap network.
+# ESD cells take pins (VDD PAD VSS); MOS lines are (d g s b).
+ESD_PINS = {"diodevdd_4kv": ("vdd_esd", "rfin_esd", "vss_esd"),
+            "diodevss_4kv": ("vdd_esd", "rfin_esd", "vss_esd")}
+PORT_OF_END = {"vdd_esd": "vdd", "rfin_esd": "rfin", "vss_esd": "vss",
+               "vdd_clamp": "vdd", "vss_clamp": "vss"}
+CLAMP_GATE = "gc"
+
+
+class MergeError(ValueError):
+    pass
+
+
+def logical_lines(text: str) -> list[str]:
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MergeError("continuation line before any element")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt(lines: list[str], name: str) -> tuple[list[str], list[str]]:
+    """Ports and body of subcircuit `name`."""
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            start = i
+            break
+    if start is None:
+        raise MergeError(f"no .subckt {name}")
+    body = []
+    for line in lines[start + 1:]:
+        if line.split()[0].lower() == ".ends":
+            return lines[start].split()[2:], body
+        body.append(line)
+    raise MergeError(f".subckt {name} has no .ends")
+
+
+def schematic_ports(path: Path, name: str) -> list[str]:
+    ports = [w for w in subckt(logical_lines(path.read_text()), name)[0] if "=" not in w]
+    if not ports:
+        raise MergeError(f"{path}: .subckt {name} has no ports")
+    return ports
+
+
+def element(line: str) -> tuple[str, list[str], str, list[str]]:
+    """Instance name, nodes, model and parameters of an X line (model is the last word before k=v)."""
+    words = line.split()
+    params = [w for w in words[1:] if "=" in w]
+    rest = [w for w in words[1:] if "=" not in w]
+    if len(rest) < 2:
+        raise MergeError(f"cannot read element: {line}")
+    return words[0], rest[:-1], rest[-1], params
+
+
+def move_terminals(line: str) -> str:
+    """Move ESD cell pins and the clamp device's drain and source onto their strap ends."""
+    if not line[0] in "Xx":
+        return line
+    name, nodes, model, params = element(line)
+    if model in ESD_PINS:
+        if len(nodes) != 3:
+            raise MergeError(f"{model} with {len(nodes)} pins: {line}")
+        for i, end in enumerate(ESD_PINS[model]):
+            if nodes[i] != PORT_OF_END[end]:
+                raise MergeError(f"{name} pin {i} on {nodes[i]}, expected {PORT_OF_END[end]}")
+            nodes[i] = end
+    elif model in MOS and len(nodes) == 4 and nodes[1] == CLAMP_GATE and model == "sg13_lv_nmos":
+        drain, gate, source, bulk = nodes
+        if {drain, source} != {"vdd", "vss"}:
+            raise MergeError(f"clamp finger {name} between {drain} and {source}")
+        nodes = ["vdd_clamp" if n == "vdd" else "vss_clamp" if n == "vss" else n
+                 for n in (drain, gate, source)] + [bulk]
+    else:
+        return line
+    return " ".join([name] + nodes + [model] + params)
+
+
+def mend_mos(line: str) -> str:
+    """pre_layout=0: the extraction already counts the gate's wiring."""
+    if line[0] not in "Xx":
+        return line
+    _, _, model, params = element(line)
+    if model not in MOS:
+        return line
+    if any(p.lower().startswith("pre_layout=") for p in params):
+        return re.sub(r"(?i)pre_layout=\S+", "pre_layout=0", line)
+    return line + " pre_layout=0"
+
+
+def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
+    """The strap view's resistors, its inner nodes renamed so that they can't meet the core's."""
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
+    if len(names) != 1:
+        raise MergeError(f"strap view holds {len(names)} subcircuits, not one")
+    ports, body = subckt(lines, names[0])
+    known = set(PORT_OF_END) | set(top_ports)
+    stray = [p for p in ports if p not in known]
+    if stray:
+        raise MergeError(f"strap view has ports that name no strap end: {stray}")
+    out = []
+    for k, line in enumerate(body, 1):
+        words = line.split()
+        if words[0][0] not in "Rr" or len(words) != 4:
+            raise MergeError(f"strap view holds more than resistors: {line}")
+        nodes = [n if n in ports else "strap_" + re.sub(r"\W+", "_", n).strip("_") for n in words[1:3]]
+        out.append(" ".join([f"Rstrap{k}"] + nodes + [words[3]]))
+    if not out:
+        raise MergeError("strap view has no resistor")
+    return out
+
+
+def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") -> str:
+    cap = logical_lines(cap_text)
+    cap_ports, body = subckt(cap, cell)
+    if sorted(cap_ports) != sorted(ports):
+        raise MergeError(f"ports differ: extracted {sorted(cap_ports)}, schematic {sorted(ports)}")
+    network = strap_network(logical_lines(strap_text), ports)
+    ends = {n for line in network for n in line.split()[1:3] if n in PORT_OF_END}
+    moved = [mend_mos(move_terminals(line)) for line in body]
+    used = {n for line in moved if line[0] in "Xx" for n in element(line)[1]}
+    missing = sorted((used & set(PORT_OF_END)) - ends)
+    if missing:
+        raise MergeError(f"device terminals on strap ends that the strap view lacks: {missing}")
+    out = ["* core: kpex capacitance of the whole cell with kpex resistance of the straps",
+           "* generated by layout/pexmerge.py from build/extract; do not edit",
+           f".subckt {cell} " + " ".join(ports)]
+    out += moved + network + [f".ends {cell}"]
+    return "\n".join(out) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 5:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    cap, straps, schematic, target = map(Path, argv[1:])
+    text = merge(cap.read_text(), straps.read_text(), schematic_ports(schematic, "core"))
+    target.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -14,3 +14,16 @@ sinusoid) and limits the step to 10 ps, storing only the last 29 ns (`tran 4p 3.
 keep gear, which the kit's MOS need for their start-up ramps.
 
 Runs: `signoff sim signoff/matchguard.toml function --corner tt --samples 0`, 2026-12-22.
+
+## Resampled steps read the gain low
+
+**Failure.** The bench resampled the simulator's points (10 ps maximum step) onto a uniform 4 ps
+grid with `linearize` before projecting the tone. Linear interpolation between points 10 ps
+apart flattens a 5.8 GHz sine, so the gain read 16.19 dB at tt against 16.28 dB from the
+simulator's own points.
+
+**Fix.** The projection and the power average are trapezoidal integrals (`integ`) over the
+simulator's own time points, with the window's start interpolated on the running integral, so
+no value is resampled. The step stays at 10 ps, 43 s a corner. A 4 ps maximum step with the old
+resampling read 16.32 dB at 96 s a corner; the sp bench's S21 at 5.8 GHz was 16.35 dB with the
+same circuit.
