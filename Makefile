@@ -6,19 +6,26 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/matchguard.toml
 BENCHES := sp noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function pdn esd_antenna_junction
 
-.PHONY: sim check test signoff plots sizing clean
+.PHONY: sim check test signoff plots sizing crossings layout extract clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
 sim:
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 | head -n 1 || exit 1; done
 	python3 tools/simtable.py
 
-test:
+# the drawn core and its extracted netlist (build/gds, build/extract)
+layout:
+	python3 layout/core.py
+
+extract: layout
+	python3 layout/extract.py
+
+test: extract
 	python3 -m pytest -q tests
 
-# The sign-off: every row at every corner. Its last line is the verdict.
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/; the last line of each run is its verdict
+signoff: extract
+	@status=0; for c in signoff/core.toml $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 
@@ -27,6 +34,14 @@ plots:
 	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
 	python3 doc/plots/make_plots.py
+
+# Each block's shortest bench once at the six crossing corners, outside CI; the table goes to
+# doc/notes/crossings.md by hand.
+CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
+crossings:
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --samples 0 > build/crossings/$$b.txt 2>&1; head -n 6 build/crossings/$$b.txt; done
+	python3 tools/crossings.py
 
 # Device tables and the first-cut sizes of the core (sizing/README.md).
 sizing:
