@@ -3,15 +3,15 @@ leakage: clamp current at rest after power-up, from a transient
 * bond wire and a 0 V sense source. Power-up: 0 to {vdd} in 1 us; then rest to 5 us.
 * clamp_ua: mean clamp current over the last 1 us (4 to 5 us), in uA. Taken from a transient, not
 * from .op: a failed operating point would silently start the hold keeper from an unknown state.
-* By 4 us the detector (tau1 about 30 ns) and the hold timer (tau2 about 250 ns) have settled for
-* more than 10 time constants, so what is left is the off devices' leakage.
+* By 4 us the detector (tau1 about 45 ns) has settled; the hold timer (tau2 about 5 us) has not,
+* so the mean includes R2's charging current and the release inverter's through current (under 1 uA).
 * The locked row runs this at 85 C and 1.32 V (signoff sets .temp and vdd).
 .include parts/bondwire.sp
 
 Vsup sup 0 pwl(0 0 1u {vdd})
 Xbw  sup vddb bondwire
 Vsense vddb vdd 0
-Xclamp vdd 0 clamp
+Xclamp vdd 0 gc x y r k clamp
 
 .save i(Vsense)
 .control

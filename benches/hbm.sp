@@ -1,0 +1,81 @@
+hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
+* Mode PS, as esd_ps, with the tester's network in place of the ideal pulse: 100 pF charged to
+* 2 kV, 1.5 kohm and 7.5 uH into the pad (about 1.3 A peak, 10 ns rise, 150 ns decay). The
+* charged capacitor is an uncharged one behind a 2 kV step, so the run starts from a clean
+* operating point. vdd 1 Gohm to ground; rfout and iref open; no bond wire. Run to 2 us.
+* Figures (magnitudes, 0 to 2 us):
+*   rail_peak_v      : max |v(vddn)|, the floating rail
+*   vgs_peak_v       : max |v(g1) - v(s)|, M1's gate to its source port
+*   clamp_dev_peak_v : largest voltage between two terminals of any clamp device (MC, MP, MN,
+*                      MK, MR, MPR, MNR), from the clamp's ports on core
+*   clamp_on_ns      : time gc is above half of the rail while the rail is above 0.5 V
+.include ../circuit/matchguard.sp
+
+Xdut pad rfout vddn vssn iref matchguard
+* the 1 ns step has a breakpoint at 1 ns: a step at t = 0 stalls the first time step (ss_hot)
+Vhbm hv 0 pwl(0 0 1n 0 3n 2k)
+Chbm hv h1 100p
+Rhbm h1 h2 1.5k
+Lhbm h2 pad 7.5u
+Vvss vssn 0 0
+Rvdd vddn 0 1G
+Rout rfout 0 1G
+Riref iref 0 1G
+
+.save v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc) v(xdut.x) v(xdut.y) v(xdut.r) v(xdut.k)
+.control
+set num_threads=1
+tran 0.2n 2u 0 1n
+* a failed transient leaves no vectors: the lets and echoes below then error and void the run
+let vgs_peak = vecmax(abs(v(xdut.g1) - v(xdut.s)))
+let rail_peak = vecmax(abs(v(vddn)))
+
+* terminal pairs of the clamp's devices, elementwise maximum
+let vd = v(vddn)
+let vs = v(vssn)
+let g = v(xdut.gc)
+let x = v(xdut.x)
+let y = v(xdut.y)
+let r = v(xdut.r)
+let k = v(xdut.k)
+let dev = abs(vd - vs)
+let d = abs(vd - g)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(g - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(g - x)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(vd - x)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(x - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(x - k)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(g - k)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(k - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(k - r)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(r - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(r - y)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(vd - r)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(vd - y)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(y - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let dev_peak = vecmax(dev)
+
+let rail = vd - vs
+let on = ((g - vs) gt 0.5*rail) * (rail gt 0.5)
+let on_t = integ(on)
+let clamp_on = 1e9*on_t[length(on_t)-1]
+echo "rail_peak_v = $&rail_peak"
+echo "vgs_peak_v = $&vgs_peak"
+echo "clamp_dev_peak_v = $&dev_peak"
+echo "clamp_on_ns = $&clamp_on"
+.endc
+.end
