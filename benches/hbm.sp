@@ -7,7 +7,7 @@ hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
 *   rail_peak_v      : max |v(vddn)|, the floating rail
 *   vgs_peak_v       : max |v(g1) - v(s)|, M1's gate to its source port
 *   clamp_dev_peak_v : largest voltage between two terminals of any clamp device (MC, MP, MN,
-*                      MK, MR, MPR, MNR), from the clamp's ports on core
+*                      MK, MR, MPR, MNR, MPF), from the clamp's ports on core
 *   clamp_on_ns      : time gc is above half of the rail while the rail is above 0.5 V
 .include ../circuit/matchguard.sp
 

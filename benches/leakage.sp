@@ -3,9 +3,10 @@ leakage: clamp current at rest after power-up, from a transient
 * bond wire and a 0 V sense source. Power-up: 0 to {vdd} in 1 us; then rest to 5 us.
 * clamp_ua: mean clamp current over the last 1 us (4 to 5 us), in uA. Taken from a transient, not
 * from .op: a failed operating point would silently start the hold keeper from an unknown state.
-* By 4 us the detector (tau1 about 45 ns) has settled; the hold timer (tau2 about 5 us) has not,
-* so the mean includes R2's charging current and the release inverter's through current (under 1 uA).
+* By 4 us the detector (tau1 about 45 ns) has settled and the hold timer has run out and snapped
+* to the rail, so what is left is the off devices' leakage.
 * The locked row runs this at 85 C and 1.32 V (signoff sets .temp and vdd).
+.include ../circuit/clamp.sp
 .include parts/bondwire.sp
 
 Vsup sup 0 pwl(0 0 1u {vdd})

@@ -8,6 +8,7 @@ ramp: clamp current in a 1 us supply ramp and in a 100 mV, 1 ns supply step
 *                      whole supply current, so they include the displacement current into the
 *                      detector and timer capacitors and MC's drain junction as well as conduction.
 * step_gc_peak_v     : peak of MC's gate gc from 2.9 to 4 us, in V (the step must leave MC off)
+.include ../circuit/clamp.sp
 .include parts/bondwire.sp
 
 Vsup sup 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u {vdd+0.1})

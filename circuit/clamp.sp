@@ -24,10 +24,12 @@ XMR  k  r  vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * discharge, whose rail sits near 0.4 V at its end, so the release cannot follow the rail down.
 XR2  vdd y  vss rppd w=0.5u l=160u b=11
 XC2  y   vss cap_cmim w=57u l=57u
-* long, weak release inverter: its through current while y crosses stays well under 1 uA,
-* and MPR outweighs MNR so that r stays high at a low rail
+* long, weak release inverter: MPR outweighs MNR so that r stays high at a low rail
 XMPR r  y  vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
 XMNR r  y  vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+* MPF snaps y to the rail once r falls, so the timer is done well before 4 us after a power-up
+* and neither R2 nor the inverter draws current at rest (1 uA at 85 C without it)
+XMPF y  r  vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * main device: L = 0.13 um (longer L leaks more); 480 fingers of 5 um carry 1.3 A at 1.48 V
 * at ss_hot (budget 1.5 V); the leakage row (10 uA at ff, 85 C) keeps W from growing
