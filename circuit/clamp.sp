@@ -18,17 +18,18 @@ XMK  x  gc k  vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMR  k  r  vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * hold timer
-* y rises through R2 only after the rail comes up, so r (the rail while y is low) arms the
-* keeper for a few us after any rise from 0 V and never once the rail has been up.
-* tau2 = 1 Mohm * 4.9 pF, about 5 us (4 us at bcs): y stays under 0.2 V through a 2 kV HBM
-* discharge, whose rail sits near 0.4 V at its end, so the release cannot follow the rail down.
-XR2  vdd y  vss rppd w=0.5u l=160u b=11
+* MT charges C2 from the rail only after the rail comes up, so r (the rail while y is low) arms
+* the keeper after any rise from 0 V and never once the rail has been up. MT is a long pmos, not a
+* resistor: its current falls steeply with the rail, so y charges about 25 times faster on a
+* powered 1.32 V rail (done by 3 us) than at the end of an HBM discharge (rail 0.3 to 0.7 V,
+* y stays under 0.1 V up to 2 us)
+XMT  y  vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XC2  y   vss cap_cmim w=57u l=57u
 * long, weak release inverter: MPR outweighs MNR so that r stays high at a low rail
 XMPR r  y  vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
 XMNR r  y  vss vss sg13_lv_nmos w=0.5u l=20u ng=1
-* MPF snaps y to the rail once r falls, so the timer is done well before 4 us after a power-up
-* and neither R2 nor the inverter draws current at rest (1 uA at 85 C without it)
+* MPF snaps y to the rail once r falls: without it y creeps up to the rail through MT in triode
+* and the inverter still draws 0.3 to 0.7 uA at rest 4 us after a power-up (85 C)
 XMPF y  r  vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * main device: L = 0.13 um (longer L leaks more); 480 fingers of 5 um carry 1.3 A at 1.48 V
