@@ -9,6 +9,7 @@ hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
 *   clamp_dev_peak_v : largest voltage between two terminals of any clamp device (MC, MP, MN,
 *                      MK, MR, MPR, MNR, MPF), from the clamp's ports on core
 *   clamp_on_ns      : time gc is above half of the rail while the rail is above 0.5 V
+*   rail_end_v       : v(vddn) at 2 us, what the discharge left on the decap after the clamp let go
 .include ../circuit/matchguard.sp
 
 Xdut pad rfout vddn vssn iref matchguard
@@ -77,5 +78,7 @@ echo "rail_peak_v = $&rail_peak"
 echo "vgs_peak_v = $&vgs_peak"
 echo "clamp_dev_peak_v = $&dev_peak"
 echo "clamp_on_ns = $&clamp_on"
+let rail_end = vd[length(vd)-1]
+echo "rail_end_v = $&rail_end"
 .endc
 .end

@@ -20,9 +20,9 @@ XMR  k  r  vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * hold timer
 * MT charges C2 from the rail only after the rail comes up, so r (the rail while y is low) arms
 * the keeper after any rise from 0 V and never once the rail has been up. MT is a long pmos, not a
-* resistor: its current falls steeply with the rail, so y charges about 25 times faster on a
-* powered 1.32 V rail (done by 3 us) than at the end of an HBM discharge (rail 0.3 to 0.7 V,
-* y stays under 0.1 V up to 2 us)
+* resistor, because its current falls steeply with the rail: y stays under 0.1 V for 2 us of an
+* HBM discharge (rail 0.3 to 0.7 V after the first 300 ns), and trips the inverter within 3.2 us
+* on a powered rail
 XMT  y  vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XC2  y   vss cap_cmim w=57u l=57u
 * long, weak release inverter: MPR outweighs MNR so that r stays high at a low rail

@@ -1,49 +1,123 @@
-# Clamp: design record and the failures met on the way
+# Clamp: design record
 
-The clamp (`circuit/clamp.sp`): an R1/C1 detector (31 kohm rppd, 1.0 pF cap_cmim, tau1 about
-31 ns at tt), one inverter (MP 60 um, MN 10 um) driving MC (sg13_lv_nmos, 2400 um, L = 0.13 um,
-480 fingers), and a hold: keeper MK (gate gc) in series with release MR (gate y) from x to vss,
-with a second timer C2 (vdd to y, 2.5 pF) and R2 (y to vss, 100 kohm), tau2 about 250 ns.
-At rest and in slow ramps y sits near 0 and gc is low, so the keeper can't latch: it holds only
-while y, which always decays to 0, is high.
+The clamp (`circuit/clamp.sp`) is an RC-triggered nmos power clamp from vdd to vss. The detector
+(R1, C1, tau1 about 45 ns) lags the rail on a fast edge, the inverter MP, MN drives MC's gate gc
+to the rail, and MC (sg13_lv_nmos, 2400 um, L = 0.13 um, 480 fingers of 5 um) carries the ESD
+current. A keeper (MK with gate gc, in series with MR with gate r) then holds x low, so MC stays
+on after the detector has recharged.
 
-## Figures (schematic with estimated wire loads; `signoff sim ... --samples 0`, 2026-12-22)
+The keeper is armed by a power-up timer. MT, a long pmos with its gate at vss, charges C2 (node y)
+from the rail, and the release inverter MPR, MNR turns y into r, which is the rail while y is low.
+Every rise of the rail from 0 V therefore arms the keeper, and MT disarms it once the rail has
+stayed up. Because MT's current falls steeply with the rail, y stays under 0.1 V for 2 us of a
+2 kV HBM discharge, whose rail is 0.3 to 0.7 V after the first 300 ns, but trips the inverter
+within 3.2 us on a powered rail. MPF then snaps y to the rail, so neither MT nor the inverter
+draws current at rest. R3 (100 kohm) holds gc at vss while the rail is below the inverter's
+threshold in a power-up; without it the armed keeper latched in a 1 us ramp at ff_hot.
+
+In a 1 us ramp or a 100 mV, 1 ns step x stays within about 60 mV of the rail, gc stays low and
+the armed keeper has nothing to hold. On a powered rail the clamp fires only on a fast rise from
+0 V (a hot plug); it then holds for 1.2 to 3.1 us, drawing about 1 A from the supply, and lets go
+when y trips the inverter. An HBM discharge into the pad of the powered IP does not fire it: the
+supply holds the rail, which rises by about 0.2 V.
+
+## Devices
+
+| device | kit device | w | l | ng | role |
+|---|---|---|---|---|---|
+| R1 | rppd | 0.5 um | 60 um | b = 3 (4 legs, about 127 kohm) | detector |
+| C1 | cap_cmim | 13 um | 13 um | | detector, 0.26 pF |
+| MP | sg13_lv_pmos | 60 um | 0.13 um | 12 | driver |
+| MN | sg13_lv_nmos | 10 um | 0.13 um | 2 | driver |
+| R3 | rppd | 0.5 um | 48 um | b = 3 (4 legs, about 100 kohm) | gc pull-down |
+| MK | sg13_lv_nmos | 20 um | 0.13 um | 4 | keeper |
+| MR | sg13_lv_nmos | 20 um | 0.13 um | 4 | keeper release |
+| MT | sg13_lv_pmos | 0.5 um | 10 um | 1 | timer charge, gate at vss |
+| C2 | cap_cmim | 57 um | 57 um | | timer, 4.9 pF |
+| MPR | sg13_lv_pmos | 0.5 um | 5 um | 1 | release inverter |
+| MNR | sg13_lv_nmos | 0.5 um | 20 um | 1 | release inverter |
+| MPF | sg13_lv_pmos | 0.5 um | 0.5 um | 1 | timer snap |
+| MC | sg13_lv_nmos | 2400 um | 0.13 um | 480 | main device |
+
+## Ports
+
+| port | net |
+|---|---|
+| vdd, vss | rails |
+| gc | MC's gate |
+| x | detector node, the inverter's input |
+| y | timer node (C2) |
+| r | keeper release gate, the release inverter's output |
+| k | between MK and MR |
+
+gc, x, y, r and k are ports so that the benches can probe them through `core` after extraction;
+`core` and the `Xcore` line of `circuit/matchguard.sp` carry them.
+
+## Figures
+
+Schematic with estimated wire loads, 2026-12-22, from
+`signoff sim signoff/matchguard.toml BENCH --corner C --samples 0`:
 
 | bench, figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| leakage clamp_ua (85 C, 1.32 V) | 1.54 | 0.156 | 0.156 | 7.01 | 7.01 |
-| ramp clamp_peak_ma | 0.0084 | 0.0086 | 0.0093 | 0.0093 | 0.037 |
-| ramp step_clamp_peak_ma | 0.154 | 0.156 | 0.155 | 0.153 | 0.163 |
-| esd_ps rail_peak_v (clamp drop + rail) | 1.28 | 1.47 | 1.36 | 1.17 | 1.22 |
-| esd_ps clamp_on_ns | 118.9 | 119.0 | 119.5 | 118.8 | 118.7 |
+| hbm rail_peak_v | 1.24 | 1.42 | 1.33 | 1.14 | 1.18 |
+| hbm clamp_dev_peak_v | 1.24 | 1.42 | 1.33 | 1.14 | 1.18 |
+| hbm rail_end_v | 0.644 | 0.625 | 0.952 | 0.691 | 0.365 |
+| hbm vgs_peak_v | 2.42 | 2.61 | 2.65 | 2.26 | 2.18 |
+| hbm clamp_on_ns | 650 | 698 | 1124 | 621 | 483 |
+| hbm_powered clamp_after_ua | 5.9e-03 | 8.0e-03 | 5.8e-03 | 3.9e-03 | 6.5e-03 |
+| hbm_powered plug_after_ua | 1.2e-04 | 4.1e-05 | 2.3e-04 | 1.2e-04 | 4.5e-04 |
+| hbm_powered plug_hold_us | 1.95 | 3.11 | 2.38 | 1.25 | 1.66 |
+| ramp clamp_peak_ma | 0.022 | 3.2e-03 | 3.6e-03 | 0.035 | 0.031 |
+| ramp step_clamp_peak_ma | 0.162 | 0.159 | 0.180 | 0.163 | 0.171 |
+| ramp step_gc_peak_v | 6.0e-03 | 8.0e-03 | 6.8e-03 | 5.0e-03 | 6.3e-03 |
+| leakage clamp_ua (85 C, 1.32 V) | 1.56 | 0.160 | 0.160 | 7.07 | 7.07 |
+| esd_ps vgs_peak_v | 2.62 | 2.83 | 2.84 | 2.43 | 2.36 |
+| esd_ps rail_peak_v | 1.28 | 1.47 | 1.37 | 1.17 | 1.22 |
+| esd_ps clamp_on_ns | 119 | 119 | 121 | 119 | 119 |
+| esd_pd vgs_peak_v | 1.68 | 1.69 | 1.76 | 1.66 | 1.60 |
+| esd_nd vgs_peak_v | 2.27 | 2.30 | 2.38 | 2.23 | 2.14 |
+| esd_ns vgs_peak_v | 2.29 | 2.32 | 2.39 | 2.25 | 2.17 |
 
-step_clamp_peak_ma is the cell's whole supply current, mostly displacement current into C2, C1
-and MC's drain junction: MC's gate rose 6 mV in the step at tt (standalone copy of the deck with
-the gate saved, /tmp). clamp_on_ns covers the whole 120 ns pulse; the rail falls below 0.5 V as
-soon as the pad current stops, so the bench can't show the hold beyond it.
+The crossing corners, from `signoff sim crossings/crossings.toml BENCH --corner C --samples 0`
+(the last line adds `--at temp=85 --at vdd=1.32`, the conditions of the leakage row):
 
-Hold after a 10 ns supply edge (0 to vdd through 10 ohm, clamp alone, plain ngspice in /tmp, not a
-bench; time MC's gate spends above half the rail): tt 227 ns, ss_hot 228 ns, ss_cold 168 ns,
-ff_cold 209 ns, ff_hot 259 ns. The architecture asks >= 150 ns at ff (bcs).
+| bench, figure | ss_cold_hv | ss_bcs_cold | ss_bcs_hot | ff_hot_lv | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| hbm rail_peak_v | 1.33 | 1.32 | 1.41 | 1.18 | 1.14 | 1.18 |
+| hbm clamp_dev_peak_v | 1.33 | 1.32 | 1.41 | 1.18 | 1.14 | 1.18 |
+| hbm rail_end_v | 0.952 | 1.12 | 0.741 | 0.365 | 0.589 | 0.288 |
+| hbm vgs_peak_v | 2.65 | 2.46 | 2.40 | 2.18 | 2.45 | 2.37 |
+| hbm clamp_on_ns | 1124 | 1072 | 725 | 483 | 603 | 483 |
+| hbm_powered clamp_after_ua | 5.0e-03 | 4.5e-03 | 6.2e-03 | 6.3e-03 | 5.8e-03 | 8.6e-03 |
+| hbm_powered plug_after_ua | 1.3e-05 | 5.2e-04 | 1.9e-04 | 2.7e-04 | 1.9e-04 | 4.1e-04 |
+| hbm_powered plug_hold_us | 1.73 | 1.96 | 2.57 | 2.04 | 1.51 | 2.02 |
+| ramp clamp_peak_ma | 0.032 | 0.018 | 2.9e-03 | 0.022 | 0.036 | 0.032 |
+| ramp step_clamp_peak_ma | 0.160 | 0.170 | 0.166 | 0.174 | 0.157 | 0.164 |
+| ramp step_gc_peak_v | 4.6e-03 | 7.0e-03 | 8.3e-03 | 8.0e-03 | 4.8e-03 | 6.1e-03 |
+| leakage clamp_ua (own temperature and supply) | 2.3e-03 | 8.3e-04 | 0.135 | 6.09 | 0.050 | 7.08 |
+| leakage clamp_ua (85 C, 1.32 V) | 0.160 | 0.160 | 0.160 | 7.07 | 7.08 | 7.08 |
 
-## Failures and fixes
+In every hbm run the rail's peak is the first one, at the current's peak near 20 ns; the clamp
+holds until the current has fallen under about 1 mA (1.0 to 1.5 us) and lets go when the keeper
+can no longer beat R1 at a rail of 0.25 to 0.5 V. clamp_on_ns counts only while the rail is above
+0.5 V, so it ends earlier than the hold. clamp_dev_peak_v equals the rail's peak: no clamp
+node leaves the range of the rails.
 
-1. Hold too short in the cold. With C2 = 2.0 pF (tau2 200 ns) the edge test gave 127 ns at
-   ss_cold: MR's threshold is highest there, so y lets go early, only 7 ns past the 120 ns pulse.
-   Fix: C2 = 2.5 pF (tau2 250 ns): 168 ns at ss_cold. In a 1 us ramp y then peaks at 0.26 to
-   0.31 V, below MR's threshold, and MK is off anyway because gc stays low.
-2. clamp_on_ns counted a dead rail. The first definition (gate above half the rail and above
-   0.3 V) gave 399 ns at ss_cold: after the pulse the floating rail discharges through MC down to
-   about its threshold and the gate follows it. Fix: count only while the rail is above 0.5 V.
-3. The ramp bench printed its measures. `meas` prints "iramp = ..." lines, which signoff reads as
-   figures; ngspice also has no `sum` function. Fix: no `meas`; the run is split at 2.9 us by
-   index (`vecmax((time lt 2.9e-6) * vector(n))`) and the peaks taken with `vecmax` on slices.
-4. clamp_peak_ma is small (8 uA at tt, printed as 0.0084 mA), which signoff flags as a possible
-   missing unit prefix. The value is right; the bench entry needs `as_printed = ["clamp_peak_ma"]`
-   in the project's configuration (the lead's file).
+ramp clamp_peak_ma is the cell's whole supply current. It is 3 to 36 uA, set by C2's charge
+through MPF when the timer snaps, 1 to 3 us into the run; MC's gate stays under 10 mV. In the
+step gc rises by at most 8.3 mV, so MC stays off and step_clamp_peak_ma is displacement current
+into the capacitors and MC's drain junction.
 
 ## Limits of what was run
 
-Leakage is the clamp cell alone (its supply current), not the whole IP. No mismatch runs. The
-ESD figures depend on the lead's cascode cell as it stood on 2026-12-22 (Vgs is Cdc, RB and Cgs
-dividing the pad voltage).
+The ramp and leakage benches simulate the clamp cell's schematic alone (it is not a listed cell),
+so their rows do not yet follow the drawn core. No mismatch runs. The ESD and hbm figures depend on
+the cascode and ESD cells as they stood on 2026-12-22. A device held at 0 V between power-downs
+leaves y to discharge through junction leakage; an HBM discharge within microseconds of a
+power-down would find the keeper partly disarmed (not simulated).
+
+## Failures met on the way
+
+See the notes `clamp-hbm-hold.md`, `clamp-armed-keeper-latch.md`, `clamp-timer-rest-current.md`,
+`clamp-benches-unknown-subckt.md` and `hbm-benches-setup.md`.
