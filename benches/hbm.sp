@@ -7,7 +7,7 @@ hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
 *   rail_peak_v      : max |v(vddn)|, the floating rail
 *   vgs_peak_v       : max |v(g1) - v(s)|, M1's gate to its source port
 *   clamp_dev_peak_v : largest voltage between two terminals of any clamp device (MC, MP, MN,
-*                      MK, MR, MPR, MNR, MPF), from the clamp's ports on core
+*                      MK, MR, MT, MPR, MNR, MPF, MS), from the clamp's ports on core
 *   clamp_on_ns      : time gc is above half of the rail while the rail is above 0.5 V
 *   rail_end_v       : v(vddn) at 2 us, what the discharge left on the decap after the clamp let go
 .include ../circuit/matchguard.sp
@@ -23,7 +23,7 @@ Rvdd vddn 0 1G
 Rout rfout 0 1G
 Riref iref 0 1G
 
-.save v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc) v(xdut.x) v(xdut.y) v(xdut.r) v(xdut.k)
+.save v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc) v(xdut.x) v(xdut.y) v(xdut.r) v(xdut.k) v(xdut.f)
 .control
 set num_threads=1
 tran 0.2n 2u 0 1n
@@ -39,6 +39,7 @@ let x = v(xdut.x)
 let y = v(xdut.y)
 let r = v(xdut.r)
 let k = v(xdut.k)
+let f = v(xdut.f)
 let dev = abs(vd - vs)
 let d = abs(vd - g)
 let dev = dev + (d - dev)*(d gt dev)
@@ -67,6 +68,10 @@ let dev = dev + (d - dev)*(d gt dev)
 let d = abs(vd - y)
 let dev = dev + (d - dev)*(d gt dev)
 let d = abs(y - vs)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(y - f)
+let dev = dev + (d - dev)*(d gt dev)
+let d = abs(f - vs)
 let dev = dev + (d - dev)*(d gt dev)
 let dev_peak = vecmax(dev)
 

@@ -12,7 +12,7 @@ leakage: clamp current at rest after power-up, from a transient
 Vsup sup 0 pwl(0 0 1u {vdd})
 Xbw  sup vddb bondwire
 Vsense vddb vdd 0
-Xclamp vdd 0 gc x y r k clamp
+Xclamp vdd 0 gc x y r k f clamp
 
 .save i(Vsense)
 .control

@@ -14,7 +14,7 @@ ramp: clamp current in a 1 us supply ramp and in a 100 mV, 1 ns supply step
 Vsup sup 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u {vdd+0.1})
 Xbw  sup vdd bondwire
 Vsense vdd vclamp 0
-Xclamp vclamp 0 gc x y r k clamp
+Xclamp vclamp 0 gc x y r k f clamp
 Xdecap vdd vddc 0 decap
 
 .save i(Vsense) v(vdd) v(gc)

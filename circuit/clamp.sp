@@ -1,5 +1,5 @@
 * clamp: RC-triggered power clamp of matchguard, vdd to vss
-.subckt clamp vdd vss gc x y r k
+.subckt clamp vdd vss gc x y r k f
 * detector: tau1 = 124 kohm * 0.36 pF (C1 and the inverter's gates), about 45 ns
 XR1  vdd x  vss rppd w=0.5u l=60u b=3
 XC1  x   vss cap_cmim w=13u l=13u
@@ -31,6 +31,14 @@ XMNR r  y  vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 * MPF snaps y to the rail once r falls: without it y creeps up to the rail through MT in triode
 * and the inverter still draws 0.3 to 0.7 uA at rest 4 us after a power-up (85 C)
 XMPF y  r  vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+* re-arm: each time the clamp fires, gc's edge through CF (tau 50 ns with RF) lets MS pull y low.
+* Without it a second discharge on a rail still charged by the first (0.3 to 1.1 V, floating)
+* finds the keeper disarmed and reaches 6 V (ss_bcs_cold, 20 us apart). On a powered rail the
+* hold then lasts until MT has charged y again, so it still lets go within 3.2 us.
+* MS overpowers MPF (about 50 uA) within a few ns.
+XCF  gc  f  cap_cmim w=18u l=18u
+XRF  f   vss vss rppd w=0.5u l=48u b=3
+XMS  y  f  vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * main device: L = 0.13 um (longer L leaks more); 480 fingers of 5 um carry 1.3 A at 1.48 V
 * at ss_hot (budget 1.5 V); the leakage row (10 uA at ff, 85 C) keeps W from growing

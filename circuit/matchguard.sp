@@ -15,7 +15,7 @@ Xlg    rfin g coil l=2.78n
 Xls    s vss coil l=0.23n
 * LD: drain coil to the filtered core rail; shunt arm of the output L-section with Cout.
 Xld    vddc d coil l=2.47n
-Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 x y r k core
+Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 x y r k f core
 Xdecap vdd vddc vss decap
 
 * Estimated wire loads (estimates, not extracted): the kit's parasitic elements, which
