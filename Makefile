@@ -25,7 +25,7 @@ test: extract
 
 # every configuration in signoff/; the last line of each run is its verdict
 signoff: extract
-	@status=0; for c in signoff/core.toml $(CONFIG); do signoff run $$c || status=1; done; exit $$status
+	@status=0; for c in signoff/core.toml signoff/crossings.toml $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 
