@@ -15,6 +15,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
+from scipy.sparse.linalg import splu
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # the strap ends: which device terminals move from a port net to a node of the strap network.
@@ -93,10 +98,9 @@ def move_terminals(line: str) -> str:
             if nodes[i] != PORT_OF_END[end]:
                 raise MergeError(f"{name} pin {i} on {nodes[i]}, expected {PORT_OF_END[end]}")
             nodes[i] = end
-    elif model in MOS and len(nodes) == 4 and nodes[1] == CLAMP_GATE and model == "sg13_lv_nmos":
+    elif (model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] == CLAMP_GATE
+          and {nodes[0], nodes[2]} == {"vdd", "vss"}):
         drain, gate, source, bulk = nodes
-        if {drain, source} != {"vdd", "vss"}:
-            raise MergeError(f"clamp finger {name} between {drain} and {source}")
         nodes = ["vdd_clamp" if n == "vdd" else "vss_clamp" if n == "vss" else n
                  for n in (drain, gate, source)] + [bulk]
     else:
@@ -116,8 +120,44 @@ def mend_mos(line: str) -> str:
     return line + " pre_layout=0"
 
 
+def reduce_to_ports(resistors: list[tuple[str, str, float]], ports: list[str]) -> list[tuple[str, str, float]]:
+    """The resistor network seen from its ports alone (Kron reduction, exact for a network of
+    resistors): G = Gpp - Gpi Gii^-1 Gip, one resistor for each pair with a conductance."""
+    names = sorted({n for a, b, _ in resistors for n in (a, b)})
+    index = {n: i for i, n in enumerate(names)}
+    rows, cols, vals = [], [], []
+    for a, b, r in resistors:
+        if r <= 0:
+            raise MergeError(f"strap resistor of {r} ohm between {a} and {b}")
+        i, j, g = index[a], index[b], 1.0 / r
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        vals += [g, g, -g, -g]
+    n = len(names)
+    full = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
+    # islands that reach no port carry no current
+    _, part = connected_components(full != 0, directed=False)
+    live = {part[index[p]] for p in ports if p in index}
+    keep = [i for i in range(n) if part[i] in live]
+    outer = [index[p] for p in ports if p in index]
+    inner = [i for i in keep if names[i] not in ports]
+    gpp = full[outer][:, outer].toarray()
+    if inner:
+        gii = full[inner][:, inner].tocsc()
+        gip = full[inner][:, outer].toarray()
+        gpp = gpp - full[outer][:, inner] @ splu(gii).solve(gip)
+    out = []
+    present = [p for p in ports if p in index]
+    for a in range(len(present)):
+        for b in range(a + 1, len(present)):
+            g = -gpp[a, b]
+            if g > 1e-9 * np.abs(gpp).max():
+                out.append((present[a], present[b], 1.0 / g))
+    return out
+
+
 def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
-    """The strap view's resistors, its inner nodes renamed so that they can't meet the core's."""
+    """The strap view's resistors, reduced to a resistor between each pair of strap ends."""
     names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
     if len(names) != 1:
         raise MergeError(f"strap view holds {len(names)} subcircuits, not one")
@@ -126,16 +166,19 @@ def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
     stray = [p for p in ports if p not in known]
     if stray:
         raise MergeError(f"strap view has ports that name no strap end: {stray}")
-    out = []
-    for k, line in enumerate(body, 1):
+    resistors = []
+    for line in body:
         words = line.split()
         if words[0][0] not in "Rr" or len(words) != 4:
             raise MergeError(f"strap view holds more than resistors: {line}")
-        nodes = [n if n in ports else "strap_" + re.sub(r"\W+", "_", n).strip("_") for n in words[1:3]]
-        out.append(" ".join([f"Rstrap{k}"] + nodes + [words[3]]))
-    if not out:
+        try:
+            resistors.append((words[1], words[2], float(words[3])))
+        except ValueError:
+            raise MergeError(f"cannot read resistor: {line}") from None
+    reduced = reduce_to_ports(resistors, ports)
+    if not reduced:
         raise MergeError("strap view has no resistor")
-    return out
+    return [f"Rstrap_{a}_{b} {a} {b} {r:.6g}" for a, b, r in reduced]
 
 
 def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") -> str:

@@ -31,7 +31,8 @@ def test_esd_pins_and_clamp_fingers_move_to_strap_ends():
     assert lines_of(text, "X$3 ")[0].startswith("X$3 vdd_clamp gc vss_clamp vss sg13_lv_nmos")
     # a finger drawn the other way round keeps its own orientation
     assert lines_of(text, "X$4 ")[0].startswith("X$4 vss_clamp gc vdd_clamp vss sg13_lv_nmos")
-    # a MOS off the clamp's gate stays where it was
+    # a MOS off the clamp's gate, or on it but off the rails (the keeper), stays where it was
+    assert lines_of(text, "X$7 ")[0].startswith("X$7 \\$8 gc \\$9 vss sg13_lv_nmos")
     assert lines_of(text, "X$5 ")[0].startswith("X$5 \\$7 g1 vss vss")
 
 
@@ -41,12 +42,29 @@ def test_every_mos_gets_pre_layout_0_once():
         assert line.count("pre_layout=") == 1 and line.endswith("pre_layout=0")
 
 
-def test_network_joins_ports_and_ends_with_inner_nodes_renamed():
-    rs = lines_of(merged(), "Rstrap")
+def resistors(text):
+    return {frozenset(l.split()[1:3]): float(l.split()[3]) for l in lines_of(text, "Rstrap")}
+
+
+def test_network_is_reduced_to_its_strap_ends():
+    rs = resistors(merged())
+    # rfin alone, the vdd star as a triangle, the two vss straps; no inner node is left
     assert len(rs) == 6
-    assert "Rstrap4 strap_12 vdd 0.5" in rs
-    touched = {n for r in rs for n in r.split()[1:3]}
-    assert {"rfin", "vdd", "vss", "rfin_esd", "vdd_clamp", "vss_clamp"} <= touched
+    assert rs[frozenset(("rfin", "rfin_esd"))] == pytest.approx(0.02)
+    g_esd, g_clamp, g_port = 1 / 0.03, 1 / 0.04, 1 / 0.5
+    total = g_esd + g_clamp + g_port
+    assert rs[frozenset(("vdd_esd", "vdd_clamp"))] == pytest.approx(total / (g_esd * g_clamp))
+    assert rs[frozenset(("vdd", "vdd_esd"))] == pytest.approx(total / (g_esd * g_port))
+    assert rs[frozenset(("vss_clamp", "vss"))] == pytest.approx(0.03)
+    assert frozenset(("vss_clamp", "vss_esd")) not in rs
+
+
+def test_series_inner_nodes_add_and_islands_drop():
+    straps = (CASES / "straps.spice").read_text().replace(
+        "Rext_1 rfin rfin_esd 0.02", "Rext_1 rfin \\$1 0.005\nRext_7 \\$1 rfin_esd 0.015\nRext_8 \\$5 \\$6 1")
+    rs = resistors(merged(straps=straps))
+    assert rs[frozenset(("rfin", "rfin_esd"))] == pytest.approx(0.02)
+    assert len(rs) == 6
 
 
 def test_capacitors_and_mim_kept_and_stub_dropped():
