@@ -1,0 +1,630 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+ESD_GDS = PDK + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+OUT = os.path.join(ROOT, "build", "gds", "core.gds")
+
+# devices of circuit/core.sp: MOS as finger width (um) and fingers, rppd and cap_cmim as w, l (um)
+DEVICES = {
+    "DT": {"cell": "diodevdd_4kv", "count": 5},
+    "DB": {"cell": "diodevss_4kv", "count": 2},
+    "M1": {"type": "nmos", "wf": 3.66, "ng": 60},
+    "M2": {"type": "nmos", "wf": 5.0, "ng": 32},
+    "MR1": {"type": "nmos", "wf": 3.66, "ng": 1},
+    "MR2": {"type": "nmos", "wf": 2.66, "ng": 1},
+    "MC": {"type": "nmos", "wf": 5.0, "ng": 480, "group": 15},
+    "MP": {"type": "pmos", "wf": 5.0, "ng": 12},
+    "MN": {"type": "nmos", "wf": 5.0, "ng": 2},
+    "MK": {"type": "nmos", "wf": 4.0, "ng": 1},
+    "MR": {"type": "nmos", "wf": 4.0, "ng": 1},
+    "Cdc": {"type": "cmim", "w": 30.0, "l": 30.0},
+    "Cout": {"type": "cmim", "w": 11.8, "l": 11.8},
+    "Cg2": {"type": "cmim", "w": 40.0, "l": 40.0},
+    "Cf": {"type": "cmim", "w": 20.0, "l": 20.0},
+    "C1": {"type": "cmim", "w": 26.0, "l": 26.0},
+    "C2": {"type": "cmim", "w": 41.0, "l": 41.0},
+    "RB": {"type": "rppd", "w": 0.5, "l": 40.0},
+    "Rv1": {"type": "rppd", "w": 0.5, "l": 10.0},
+    "Rt": {"type": "rppd", "w": 0.5, "l": 5.6},
+    "Rb": {"type": "rppd", "w": 0.5, "l": 110.0},
+    "R1": {"type": "rppd", "w": 0.5, "l": 60.0},
+    "R2": {"type": "rppd", "w": 0.5, "l": 192.0},
+}
+
+L_GATE = 0.13
+PITCH = 0.51
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+# via size, space in arrays, enclosure by the lower and by the upper metal
+VIA_RULE = {
+    1: (0.19, 0.29, 0.05, 0.05),
+    2: (0.19, 0.29, 0.05, 0.05),
+    3: (0.19, 0.29, 0.05, 0.05),
+    4: (0.19, 0.29, 0.05, 0.05),
+    5: (0.42, 0.42, 0.1, 0.42),
+    6: (0.9, 1.06, 0.5, 0.5),
+}
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
+LABEL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}
+
+top = gdstk.Cell("core")
+library = gdstk.Library("core", unit=1e-6, precision=1e-9)
+library.add(top)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def metal(level, box):
+    rect(METAL[level], *box)
+
+
+def vias(level, box):
+    """fill box (the overlap of both metals) with an array of cut level"""
+    size, space, lower, upper = VIA_RULE[level]
+    margin = max(lower, upper)
+    x0, y0, x1, y1 = box
+    pitch = size + space
+    nx = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
+    ny = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for via{level} in {box}")
+    # a row or a column of one keeps the plain spacing
+    if nx <= 3 or ny <= 3:
+        space = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22}.get(level, space)
+        pitch = size + space
+        nx = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
+        ny = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+    sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
+    sy = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
+    layer, datatype = VIA[level]
+    for i in range(nx):
+        for j in range(ny):
+            x, y = round(sx + i * pitch, 3), round(sy + j * pitch, 3)
+            top.add(gdstk.rectangle((x, y), (round(x + size, 3), round(y + size, 3)), layer=layer, datatype=datatype))
+    return nx * ny
+
+
+def stack(box, low, high, skip_low_metal=False):
+    """metal on every level from low to high over box, full via arrays between; returns via counts"""
+    counts = {}
+    for level in range(low, high + 1):
+        if level == low and skip_low_metal:
+            continue
+        metal(level, box)
+    for level in range(low, high):
+        counts[level] = vias(level, box)
+    return counts
+
+
+def label(level, text, box):
+    x0, y0, x1, y1 = box
+    rect((LABEL[level], 2), *box)
+    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[level], texttype=25))
+
+
+def kit_cells(requests):
+    """the kit's PCells, made under a python that has klayout"""
+    python = sys.executable
+    try:
+        import pya  # noqa: F401
+    except ImportError:
+        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    work = tempfile.mkdtemp()
+    try:
+        with open(os.path.join(work, "requests.json"), "w") as handle:
+            json.dump(requests, handle)
+        gds = os.path.join(work, "kit.gds")
+        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), handle.name, gds], check=True)
+        cells = {c.name: c for c in gdstk.read_gds(gds).cells}
+    finally:
+        shutil.rmtree(work)
+    return cells
+
+
+def fixed_cells(names):
+    cells = {c.name: c for c in gdstk.read_gds(ESD_GDS).cells if c.name in names}
+    return cells
+
+
+def place(cell, x, y, rotation=0.0, x_reflection=False):
+    if cell not in library.cells:
+        library.add(cell)
+    top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+
+
+# device cells
+
+requests = []
+MOS_CELLS = {}
+
+
+def mos_request(name, kind, wf, ng):
+    cell = f"{name}_{kind}"
+    requests.append([cell, kind, {"model": f"sg13_lv_{kind}", "w": f"{wf * ng:.4g}u", "l": "0.13u", "ng": str(ng)}])
+    MOS_CELLS[name] = cell
+
+
+for name, device in DEVICES.items():
+    if device.get("type") in ("nmos", "pmos"):
+        ng = device.get("group", device["ng"])
+        mos_request(name, device["type"], device["wf"], ng)
+    elif device.get("type") == "cmim":
+        requests.append([name + "_cmim", "cmim", {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u"}])
+    elif device.get("type") == "rppd":
+        requests.append([name + "_rppd", "rppd", {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u", "b": "0"}])
+requests.append(["tap_unit", "ptap1", {"w": "1u", "l": "5u"}])
+requests.append(["ntap_unit", "ntap1", {"w": "1u", "l": "5u"}])
+
+CELLS = kit_cells(requests)
+CELLS.update(fixed_cells({"diodevdd_4kv", "diodevss_4kv"}))
+for cell in CELLS.values():
+    # the kit's pin shapes and texts inside a device are not ports of core
+    cell.remove(*cell.labels)
+    cell.remove(*[p for p in cell.polygons if p.datatype == 2])
+
+
+def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, mirror=False, cell=None, pad_top=1.2):
+    """a kit MOS at (x, y) with its fingers joined: gate bar with a contact on every finger on the
+    top side (Metal1), sources down to a Metal1 bus, drains through Via1 up to a Metal2 bus above
+    the gate bar. mirror flips it about its own x axis (gate and drain bus below)."""
+    device = DEVICES[name]
+    wf, ng = device["wf"], device.get("group", device["ng"])
+    width = 0.3 + PITCH * ng
+    sign = -1 if mirror else 1
+
+    def box(x0, y0, x1, y1):
+        ya, yb = y + sign * y0, y + sign * y1
+        return (x + x0, min(ya, yb), x + x1, max(ya, yb))
+
+    place(CELLS[cell or MOS_CELLS[name]], x, y, x_reflection=mirror)
+
+    # gate bar, a contact over every finger
+    first, last = 0.34, 0.34 + PITCH * (ng - 1) + L_GATE
+    rect(GATPOLY, *box(first - 0.1, wf + 0.12, last + 0.1, wf + 0.46))
+    for j in range(ng):
+        xc = 0.405 + PITCH * j
+        rect(CONT, *box(xc - 0.08, wf + 0.23, xc + 0.08, wf + 0.39))
+    rect(METAL[1], *box(first - 0.1, wf + 0.18, last + 0.1, wf + 0.44))
+    pads = {}
+    if "left" in gate_pads:
+        pads["left"] = box(-1.3, wf + 0.18, first - 0.1 + 0.01, wf + pad_top)
+    if "right" in gate_pads:
+        pads["right"] = box(last + 0.1 - 0.01, wf + 0.18, width + 1.3, wf + pad_top)
+    for pad in pads.values():
+        rect(METAL[1], *pad)
+
+    # sources down, drains up
+    s_bus = box(0, -0.6 - source_bus, width, -0.6)
+    d_bus = box(0, wf + 0.8, width, wf + 0.8 + drain_bus)
+    metal(1, s_bus)
+    metal(2, d_bus)
+    for i in range(ng + 1):
+        xc = 0.15 + PITCH * i
+        if i % 2 == 0:
+            rect(METAL[1], *box(xc - 0.08, -0.6, xc + 0.08, 0.05))
+        else:
+            strip = box(xc - 0.13, 0.05, xc + 0.13, wf - 0.05)
+            rect(METAL[1], *strip)
+            rect(METAL[2], *box(xc - 0.15, 0.05, xc + 0.15, wf + 0.8))
+            vias(1, strip)
+    return {"g": pads, "s": s_bus, "d": d_bus, "width": width, "wf": wf, "ng": ng}
+
+
+def dummy_poly(x, y, wf):
+    """a dummy gate beside a row, 0.07 um off its active edge"""
+    rect(GATPOLY, x, y - 0.18, x + L_GATE, y + wf + 0.18)
+
+
+def taps(x, y, length, horizontal=False, cell="tap_unit"):
+    """a line of 1 x 5 um kit taps with one Metal1 strap over them; returns the strap"""
+    n = max(1, int(round(length / 5.0)))
+    for k in range(n):
+        if horizontal:
+            place(CELLS[cell], x + 5.0 * (k + 1), y, rotation=1.5707963267948966)
+        else:
+            place(CELLS[cell], x, y + 5.0 * k)
+    strap = (x, y + 0.1, x + 1.0, y + 5.0 * n - 0.1) if not horizontal else (x + 0.1, y, x + 5.0 * n - 0.1, y + 1.0)
+    if horizontal:
+        strap = (x + 0.1, y, x + 5.0 * n - 0.1, y + 1.0)
+    metal(1, (strap[0] + (0 if horizontal else 0.08), strap[1] + (0.08 if horizontal else 0.06),
+              strap[2] - (0 if horizontal else 0.08), strap[3] - (0.08 if horizontal else 0.06)))
+    return strap, 5.0 * n
+
+
+# esd column at the pad edge: D_B at the bottom, D_T above
+CELL_H, GAP = 37.05, 2.0
+XD = 2.5
+PAD_PIN = {"diodevdd_4kv": (-2.3, 7.735, 1.305, 29.295), "diodevss_4kv": (-2.31, 7.66, 1.295, 29.22)}
+RAIL_PIN = {"diodevdd_4kv": (11.86, 3.715, 15.505, 33.315), "diodevss_4kv": (11.82, 3.72, 15.46, 33.33)}
+diodes = [("DB", k) for k in range(DEVICES["DB"]["count"])] + [("DT", k) for k in range(DEVICES["DT"]["count"])]
+esd = {"pad": [], "vdd": [], "vss": [], "ring": []}
+for index, (kind, k) in enumerate(diodes):
+    cell = DEVICES[kind]["cell"]
+    y = index * (CELL_H + GAP)
+    place(CELLS[cell], XD, y)
+    pad = PAD_PIN[cell]
+    rail = RAIL_PIN[cell]
+    pad = (XD + pad[0], y + pad[1], XD + pad[2], y + pad[3])
+    rail = (XD + rail[0], y + rail[1], XD + rail[2], y + rail[3])
+    esd["pad"].append((pad, stack(pad, 2, 7)))
+    esd["vdd" if kind == "DT" else "vss"].append((rail, stack(rail, 2, 6 if kind == "DT" else 7)))
+    esd["ring"].append((kind, y))
+
+# the diodevss_4kv rings (vdd) joined, the top one to the first D_T's vdd comb on Metal2
+ring_db = [y for kind, y in esd["ring"] if kind == "DB"]
+for y in ring_db[:-1]:
+    metal(1, (XD, y + CELL_H - 0.2, XD + 14.32, y + CELL_H + GAP + 0.2))
+y = ring_db[-1] + CELL_H
+link = (XD + 12.0, y - 1.35, XD + 15.4, y + GAP + 4.5)
+metal(2, link)
+vias(1, (XD + 12.0, y - 1.35, XD + 14.32, y))
+# the diodevdd_4kv rings (vss) joined
+ring_dt = [y for kind, y in esd["ring"] if kind == "DT"]
+for y in ring_dt[:-1]:
+    metal(1, (XD, y + CELL_H - 0.2, XD + 14.32, y + CELL_H + GAP + 0.2))
+
+# pad bar on both top metals
+pads = [box for box, _ in esd["pad"]]
+rfin_bar = (pads[0][0], pads[0][1], pads[0][2], pads[-1][3])
+metal(6, rfin_bar)
+metal(7, rfin_bar)
+
+# clamp beside D_T: groups in two columns, rows mirrored in pairs so that drain and source buses are shared
+mc = DEVICES["MC"]
+groups = mc["ng"] // mc["group"]
+rows = groups // 2
+WF_MC = mc["wf"]
+GROUP_W = 0.3 + PITCH * mc["group"]
+BUS = 4.0
+XC = [22.0, 22.0 + GROUP_W + 2.0]
+PAIR = 2 * (WF_MC + 1.4) + 2 * BUS
+YC = ring_dt[0] + 4.0
+clamp_top = YC + (rows // 2) * PAIR
+d_buses, s_buses, mc_groups = [], [], []
+for r in range(rows):
+    pair, odd = divmod(r, 2)
+    base = YC + pair * PAIR
+    y = base + BUS / 2 + 0.6 if not odd else base + BUS / 2 + 0.6 + 2 * WF_MC + 5.6
+    for x in XC:
+        mc_groups.append(mos("MC", x, y, drain_bus=BUS / 2, source_bus=BUS / 2, mirror=bool(odd)))
+for p in range(rows // 2 + 1):
+    s_buses.append(YC + p * PAIR - (BUS / 2 if p else 0))
+for p in range(rows // 2):
+    d_buses.append(YC + p * PAIR + BUS / 2 + 0.6 + WF_MC + 0.8)
+s_boxes, d_boxes = [], []
+for k, y in enumerate(s_buses):
+    height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
+    if k == len(s_buses) - 1:
+        y = clamp_top - BUS / 2
+    for x in XC:
+        box = (x, y, x + GROUP_W, y + height)
+        s_boxes.append((box, stack(box, 1, 6)))
+for y in d_buses:
+    for x in XC:
+        box = (x, y, x + GROUP_W, y + BUS)
+        d_boxes.append((box, stack(box, 2, 6)))
+
+# clamp gate lines in the gaps, joined below the array
+gc_x = [(XC[0] - 1.7, XC[0] - 0.3), (XC[0] + GROUP_W + 0.3, XC[1] - 0.3), (XC[1] + GROUP_W + 0.3, XC[1] + GROUP_W + 1.7)]
+for x0, x1 in gc_x:
+    metal(2, (x0, YC - 1.5, x1, clamp_top))
+for index, group in enumerate(mc_groups):
+    for side, pad in group["g"].items():
+        # the middle line takes its vias from the right column's pads only
+        if index % 2 == 0 and side == "right":
+            continue
+        for x0, x1 in gc_x:
+            if pad[0] < x1 and pad[2] > x0:
+                vias(1, (max(pad[0], x0), pad[1], min(pad[2], x1), pad[3]))
+GC_EXIT = 60.0
+metal(2, (gc_x[0][0], YC - 1.5, GC_EXIT, YC - 0.5))
+
+# clamp guard ring
+ring_x0, ring_x1 = XC[0] - 3.2, XC[1] + GROUP_W + 2.0
+ring_y0 = YC - 3.5
+n_side = int((clamp_top + 2.5 - ring_y0) / 5.0 + 0.999)
+ring_y1 = ring_y0 + 5.0 * n_side
+left_ring, _ = taps(ring_x0, ring_y0, 5.0 * n_side)
+right_ring, _ = taps(ring_x1, ring_y0, 5.0 * n_side)
+n_across = int((ring_x1 - ring_x0 - 1.0) / 5.0)
+bottom_ring, _ = taps(ring_x0 + 1.0, ring_y0, 5.0 * n_across, horizontal=True)
+top_ring, _ = taps(ring_x0 + 1.0, ring_y1 - 1.0, 5.0 * n_across, horizontal=True)
+
+# top-metal straps of the esd path
+vdd_spine = (XD + 11.86, esd["vdd"][0][0][1], 20.2, esd["vdd"][-1][0][3])
+vss_spine = (XC[1] + GROUP_W + 1.8, 0.0, XC[1] + GROUP_W + 7.8, clamp_top)
+vss_plate = (XD + 11.82, 0.0, vss_spine[2], ring_db[-1] + CELL_H)
+metal(6, vdd_spine)
+metal(6, vss_spine)
+# slotted, since a top metal wider than 30 um needs slits
+for y in range(0, int(vss_plate[3]), 18):
+    strip = (vss_plate[0], y, vss_plate[2], min(y + 16.0, vss_plate[3]))
+    metal(7, strip)
+    # on TopMetal1 the strips reach on to the cascode's ring and capacitors
+    metal(6, (strip[0], strip[1], 57.0 if y < 30 else 54.0, strip[3]))
+metal(7, (XC[0], vss_plate[3], vss_spine[2], clamp_top))
+for y in d_buses:
+    metal(6, (vdd_spine[0], y, XC[1] + GROUP_W, y + BUS))
+tv2 = {}
+for k, y in enumerate(s_buses):
+    height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
+    if k == len(s_buses) - 1:
+        y = clamp_top - BUS / 2
+    stripe = (XC[0], y, vss_spine[2], y + height)
+    metal(6, stripe)
+    tv2[y] = vias(6, (XC[0], y, vss_spine[0], y + height))
+tv2["spine"] = vias(6, (vss_spine[0] + 0.1, vss_plate[3] + 1.0, vss_spine[2], clamp_top - BUS / 2 - 1.0))
+# ring to vss under the spine
+# (clear of the gate line that leaves the clamp below it)
+tie = (right_ring[0], YC + 1.0, right_ring[2], right_ring[3])
+stack(tie, 1, 4)
+metal(5, (tie[0], tie[1], tie[2] + 1.2, tie[3]))
+vias(4, tie)
+vias(5, (tie[0], tie[1], tie[2] + 1.2, tie[3]))
+# diodevdd_4kv rings to the clamp ring
+for y in ring_dt:
+    metal(1, (XD + 14.0, y + 15.0, left_ring[0] + 0.5, y + 22.0))
+
+
+def resistor(name, x, y, horizontal=False):
+    """a kit rppd with its body from (x, y) up (or right); returns both Metal1 terminals, low end first"""
+    length = DEVICES[name]["l"]
+    cell = CELLS[name + "_rppd"]
+    if horizontal:
+        place(cell, x + length, y, rotation=1.5707963267948966)
+        return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+    place(cell, x, y)
+    return (x + 0.02, y - 0.43, x + 0.48, y - 0.13), (x + 0.02, y + length + 0.13, x + 0.48, y + length + 0.43)
+
+
+def capacitor(name, x, y):
+    """a kit cap_cmim at (x, y); returns the top plate (TopMetal1) and the bottom plate (Metal5)"""
+    device = DEVICES[name]
+    place(CELLS[name + "_cmim"], x, y)
+    w, l = device["w"], device["l"]
+    return (x + 0.55, y + 0.55, x + w - 0.55, y + l - 0.55), (x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
+
+
+def grow(box, d):
+    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
+
+
+# cascode pair and replica in a guard ring; the replica shares M1's row and M2's row
+XK, YK = 56.0, 6.0
+ring_k = (XK, YK, XK + 42.0, YK + 25.0)
+taps(XK, YK, 25.0)
+taps(XK + 41.0, YK, 25.0)
+taps(XK + 1.0, YK, 40.0, horizontal=True)
+taps(XK + 1.0, YK + 24.0, 40.0, horizontal=True)
+
+y1 = YK + 6.0
+x_mr1 = XK + 4.0
+# its gate pad stays short of MR2's source bus above
+mr1 = mos("MR1", x_mr1, y1, gate_pads=("left",), drain_bus=1.5, source_bus=1.5, pad_top=0.6)
+x_m1 = x_mr1 + mr1["width"] + 0.27
+m1 = mos("M1", x_m1, y1, gate_pads=("right",), drain_bus=1.5, source_bus=1.5)
+dummy_poly(x_mr1 - 0.2, y1, DEVICES["M1"]["wf"])
+dummy_poly(x_mr1 + mr1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
+dummy_poly(x_m1 + m1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
+
+# M2 sits on M1's drain bus: its source bus is that bus on Metal1
+y2 = m1["d"][3] + 0.6
+mr2 = mos("MR2", x_mr1, y2, gate_pads=("right",), drain_bus=1.5, source_bus=m1["d"][3] - m1["d"][1])
+x_m2 = x_m1 + (m1["width"] - 0.3 - PITCH * DEVICES["M2"]["ng"]) / 2
+m2 = mos("M2", x_m2, y2, gate_pads=("left",), drain_bus=1.5, source_bus=m1["d"][3] - m1["d"][1])
+vias(1, (m2["s"][0], m2["s"][1], m2["s"][2], m2["s"][3]))
+vias(1, (mr2["s"][0], mr2["s"][1], mr2["s"][2], mr2["s"][3]))
+
+# vg2: the replica's gate and M2's gate joined on Metal1
+vg2_block = (mr2["g"]["right"][0] + 0.45, mr2["g"]["right"][1], m2["g"]["left"][0] + 0.5, m2["g"]["left"][3])
+metal(1, vg2_block)
+vg2_tap = (x_mr1 + 3.0, vg2_block[1] + 0.1, x_mr1 + 6.0, vg2_block[3] - 0.1)
+stack(vg2_tap, 1, 3)
+vg2_column = (vg2_tap[0] + 0.5, vg2_tap[1], vg2_tap[2] + 0.5, 47.0)
+metal(3, vg2_column)
+
+# replica source to the ring
+metal(1, (XK + 1.0, mr1["s"][1], mr1["s"][2], mr1["s"][3]))
+# ring to the vss strips on TopMetal1
+tie_k = (XK, YK + 3.0, XK + 1.0, YK + 15.0)
+stack(tie_k, 1, 4)
+metal(5, (XK - 6.0, tie_k[1], XK + 1.0, tie_k[3]))
+vias(4, tie_k)
+vias(5, (XK - 6.0, tie_k[1], XK + 1.0, 16.0))
+
+# RB below the ring, Rv1 left of it
+rb_low, rb_high = resistor("RB", mr1["g"]["left"][0] + 0.75, 2.0, horizontal=True)
+rv1_low, rv1_high = resistor("Rv1", XK - 3.0, YK + 2.0)
+vg1_column = (mr1["g"]["left"][0] + 0.05, rb_low[1] - 0.1, mr1["g"]["left"][0] + 0.9, mr1["g"]["left"][3])
+metal(2, vg1_column)
+vias(1, (vg1_column[0], mr1["g"]["left"][1], vg1_column[2], mr1["g"]["left"][3]))
+stack(grow(rb_low, 0.06), 1, 2)
+stack(grow(rv1_low, 0.1), 1, 2)
+metal(2, (rv1_low[0] - 0.1, rv1_low[1] - 0.1, vg1_column[2], rv1_low[3] + 0.3))
+# iref: Rv1's top to the replica's drain bus
+stack(grow(rv1_high, 0.1), 1, 2)
+iref_column = (rv1_high[0] - 0.1, rv1_high[1] - 0.1, rv1_high[2] + 0.1, mr2["d"][3] - 0.2)
+metal(2, iref_column)
+metal(2, (iref_column[0], mr2["d"][1] + 0.3, mr2["d"][2], mr2["d"][3] - 0.2))
+
+# g1: M1's gate pad, RB's far end and Cdc's bottom plate on Metal5
+g1_tap = (m1["g"]["right"][2] - 1.0, m1["g"]["right"][1], m1["g"]["right"][2], m1["g"]["right"][3])
+stack(g1_tap, 1, 5)
+cdc_top, cdc_bottom = capacitor("Cdc", XK + 45.0, YK)
+g1_strap = (g1_tap[0], g1_tap[1], cdc_bottom[0] + 1.0, g1_tap[3])
+metal(5, g1_strap)
+stack(grow(rb_high, 0.06), 1, 5)
+metal(5, (rb_high[0] - 0.06, rb_high[1] - 0.06, cdc_bottom[0] + 1.0, cdc_bottom[1] + 1.0))
+
+# Cout above M2's drain, Cg2 and Cf side by side on one vss plate
+cout_top, cout_bottom = capacitor("Cout", x_m2 + 13.8, ring_k[3] + 2.5)
+d_riser = (cout_top[0], m2["d"][1], cout_top[0] + 2.0, cout_bottom[1] - 1.0)
+metal(2, d_riser)
+d_tap = (cout_top[0], d_riser[3] - 2.0, cout_top[0] + 4.0, d_riser[3])
+stack(d_tap, 2, 6)
+metal(6, (d_tap[0], d_tap[1], d_tap[2], cout_top[1] + 1.0))
+rfout_tab = (cout_bottom[2] - 0.5, cout_bottom[1] + 2.5, cout_bottom[2] + 2.6, cout_bottom[1] + 6.5)
+metal(5, rfout_tab)
+
+cg2_top, cg2_bottom = capacitor("Cg2", XK, 48.0)
+cf_top, cf_bottom = capacitor("Cf", XK + 42.0, 48.0)
+metal(5, (cg2_bottom[2] - 1.0, cf_bottom[1], cf_bottom[0] + 1.0, cf_bottom[3]))
+metal(6, (cg2_top[2] - 1.0, cf_top[1] + 2.0, cf_top[0] + 1.0, cf_top[1] + 8.0))
+vg2_top = (vg2_column[0], vg2_column[3] - 3.0, vg2_column[2], vg2_column[3] - 0.4)
+stack(vg2_top, 3, 6)
+metal(6, (vg2_top[0], vg2_top[1], vg2_top[2], cg2_top[1] + 1.0))
+vss_tab_k = (XK - 6.0, 56.0, cg2_bottom[0] + 0.5, 68.0)
+metal(5, vss_tab_k)
+vias(5, (XK - 6.0, 56.0, XK - 2.5, 68.0))
+
+# Rt from vddc to vg2, Rb from vg2 down to vss at the right edge
+rt_low, rt_high = resistor("Rt", XK + 2.0, ring_k[3] + 4.0)
+stack(grow(rt_low, 0.1), 1, 3)
+metal(3, (rt_low[0] - 0.1, rt_low[1] - 0.1, vg2_column[0] + 0.5, rt_low[3] + 0.3))
+stack(grow(rt_high, 0.1), 1, 2)
+vddc_pad = (rt_high[0] - 0.9, rt_high[1] - 0.1, rt_high[2] + 0.9, rt_high[3] + 1.6)
+metal(2, vddc_pad)
+
+X_RB = 152.0
+rb2_low, rb2_high = resistor("Rb", X_RB, 30.0)
+vg2_route_y = (m2["d"][3] + 1.0, m2["d"][3] + 1.8)
+metal(4, (vg2_column[0], vg2_route_y[0], X_RB + 0.6, vg2_route_y[1]))
+vias(3, (vg2_column[0], vg2_route_y[0], vg2_column[2], vg2_route_y[1]))
+stack(grow(rb2_low, 0.1), 1, 4)
+metal(4, (rb2_low[0] - 0.1, vg2_route_y[0], rb2_low[2] + 0.1, rb2_low[3] + 0.1))
+
+# clamp driver and hold timer, right of the clamp
+YP = 100.0
+vss_rail_p = (vss_spine[0], YP - 8.0, X_RB + 3.0, YP - 4.0)
+metal(6, vss_rail_p)
+vdd_rail = (vdd_spine[0], 254.0, X_RB + 3.0, 260.0)
+vdd_drop = (50.0, YP - 2.0, 55.0, vdd_rail[3])
+metal(6, vdd_rail)
+metal(6, vdd_drop)
+
+mp = mos("MP", 58.0, YP, gate_pads=("left", "right"))
+mn = mos("MN", 72.0, YP, gate_pads=("left",))
+mk = mos("MK", 78.0, YP, gate_pads=("left",))
+mr = mos("MR", 84.0, YP, gate_pads=("right",))
+ntap_x = mp["s"][2] + 1.6
+place(CELLS["ntap_unit"], ntap_x, YP)
+rect(NWELL, 58.0 - 0.31, YP - 0.31, ntap_x + 1.24, YP + 5.31)
+metal(1, (ntap_x, mp["s"][1], ntap_x + 1.0, YP + 4.9))
+metal(1, (50.5, mp["s"][1], ntap_x + 1.0, mp["s"][3]))
+stack((50.5, mp["s"][1], 54.5, mp["s"][3]), 1, 6)
+ptap_x = mr["s"][2] + 2.2
+place(CELLS["tap_unit"], ptap_x, YP)
+metal(1, (mr["s"][0], mr["s"][1], ptap_x + 1.0, mr["s"][3]))
+metal(1, (ptap_x, mr["s"][1], ptap_x + 1.0, YP + 4.9))
+for device in (mn, mr):
+    x0, x1 = device["s"][0], device["s"][2]
+    if x1 - x0 < 1.8:
+        x0, x1 = (x0 + x1) / 2 - 0.9, (x0 + x1) / 2 + 0.9
+    metal(1, (x0, vss_rail_p[1] + 1.0, x1, device["s"][3]))
+    stack((x0, vss_rail_p[1] + 1.0, x1, vss_rail_p[3]), 1, 6)
+
+# gc: the clamp's gate line up to the inverter's drains and the keeper's gate
+gc_column = (55.2, YC - 1.5, 56.2, YP + 8.0)
+metal(3, gc_column)
+vias(2, (gc_column[0], YC - 1.5, gc_column[2], YC - 0.5))
+gc_line = (gc_column[0], YP + 6.8, mk["g"]["left"][0] + 0.8, YP + 8.0)
+metal(2, gc_line)
+vias(2, (gc_column[0], gc_line[1], gc_column[2], gc_line[3]))
+metal(2, (mk["g"]["left"][0] - 0.4, mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, gc_line[3]))
+vias(1, (mk["g"]["left"][0], mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, mk["g"]["left"][3]))
+
+# cx: inverter input, keeper drain, R1 and C1
+metal(1, (mp["g"]["right"][0], mp["g"]["right"][1], mn["g"]["left"][2], mp["g"]["right"][3]))
+cx_tap = (mp["g"]["left"][0] + 0.05, mp["g"]["left"][1], mp["g"]["left"][0] + 0.9, mp["g"]["left"][3])
+stack(cx_tap, 1, 3)
+cx_y = (YP + 8.6, YP + 9.4)
+metal(3, (cx_tap[0], cx_tap[1], cx_tap[2], cx_y[1]))
+stack((mk["d"][0], mk["d"][1], mk["d"][2], mk["d"][3]), 2, 3)
+metal(3, (mk["d"][0], mk["d"][1], mk["d"][2], cx_y[1]))
+X_R1 = 90.0
+r1_low, r1_high = resistor("R1", X_R1, 190.0)
+cx_column = (X_R1 - 0.1, cx_y[0], X_R1 + 0.6, r1_low[3] + 0.1)
+metal(3, (cx_tap[0], cx_y[0], cx_column[2], cx_y[1]))
+metal(3, cx_column)
+stack(grow(r1_low, 0.1), 1, 3)
+c1_top, c1_bottom = capacitor("C1", 96.0, YP + 12.0)
+cx_c1 = (X_R1 - 0.4, c1_top[1] + 8.0, X_R1 + 2.0, c1_top[1] + 12.0)
+stack(cx_c1, 3, 6)
+metal(6, (cx_c1[0], cx_c1[1], c1_top[0] + 1.0, cx_c1[3]))
+c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1] + 1.0, c1_bottom[0] + 14.0, c1_bottom[1] + 0.5)
+metal(5, c1_vss)
+vias(5, (c1_vss[0], vss_rail_p[1], c1_vss[2], vss_rail_p[3]))
+r1_vdd = (X_R1 - 0.5, r1_high[1] - 0.1, X_R1 + 1.5, vdd_rail[1] + 0.5)
+metal(1, (r1_high[0] - 0.1, r1_high[1] - 0.1, r1_high[2] + 0.1, r1_high[3] + 0.1))
+stack((r1_vdd[0], r1_high[1] - 0.1, r1_vdd[2], r1_high[3] + 2.0), 1, 5, skip_low_metal=False)
+metal(6, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, vdd_rail[1] + 0.5))
+vias(5, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, r1_high[3] + 2.0))
+
+# k: keeper to release
+k_tap = (mk["s"][0], mk["s"][1], mk["s"][2], mk["s"][3])
+stack(k_tap, 1, 3)
+metal(3, (mk["s"][0], mk["s"][1], mr["d"][2], mk["s"][1] + 0.8))
+metal(3, (mr["d"][0], mk["s"][1], mr["d"][2], mr["d"][3]))
+vias(2, mr["d"])
+
+# y: hold timer C2 and R2, and the release gate
+c2_top, c2_bottom = capacitor("C2", 96.0, 200.0)
+metal(6, (c2_top[0] + 4.0, c2_top[3] - 1.0, c2_top[2] - 4.0, vdd_rail[1] + 0.5))
+y_tap = (mr["g"]["right"][2] - 0.8, mr["g"]["right"][1], mr["g"]["right"][2], mr["g"]["right"][3])
+stack(y_tap, 1, 4)
+y_column = (92.5, y_tap[1], 93.5, c2_bottom[1] + 9.0)
+metal(4, (y_tap[0], y_tap[1], y_column[2], y_tap[3]))
+metal(4, y_column)
+y_tab = (y_column[0], c2_bottom[1] + 5.0, c2_bottom[0] + 1.0, c2_bottom[1] + 9.0)
+metal(5, y_tab)
+vias(4, (y_column[0], y_tab[1], y_column[2], y_tab[3]))
+X_R2 = 146.0
+r2_low, r2_high = resistor("R2", X_R2, 46.0)
+stack(grow(r2_high, 0.1), 1, 5)
+metal(5, (c2_bottom[2] - 1.0, r2_high[1] - 2.5, r2_high[2] + 0.1, r2_high[3] + 0.1))
+r2_vss = (X_R2 - 1.0, r2_low[1] - 0.1, X_R2 + 1.5, r2_low[3] + 2.0)
+metal(1, (r2_low[0] - 0.1, r2_low[1] - 0.1, r2_low[2] + 0.1, r2_low[3] + 0.1))
+stack((r2_vss[0], r2_low[1] - 2.5, r2_vss[2], r2_low[1] - 0.1), 1, 6)
+metal(1, (r2_low[0] - 0.1, r2_low[1] - 2.5, r2_low[2] + 0.1, r2_low[3] + 0.1))
+metal(6, (140.5, r2_low[1] - 2.5, X_R2 + 1.5, vss_rail_p[3]))
+# Rb's far end to vss
+rb_vss = (X_RB - 1.0, rb2_high[1] - 0.1, X_RB + 1.5, rb2_high[3] + 2.0)
+metal(1, (rb2_high[0] - 0.1, rb2_high[1] - 0.1, rb2_high[2] + 0.1, rb_vss[3]))
+stack((rb_vss[0], rb2_high[3] + 0.1, rb_vss[2], rb_vss[3]), 1, 6)
+metal(6, (rb_vss[0] - 1.5, vss_rail_p[1], rb_vss[2] + 1.5, rb_vss[3]))
+
+# ports, each label on a pin shape; the esd nets are labelled at the diodes' end of their straps
+middle = len(esd["pad"]) // 2 + 1
+label(6, "rfin", esd["pad"][middle][0])
+label(6, "vdd", esd["vdd"][len(esd["vdd"]) // 2][0])
+label(7, "vss", esd["vss"][0][0])
+label(6, "g", grow(cdc_top, -10.0))
+label(1, "s", m1["s"])
+label(2, "d", m2["d"])
+label(5, "rfout", rfout_tab)
+label(2, "vddc", vddc_pad)
+label(2, "iref", iref_column)
+label(5, "g1", (g1_strap[0] + 1.5, g1_strap[1], g1_strap[0] + 4.5, g1_strap[3]))
+label(2, "gc", (50.0, YC - 1.5, 54.0, YC - 0.5))
+label(2, "vg1", (vg1_column[0], vg1_column[1] + 1.0, vg1_column[2], vg1_column[1] + 3.0))
+label(3, "vg2", (vg2_column[0], vg2_column[1] + 8.0, vg2_column[2], vg2_column[1] + 11.0))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+library.write_gds(OUT)
