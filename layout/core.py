@@ -215,6 +215,7 @@ def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, 
     d_bus = box(0, wf + 0.8, width, wf + 0.8 + drain_bus)
     metal(1, s_bus)
     metal(2, d_bus)
+    drain_vias = 0
     for i in range(ng + 1):
         xc = 0.15 + PITCH * i
         if i % 2 == 0:
@@ -223,8 +224,8 @@ def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, 
             strip = box(xc - 0.13, 0.05, xc + 0.13, wf - 0.05)
             rect(METAL[1], *strip)
             rect(METAL[2], *box(xc - 0.15, 0.05, xc + 0.15, wf + 0.8))
-            vias(1, strip)
-    return {"g": pads, "s": s_bus, "d": d_bus, "width": width, "wf": wf, "ng": ng}
+            drain_vias += vias(1, strip)
+    return {"g": pads, "s": s_bus, "d": d_bus, "width": width, "wf": wf, "ng": ng, "drain_vias": drain_vias}
 
 
 def dummy_poly(x, y, wf):
@@ -252,6 +253,7 @@ def taps(x, y, length, horizontal=False, cell="tap_unit"):
 CELL_H, GAP = 37.05, 2.0
 XD = 2.5
 PAD_PIN = {"diodevdd_4kv": (-2.3, 7.735, 1.305, 29.295), "diodevss_4kv": (-2.31, 7.66, 1.295, 29.22)}
+VDD_FINGERS = [(3.715, 6.315), (12.715, 15.315), (21.715, 24.315), (30.715, 33.315)]
 RAIL_PIN = {"diodevdd_4kv": (11.86, 3.715, 15.505, 33.315), "diodevss_4kv": (11.82, 3.72, 15.46, 33.33)}
 diodes = [("DB", k) for k in range(DEVICES["DB"]["count"])] + [("DT", k) for k in range(DEVICES["DT"]["count"])]
 esd = {"pad": [], "vdd": [], "vss": [], "ring": []}
@@ -264,7 +266,16 @@ for index, (kind, k) in enumerate(diodes):
     pad = (XD + pad[0], y + pad[1], XD + pad[2], y + pad[3])
     rail = (XD + rail[0], y + rail[1], XD + rail[2], y + rail[3])
     esd["pad"].append((pad, stack(pad, 2, 7)))
-    esd["vdd" if kind == "DT" else "vss"].append((rail, stack(rail, 2, 6 if kind == "DT" else 7)))
+    counts = stack(rail, 2, 6 if kind == "DT" else 7)
+    if kind == "DT":
+        # the vdd comb's fingers carry Via2 to Via4 as well
+        for y0, y1 in VDD_FINGERS:
+            finger = (XD + 1.955, y + y0, XD + 11.86, y + y1)
+            for level in (3, 4, 5):
+                metal(level, finger)
+            for level in (2, 3, 4):
+                counts[level] += vias(level, finger)
+    esd["vdd" if kind == "DT" else "vss"].append((rail, counts))
     esd["ring"].append((kind, y))
 
 # the diodevss_4kv rings (vdd) joined, the top one to the first D_T's vdd comb on Metal2
@@ -282,7 +293,9 @@ for y in ring_dt[:-1]:
 
 # pad bar on both top metals
 pads = [box for box, _ in esd["pad"]]
-rfin_bar = (pads[0][0], pads[0][1], pads[0][2], pads[-1][3])
+# widened towards the pad edge, since the bar spreads the pad current over five D_T
+RFIN_BAR_W = 12.0
+rfin_bar = (pads[0][2] - RFIN_BAR_W, pads[0][1], pads[0][2], pads[-1][3])
 metal(6, rfin_bar)
 metal(7, rfin_bar)
 
@@ -292,7 +305,7 @@ groups = mc["ng"] // mc["group"]
 rows = groups // 2
 WF_MC = mc["wf"]
 GROUP_W = 0.3 + PITCH * mc["group"]
-BUS = 4.0
+BUS = 5.0
 XC = [22.0, 22.0 + GROUP_W + 2.0]
 PAIR = 2 * (WF_MC + 1.4) + 2 * BUS
 YC = ring_dt[0] + 4.0
@@ -359,7 +372,10 @@ for y in range(0, int(vss_plate[3]), 18):
     metal(7, strip)
     # on TopMetal1 the strips reach on to the cascode's ring and capacitors
     metal(6, (strip[0], strip[1], 57.0 if y < 30 else 54.0, strip[3]))
-metal(7, (XC[0], vss_plate[3], vss_spine[2], clamp_top))
+# over the clamp TopMetal2 is two vss strips with a slot between them, each under 30 um
+VSS_TM2 = [(vdd_spine[0], 32.0), (34.0, 54.0)]
+for x0, x1 in VSS_TM2:
+    metal(7, (x0, vss_plate[3] - 2.0, x1, clamp_top))
 for y in d_buses:
     metal(6, (vdd_spine[0], y, XC[1] + GROUP_W, y + BUS))
 tv2 = {}
@@ -369,11 +385,11 @@ for k, y in enumerate(s_buses):
         y = clamp_top - BUS / 2
     stripe = (XC[0], y, vss_spine[2], y + height)
     metal(6, stripe)
-    tv2[y] = vias(6, (XC[0], y, vss_spine[0], y + height))
-tv2["spine"] = vias(6, (vss_spine[0] + 0.1, vss_plate[3] + 1.0, vss_spine[2], clamp_top - BUS / 2 - 1.0))
+    tv2[y] = sum(vias(6, (max(XC[0], x0), y, min(vss_spine[0], x1), y + height)) for x0, x1 in VSS_TM2)
+tv2["spine"] = vias(6, (vss_spine[0] + 0.1, vss_plate[3] + 1.0, min(vss_spine[2], VSS_TM2[1][1]), clamp_top - BUS / 2 - 1.0))
 # ring to vss under the spine
 # (clear of the gate line that leaves the clamp below it)
-tie = (right_ring[0], YC + 1.0, right_ring[2], right_ring[3])
+tie = (right_ring[0], YC + 1.0, right_ring[2], clamp_top - 1.0)
 stack(tie, 1, 4)
 metal(5, (tie[0], tie[1], tie[2] + 1.2, tie[3]))
 vias(4, tie)
@@ -514,7 +530,7 @@ metal(4, (rb2_low[0] - 0.1, vg2_route_y[0], rb2_low[2] + 0.1, rb2_low[3] + 0.1))
 YP = 100.0
 vss_rail_p = (vss_spine[0], YP - 8.0, X_RB + 3.0, YP - 4.0)
 metal(6, vss_rail_p)
-vdd_rail = (vdd_spine[0], 254.0, X_RB + 3.0, 260.0)
+vdd_rail = (vdd_spine[0], clamp_top + 2.0, X_RB + 3.0, clamp_top + 8.0)
 vdd_drop = (50.0, YP - 2.0, 55.0, vdd_rail[3])
 metal(6, vdd_rail)
 metal(6, vdd_drop)
@@ -586,7 +602,7 @@ vias(2, mr["d"])
 
 # y: hold timer C2 and R2, and the release gate
 c2_top, c2_bottom = capacitor("C2", 96.0, 200.0)
-metal(6, (c2_top[0] + 4.0, c2_top[3] - 1.0, c2_top[2] - 4.0, vdd_rail[1] + 0.5))
+metal(6, (c2_top[0] + 8.0, c2_top[3] - 1.0, c2_top[2] - 8.0, vdd_rail[1] + 0.5))
 y_tap = (mr["g"]["right"][2] - 0.8, mr["g"]["right"][1], mr["g"]["right"][2], mr["g"]["right"][3])
 stack(y_tap, 1, 4)
 y_column = (92.5, y_tap[1], 93.5, c2_bottom[1] + 9.0)
@@ -610,11 +626,75 @@ metal(1, (rb2_high[0] - 0.1, rb2_high[1] - 0.1, rb2_high[2] + 0.1, rb_vss[3]))
 stack((rb_vss[0], rb2_high[3] + 0.1, rb_vss[2], rb_vss[3]), 1, 6)
 metal(6, (rb_vss[0] - 1.5, vss_rail_p[1], rb_vss[2] + 1.5, rb_vss[3]))
 
+# esd path resistance from the drawn geometry (sheet and via values as kpex uses them)
+SHEET = {6: 0.018, 7: 0.011}
+CUT = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+
+def parallel(resistances):
+    return 1.0 / sum(1.0 / r for r in resistances)
+
+
+def stack_resistance(counts, levels):
+    return sum(CUT[level] / counts[level] for level in levels)
+
+
+def strap(resistance_per_um, sources, sinks, y0, y1, step=0.05):
+    """power-equivalent resistance of a strap along y that carries current from sources to sinks
+    (positions and shares of the whole current)"""
+    total, y = 0.0, y0
+    while y < y1:
+        current = sum(share for at, share in sources if at < y) - sum(share for at, share in sinks if at < y)
+        total += resistance_per_um(y) * current * current * step
+        y += step
+    return total
+
+
+def centre(box):
+    return (box[1] + box[3]) / 2
+
+
+n_dt = DEVICES["DT"]["count"]
+middle = len(esd["pad"]) - n_dt + n_dt // 2
+dt_pads = esd["pad"][len(esd["pad"]) - n_dt:]
+bar_r = 1.0 / (RFIN_BAR_W / SHEET[6] + RFIN_BAR_W / SHEET[7])
+stripe_w = BUS
+d_share = 1.0 / len(d_buses)
+s_centres = []
+for k, y in enumerate(s_buses):
+    end = k in (0, len(s_buses) - 1)
+    y = clamp_top - BUS / 2 if k == len(s_buses) - 1 else y
+    s_centres.append((y + (BUS / 4 if end else BUS / 2), (1.0 if end else 2.0) / rows))
+plate_fill = 16.0 / 18.0
+clamp_plate_r = 1.0 / (sum(x1 - x0 for x0, x1 in VSS_TM2) / SHEET[7] + (vss_spine[2] - vss_spine[0]) / SHEET[6])
+low_plate_r = 1.0 / ((vss_plate[2] - vss_plate[0]) * plate_fill * (1 / SHEET[6] + 1 / SHEET[7]))
+vss_label_y = centre(esd["vss"][-1][0])
+collect = XC[1] + GROUP_W - XC[0]
+ESD_PATH = [
+    ("pad bar to the five D_T (TopMetal1 and 2)",
+     strap(lambda y: bar_r, [(centre(esd["pad"][middle][0]), 1.0)], [(centre(b), 1.0 / n_dt) for b, _ in dt_pads], 0, 300)),
+    ("D_T pad stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in dt_pads])),
+    ("D_T vdd stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in esd["vdd"]])),
+    ("vdd spine along the D_T (TopMetal1)",
+     strap(lambda y: SHEET[6] / (vdd_spine[2] - vdd_spine[0]), [(centre(b), 1.0 / n_dt) for b, _ in esd["vdd"]],
+           [(y + BUS / 2, d_share) for y in d_buses], 0, 300)),
+    ("vdd stripes over the clamp (TopMetal1)", SHEET[6] / stripe_w * (XC[0] - vdd_spine[2] + collect / 3) / len(d_buses)),
+    ("clamp drain stacks (TopVia1 to Via2)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in d_boxes])),
+    ("clamp drain Via1", CUT[1] / sum(g["drain_vias"] for g in mc_groups)),
+    ("clamp source stacks (Via1 to TopVia1)", parallel([stack_resistance(c, (1, 2, 3, 4, 5)) for _, c in s_boxes])),
+    ("source stripes to TopMetal2 (TopVia2)", CUT[6] / sum(n for key, n in tv2.items() if key != "spine")),
+    ("vss return to the label at D_B (TopMetal1 and 2)",
+     strap(lambda y: clamp_plate_r if y > vss_plate[3] else low_plate_r, s_centres, [(vss_label_y, 1.0)], 0, 300)),
+]
+if __name__ == "__main__" and "--resistance" in sys.argv:
+    for name, value in ESD_PATH:
+        print(f"{name:52s} {1000 * value:7.1f} mohm")
+    print(f"{'esd path in all':52s} {1000 * sum(v for _, v in ESD_PATH):7.1f} mohm")
+
 # ports, each label on a pin shape; the esd nets are labelled at the diodes' end of their straps
-middle = len(esd["pad"]) // 2 + 1
 label(6, "rfin", esd["pad"][middle][0])
 label(6, "vdd", esd["vdd"][len(esd["vdd"]) // 2][0])
-label(7, "vss", esd["vss"][0][0])
+label(7, "vss", esd["vss"][-1][0])
 label(6, "g", grow(cdc_top, -10.0))
 label(1, "s", m1["s"])
 label(2, "d", m2["d"])
