@@ -656,40 +656,7 @@ def centre(box):
 
 n_dt = DEVICES["DT"]["count"]
 middle = len(esd["pad"]) - n_dt + n_dt // 2
-dt_pads = esd["pad"][len(esd["pad"]) - n_dt:]
-bar_r = 1.0 / (RFIN_BAR_W / SHEET[6] + RFIN_BAR_W / SHEET[7])
-stripe_w = BUS
-d_share = 1.0 / len(d_buses)
-s_centres = []
-for k, y in enumerate(s_buses):
-    end = k in (0, len(s_buses) - 1)
-    y = clamp_top - BUS / 2 if k == len(s_buses) - 1 else y
-    s_centres.append((y + (BUS / 4 if end else BUS / 2), (1.0 if end else 2.0) / rows))
-plate_fill = 16.0 / 18.0
-clamp_plate_r = 1.0 / (sum(x1 - x0 for x0, x1 in VSS_TM2) / SHEET[7] + (vss_spine[2] - vss_spine[0]) / SHEET[6])
-low_plate_r = 1.0 / ((vss_plate[2] - vss_plate[0]) * plate_fill * (1 / SHEET[6] + 1 / SHEET[7]))
-vss_label_y = centre(esd["vss"][-1][0])
-collect = XC[1] + GROUP_W - XC[0]
-ESD_PATH = [
-    ("pad bar to the five D_T (TopMetal1 and 2)",
-     strap(lambda y: bar_r, [(centre(esd["pad"][middle][0]), 1.0)], [(centre(b), 1.0 / n_dt) for b, _ in dt_pads], 0, 300)),
-    ("D_T pad stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in dt_pads])),
-    ("D_T vdd stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in esd["vdd"]])),
-    ("vdd spine along the D_T (TopMetal1)",
-     strap(lambda y: SHEET[6] / (vdd_spine[2] - vdd_spine[0]), [(centre(b), 1.0 / n_dt) for b, _ in esd["vdd"]],
-           [(y + BUS / 2, d_share) for y in d_buses], 0, 300)),
-    ("vdd stripes over the clamp (TopMetal1)", SHEET[6] / stripe_w * (XC[0] - vdd_spine[2] + collect / 3) / len(d_buses)),
-    ("clamp drain stacks (TopVia1 to Via2)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in d_boxes])),
-    ("clamp drain Via1", CUT[1] / sum(g["drain_vias"] for g in mc_groups)),
-    ("clamp source stacks (Via1 to TopVia1)", parallel([stack_resistance(c, (1, 2, 3, 4, 5)) for _, c in s_boxes])),
-    ("source stripes to TopMetal2 (TopVia2)", CUT[6] / sum(n for key, n in tv2.items() if key != "spine")),
-    ("vss return to the label at D_B (TopMetal1 and 2)",
-     strap(lambda y: clamp_plate_r if y > vss_plate[3] else low_plate_r, s_centres, [(vss_label_y, 1.0)], 0, 300)),
-]
-if __name__ == "__main__" and "--resistance" in sys.argv:
-    for name, value in ESD_PATH:
-        print(f"{name:52s} {1000 * value:7.1f} mohm")
-    print(f"{'esd path in all':52s} {1000 * sum(v for _, v in ESD_PATH):7.1f} mohm")
+
 
 # ports, each label on a pin shape; the esd nets are labelled at the diodes' end of their straps
 label(6, "rfin", esd["pad"][middle][0])
@@ -708,3 +675,43 @@ label(3, "vg2", (vg2_column[0], vg2_column[1] + 8.0, vg2_column[2], vg2_column[1
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 library.write_gds(OUT)
+
+
+def esd_path():
+    dt_pads = esd["pad"][len(esd["pad"]) - n_dt:]
+    bar_r = 1.0 / (RFIN_BAR_W / SHEET[6] + RFIN_BAR_W / SHEET[7])
+    stripe_w = BUS
+    d_share = 1.0 / len(d_buses)
+    s_centres = []
+    for k, y in enumerate(s_buses):
+        end = k in (0, len(s_buses) - 1)
+        y = clamp_top - BUS / 2 if k == len(s_buses) - 1 else y
+        s_centres.append((y + (BUS / 4 if end else BUS / 2), (1.0 if end else 2.0) / rows))
+    plate_fill = 16.0 / 18.0
+    clamp_plate_r = 1.0 / (sum(x1 - x0 for x0, x1 in VSS_TM2) / SHEET[7] + (vss_spine[2] - vss_spine[0]) / SHEET[6])
+    low_plate_r = 1.0 / ((vss_plate[2] - vss_plate[0]) * plate_fill * (1 / SHEET[6] + 1 / SHEET[7]))
+    vss_label_y = centre(esd["vss"][-1][0])
+    collect = XC[1] + GROUP_W - XC[0]
+    return [
+        ("pad bar to the five D_T (TopMetal1 and 2)",
+         strap(lambda y: bar_r, [(centre(esd["pad"][middle][0]), 1.0)], [(centre(b), 1.0 / n_dt) for b, _ in dt_pads], 0, 300)),
+        ("D_T pad stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in dt_pads])),
+        ("D_T vdd stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in esd["vdd"]])),
+        ("vdd spine along the D_T (TopMetal1)",
+         strap(lambda y: SHEET[6] / (vdd_spine[2] - vdd_spine[0]), [(centre(b), 1.0 / n_dt) for b, _ in esd["vdd"]],
+               [(y + BUS / 2, d_share) for y in d_buses], 0, 300)),
+        ("vdd stripes over the clamp (TopMetal1)", SHEET[6] / stripe_w * (XC[0] - vdd_spine[2] + collect / 3) / len(d_buses)),
+        ("clamp drain stacks (TopVia1 to Via2)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in d_boxes])),
+        ("clamp drain Via1", CUT[1] / sum(g["drain_vias"] for g in mc_groups)),
+        ("clamp source stacks (Via1 to TopVia1)", parallel([stack_resistance(c, (1, 2, 3, 4, 5)) for _, c in s_boxes])),
+        ("source stripes to TopMetal2 (TopVia2)", CUT[6] / sum(n for key, n in tv2.items() if key != "spine")),
+        ("vss return to the label at D_B (TopMetal1 and 2)",
+         strap(lambda y: clamp_plate_r if y > vss_plate[3] else low_plate_r, s_centres, [(vss_label_y, 1.0)], 0, 300)),
+    ]
+
+
+if "--resistance" in sys.argv:
+    path = esd_path()
+    for name, value in path:
+        print(f"{name:52s} {1000 * value:7.1f} mohm")
+    print(f"{'esd path in all':52s} {1000 * sum(v for _, v in path):7.1f} mohm")
