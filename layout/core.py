@@ -446,7 +446,7 @@ mr2 = mos("MR2", x_mr1, y2, gate_pads=("right",), drain_bus=1.5, source_bus=m1["
 x_m2 = x_m1 + (m1["width"] - 0.3 - PITCH * DEVICES["M2"]["ng"]) / 2
 m2 = mos("M2", x_m2, y2, gate_pads=("left",), drain_bus=1.5, source_bus=m1["d"][3] - m1["d"][1])
 vias(1, (m2["s"][0], m2["s"][1], m2["s"][2], m2["s"][3]))
-vias(1, (mr2["s"][0], mr2["s"][1], mr2["s"][2], mr2["s"][3]))
+vias(1, (mr2["s"][0], mr2["s"][1], min(mr2["s"][2], mr1["d"][2]), mr2["s"][3]))
 
 # vg2: the replica's gate and M2's gate joined on Metal1
 vg2_block = (mr2["g"]["right"][0] + 0.45, mr2["g"]["right"][1], m2["g"]["left"][0] + 0.5, m2["g"]["left"][3])
