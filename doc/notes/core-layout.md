@@ -1,0 +1,113 @@
+# Drawn core: layout and ESD path resistance
+
+`layout/core.py` draws the cell `core` of `circuit/core.sp` and writes `build/gds/core.gds`.
+Every device is the kit's: the MOS, rppd, cap_cmim, ptap1 and ntap1 PCells are made one a call by
+`layout/kit_cells.py` (run under a Python that has klayout, `$PYTHON_EXE` by default), and
+diodevdd_4kv and diodevss_4kv are the fixed cells of `sg13g2_pr.gds`. The script places them and
+joins them with rectangles and via arrays of its own. The size and count of every device are in
+the table `DEVICES` at the top of the script, so a resized device is one edit there.
+
+From the project's root, with the venv on PATH and PDK_ROOT set:
+
+    python3 layout/core.py                 # build/gds/core.gds, about 1.3 s from scratch
+    python3 layout/core.py --resistance    # the same, and the ESD path resistance below
+    $PYTHON_EXE doc/plots/layout_png.py    # doc/img/core_layout.png
+
+![core layout](../img/core_layout.png)
+
+## Floorplan
+
+The cell is 163.2 um wide and 272.5 um high (x from -8.2 to 155.0 um, y from 0 to 272.5 um;
+signoff's area figure is 44,473 um²). The pad edge is on the left.
+
+| block | place (um) | contents |
+|---|---|---|
+| pad bar | x -8.2 to 3.8, y 7.7 to 263.6 | rfin on TopMetal1 and TopMetal2, 12 um wide, over the pad stacks of all seven diodes |
+| ESD column | x 2.5 to 16.8 | D_B (2 x diodevss_4kv) at y 0 to 76, D_T (5 x diodevdd_4kv) at y 78 to 271, 2 um apart |
+| clamp MC | x 22 to 40, y 82 to 264.5 | 32 groups of 15 fingers in two columns and 16 rows, mirrored in pairs so that rows share 5 um drain and source buses; ptap ring around it |
+| vdd straps | x 14.4 to 20.2 | TopMetal1 spine over the D_T's vdd stacks, with a TopMetal1 stripe over every drain bus; a rail at y 266.5 to 272.5 and a drop at x 50 to 55 feed the clamp's driver |
+| vss straps | x 14.4 to 54 | TopMetal1 stripe over every source bus to a spine at x 41.7 to 47.7; TopMetal2 over the clamp in two strips; slotted plate over the D_B; a rail at y 92 to 96 |
+| cascode | x 56 to 98, y 6 to 31 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus |
+| beside the pair | | RB under the ring, Rv1 left of it, Cdc right of it, Cout over M2's drain, Cg2 and Cf above on one vss plate, Rt at x 58, Rb at x 152 |
+| clamp driver | y 100 | MP with its ntap, MN, MK, MR and a ptap; R1 at x 90 (y 190 to 250), C1 at x 96 (y 112), C2 at x 96 (y 200), R2 at x 146 (y 46 to 238) |
+
+MR1 has M1's finger width and orientation, and a dummy gate on each side at the distance that M1's
+end fingers see. The dummy gates are 0.54 um from the end gates instead of the 0.51 um pitch,
+because Gat.d keeps poly 0.07 um off the active edge. The clamp's 480 fingers are 32 groups with
+their own buses up to Metal5; the TopMetal1 stripes join them.
+
+## Ports
+
+Each port is a text on the metal's label layer over a datatype 2 rectangle of the same size. The
+ESD nets are labelled at the diodes' end of their straps, because the diodes do not enter kpex's
+resistor network.
+
+| port | layer | place |
+|---|---|---|
+| rfin | TopMetal1 | pad bar over the middle D_T's pad stack |
+| vdd | TopMetal1 | vdd spine over the middle D_T's vdd stack |
+| vss | TopMetal2 | over the upper D_B's vss stack |
+| g | TopMetal1 | Cdc's top plate |
+| s | Metal1 | M1's source bus |
+| d | Metal2 | M2's drain bus |
+| rfout | Metal5 | tab on Cout's bottom plate |
+| vddc | Metal2 | Rt's top end |
+| iref | Metal2 | column from Rv1 to MR2's drain |
+| g1 | Metal5 | strap from M1's gate to Cdc |
+| gc | Metal2 | the clamp's gate line below the array |
+| vg1 | Metal2 | column from MR1's gate to RB and Rv1 |
+| vg2 | Metal3 | column from the MR2 and M2 gates to Cg2 |
+
+## ESD path resistance
+
+The budget is 0.15 ohm for the pad-to-D_T strap, the vdd strap from D_T to the clamp and the vss
+return. `python3 layout/core.py --resistance` sums it from the drawn geometry with TopMetal1 at
+18 mohm/sq, TopMetal2 at 11 mohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1 and
+1.1 ohm for each TopVia2 (the kit's parasitics file). Parallel via stacks share the current. A
+strap along the column is taken as a line whose current enters and leaves where the diodes, the
+clamp's buses and the label are, and its resistance is the one that dissipates the same power.
+
+| part | mohm |
+|---|---|
+| pad bar from the rfin label to the five D_T | 8.9 |
+| D_T pad stacks, Via2 to TopVia1 | 23.0 |
+| D_T vdd stacks, Via2 to TopVia1 | 10.6 |
+| vdd spine along the D_T | 2.6 |
+| vdd stripes over the clamp | 3.5 |
+| clamp drain stacks, TopVia1 to Via2 | 14.0 |
+| clamp drain Via1 | 2.9 |
+| clamp source stacks, Via1 to TopVia1 | 17.6 |
+| source stripes to TopMetal2 | 8.6 |
+| vss return to the label at D_B | 22.0 |
+| in all | 113.8 |
+
+The metal inside the kit's cells and the clamp's fingers belongs to the devices and is not
+counted. The pad bar's part assumes the pad current enters at the rfin label; a pad that abuts the
+bar along the column feeds each D_T directly. `RFIN_BAR_W` trades the bar's part against its
+capacitance on the pad net.
+
+## Sign-off
+
+`signoff run signoff/core.toml --only drc,lvs` gives zero DRC errors (the kit's KLayout deck with
+its maximal rules) and an LVS match (the kit's KLayout deck, which extracts the ESD cells). The
+whole configuration stops at pex and the esd_ps row until `extracted` names the project's own
+netlist. `benches/core_esd_ps.sp` is core with the three coils and no decap; on the schematic it
+gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner tt --schematic`).
+
+Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` exchanges vg1 and vg2
+where the bias meets the cascode and fails LVS (the [[fault]] core_vg_swap).
+`tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
+wide and 60 um long, and passes DRC and LVS; the sum above then reads 2.24 ohm, of which the
+strap is 1.32 ohm.
+
+## Failures and fixes
+
+| failure | cause | fix |
+|---|---|---|
+| V2.a and TV1.a on whole via arrays | each via edge was rounded to the grid on its own, so some vias came out 0.185 or 0.195 um | the array origin is snapped and vias are exact multiples from it |
+| V1.a and V1.b in the clamp's middle gap | the gate pads of both columns overlap there, and both drew Via1 | the middle gate line takes its vias from the right column's pads only |
+| LVS found Rb 40 um long | RB and Rb gave the same PCell name (`rb_rppd`), so Rb's cell was RB's | PCell names keep the device name's case |
+| xr shorted to vg1 | MR1's gate pad reached MR2's source bus above it | the replica's gate pad is lower (`pad_top`) |
+| gc shorted to cx | the cx tap on MP's gate pad touched MP's drain bus | the tap sits at the pad's outer end and the gc column moved out |
+| Slt.c on TopMetal1 and TopMetal2 | plates over 30 um wide need slits | the vss plate is 16 um strips, and TopMetal2 over the clamp is two strips |
+| vdd shorted to vss | with 5 um buses the clamp grew under the vdd rail and the ring's tie reached it | the rail is placed from the clamp's top, and the tie stops below it |
