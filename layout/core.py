@@ -518,7 +518,10 @@ stack(grow(rt_high, 0.1), 1, 2)
 vddc_pad = (rt_high[0] - 0.9, rt_high[1] - 0.1, rt_high[2] + 0.9, rt_high[3] + 1.6)
 metal(2, vddc_pad)
 
-X_RB = 152.0
+# R2 and Rb stand right of C2
+X_C2 = 96.0
+X_R2 = X_C2 + DEVICES["C2"]["w"] + 9.0
+X_RB = X_R2 + 6.0
 rb2_low, rb2_high = resistor("Rb", X_RB, 30.0)
 vg2_route_y = (m2["d"][3] + 1.0, m2["d"][3] + 1.8)
 metal(4, (vg2_column[0], vg2_route_y[0], X_RB + 0.6, vg2_route_y[1]))
@@ -601,7 +604,7 @@ metal(3, (mr["d"][0], mk["s"][1], mr["d"][2], mr["d"][3]))
 vias(2, mr["d"])
 
 # y: hold timer C2 and R2, and the release gate
-c2_top, c2_bottom = capacitor("C2", 96.0, 200.0)
+c2_top, c2_bottom = capacitor("C2", X_C2, 200.0)
 metal(6, (c2_top[0] + 8.0, c2_top[3] - 1.0, c2_top[2] - 8.0, vdd_rail[1] + 0.5))
 y_tap = (mr["g"]["right"][2] - 0.8, mr["g"]["right"][1], mr["g"]["right"][2], mr["g"]["right"][3])
 stack(y_tap, 1, 4)
@@ -611,7 +614,6 @@ metal(4, y_column)
 y_tab = (y_column[0], c2_bottom[1] + 5.0, c2_bottom[0] + 1.0, c2_bottom[1] + 9.0)
 metal(5, y_tab)
 vias(4, (y_column[0], y_tab[1], y_column[2], y_tab[3]))
-X_R2 = 146.0
 r2_low, r2_high = resistor("R2", X_R2, 46.0)
 stack(grow(r2_high, 0.1), 1, 5)
 metal(5, (c2_bottom[2] - 1.0, r2_high[1] - 2.5, r2_high[2] + 0.1, r2_high[3] + 0.1))
