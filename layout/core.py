@@ -253,7 +253,6 @@ def taps(x, y, length, horizontal=False, cell="tap_unit"):
 CELL_H, GAP = 37.05, 2.0
 XD = 2.5
 PAD_PIN = {"diodevdd_4kv": (-2.3, 7.735, 1.305, 29.295), "diodevss_4kv": (-2.31, 7.66, 1.295, 29.22)}
-VDD_FINGERS = [(3.715, 6.315), (12.715, 15.315), (21.715, 24.315), (30.715, 33.315)]
 RAIL_PIN = {"diodevdd_4kv": (11.86, 3.715, 15.505, 33.315), "diodevss_4kv": (11.82, 3.72, 15.46, 33.33)}
 diodes = [("DB", k) for k in range(DEVICES["DB"]["count"])] + [("DT", k) for k in range(DEVICES["DT"]["count"])]
 esd = {"pad": [], "vdd": [], "vss": [], "ring": []}
@@ -266,16 +265,7 @@ for index, (kind, k) in enumerate(diodes):
     pad = (XD + pad[0], y + pad[1], XD + pad[2], y + pad[3])
     rail = (XD + rail[0], y + rail[1], XD + rail[2], y + rail[3])
     esd["pad"].append((pad, stack(pad, 2, 7)))
-    counts = stack(rail, 2, 6 if kind == "DT" else 7)
-    if kind == "DT":
-        # the vdd comb's fingers carry Via2 to Via4 as well
-        for y0, y1 in VDD_FINGERS:
-            finger = (XD + 1.955, y + y0, XD + 11.86, y + y1)
-            for level in (3, 4, 5):
-                metal(level, finger)
-            for level in (2, 3, 4):
-                counts[level] += vias(level, finger)
-    esd["vdd" if kind == "DT" else "vss"].append((rail, counts))
+    esd["vdd" if kind == "DT" else "vss"].append((rail, stack(rail, 2, 6 if kind == "DT" else 7)))
     esd["ring"].append((kind, y))
 
 # the diodevss_4kv rings (vdd) joined, the top one to the first D_T's vdd comb on Metal2
@@ -293,8 +283,8 @@ for y in ring_dt[:-1]:
 
 # pad bar on both top metals
 pads = [box for box, _ in esd["pad"]]
-# widened towards the pad edge, since the bar spreads the pad current over five D_T
-RFIN_BAR_W = 12.0
+# the bar spreads the pad current over five D_T; each um of its width adds about 1.6 fF to the pad net
+RFIN_BAR_W = 6.0
 rfin_bar = (pads[0][2] - RFIN_BAR_W, pads[0][1], pads[0][2], pads[-1][3])
 metal(6, rfin_bar)
 metal(7, rfin_bar)
