@@ -17,12 +17,12 @@ From the project's root, with the venv on PATH and PDK_ROOT set:
 
 ## Floorplan
 
-The cell is 163.2 um wide and 272.5 um high (x from -8.2 to 155.0 um, y from 0 to 272.5 um;
-signoff's area figure is 44,473 um²). The pad edge is on the left.
+The cell is 157.2 um wide and 272.5 um high (x from -2.2 to 155.0 um, y from 0 to 272.5 um;
+signoff's area figure is 42,838 um²). The pad edge is on the left.
 
 | block | place (um) | contents |
 |---|---|---|
-| pad bar | x -8.2 to 3.8, y 7.7 to 263.6 | rfin on TopMetal1 and TopMetal2, 12 um wide, over the pad stacks of all seven diodes |
+| pad bar | x -2.2 to 3.8, y 7.7 to 263.6 | rfin on TopMetal1 and TopMetal2, 6 um wide, over the pad stacks of all seven diodes |
 | ESD column | x 2.5 to 16.8 | D_B (2 x diodevss_4kv) at y 0 to 76, D_T (5 x diodevdd_4kv) at y 78 to 271, 2 um apart |
 | clamp MC | x 22 to 40, y 82 to 264.5 | 32 groups of 15 fingers in two columns and 16 rows, mirrored in pairs so that rows share 5 um drain and source buses; ptap ring around it |
 | vdd straps | x 14.4 to 20.2 | TopMetal1 spine over the D_T's vdd stacks, with a TopMetal1 stripe over every drain bus; a rail at y 266.5 to 272.5 and a drop at x 50 to 55 feed the clamp's driver |
@@ -69,9 +69,9 @@ clamp's buses and the label are, and its resistance is the one that dissipates t
 
 | part | mohm |
 |---|---|
-| pad bar from the rfin label to the five D_T | 8.9 |
+| pad bar from the rfin label to the five D_T | 17.8 |
 | D_T pad stacks, Via2 to TopVia1 | 23.0 |
-| D_T vdd stacks, Via2 to TopVia1 | 10.6 |
+| D_T vdd stacks, Via2 to TopVia1 | 16.8 |
 | vdd spine along the D_T | 2.6 |
 | vdd stripes over the clamp | 3.5 |
 | clamp drain stacks, TopVia1 to Via2 | 14.0 |
@@ -79,12 +79,24 @@ clamp's buses and the label are, and its resistance is the one that dissipates t
 | clamp source stacks, Via1 to TopVia1 | 17.6 |
 | source stripes to TopMetal2 | 8.6 |
 | vss return to the label at D_B | 22.0 |
-| in all | 113.8 |
+| in all | 128.8 |
 
 The metal inside the kit's cells and the clamp's fingers belongs to the devices and is not
 counted. The pad bar's part assumes the pad current enters at the rfin label; a pad that abuts the
-bar along the column feeds each D_T directly. `RFIN_BAR_W` trades the bar's part against its
-capacitance on the pad net.
+bar along the column feeds each D_T directly.
+
+## Pad net capacitance
+
+kpex in capacitance mode on the whole core (`kpex extract --pdk ihp-sg13g2 --gds
+build/gds/core.gds --schematic circuit/core.sp --cell core --2.5D --threads 1`, 1 min 48 s) puts
+225 fF of wiring on rfin: 112 fF to vdd and 114 fF to vss. On a cell holding one diodevdd_4kv,
+the kit's cell alone carries 22 fF on its pad pins, and the pad and vdd stacks and the bar of
+this layout add about 10 fF to that. Seven diode cells therefore hold about 150 fF before any
+strap, while the architecture leaves 450 - 347 = 103 fF for all of the pad net's metal.
+
+Two trade-offs were taken towards the pad net. The bar is 6 um wide (each um costs about 1.6 fF
+and saves about 1.5 mohm), and Via2 to Via4 stay on the vdd comb's spine, since vias on its
+fingers saved 6 mohm for 18 fF. `RFIN_BAR_W` sets the bar.
 
 ## Sign-off
 
@@ -97,7 +109,7 @@ gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner 
 Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` exchanges vg1 and vg2
 where the bias meets the cascode and fails LVS (the [[fault]] core_vg_swap).
 `tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
-wide and 60 um long, and passes DRC and LVS; the sum above then reads 2.24 ohm, of which the
+wide and 60 um long, and passes DRC and LVS; the sum above then reads 2.26 ohm, of which the
 strap is 1.32 ohm.
 
 ## Failures and fixes
