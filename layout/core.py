@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 ESD_GDS = PDK + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUT = os.path.join(ROOT, "build", "gds", "core.gds")
+OUT_STRAPS = os.path.join(ROOT, "build", "gds", "core_straps.gds")
 
 # devices of circuit/core.sp: MOS as finger width (um) and fingers, rppd and cap_cmim as w, l (um)
 DEVICES = {
@@ -61,6 +62,26 @@ LABEL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}
 top = gdstk.Cell("core")
 library = gdstk.Library("core", unit=1e-6, precision=1e-9)
 library.add(top)
+# the strap view: the esd path's straps alone, with a label at every strap end, for kpex's
+# resistance mode (layout/extract.py)
+straps = gdstk.Cell("core_straps")
+strap_library = gdstk.Library("core_straps", unit=1e-6, precision=1e-9)
+strap_library.add(straps)
+capture = [False]
+
+
+def add(shape):
+    top.add(shape)
+    if capture[0]:
+        straps.add(shape.copy())
+
+
+class strap_view:
+    def __enter__(self):
+        capture[0] = True
+
+    def __exit__(self, *error):
+        capture[0] = False
 
 
 def snap(value):
@@ -68,7 +89,7 @@ def snap(value):
 
 
 def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+    add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
 
 
 def metal(level, box):
@@ -97,7 +118,7 @@ def vias(level, box):
     for i in range(nx):
         for j in range(ny):
             x, y = round(sx + i * pitch, 3), round(sy + j * pitch, 3)
-            top.add(gdstk.rectangle((x, y), (round(x + size, 3), round(y + size, 3)), layer=layer, datatype=datatype))
+            add(gdstk.rectangle((x, y), (round(x + size, 3), round(y + size, 3)), layer=layer, datatype=datatype))
     return nx * ny
 
 
@@ -113,10 +134,10 @@ def stack(box, low, high, skip_low_metal=False):
     return counts
 
 
-def label(level, text, box):
+def label(level, text, box, cell=top):
     x0, y0, x1, y1 = box
-    rect((LABEL[level], 2), *box)
-    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[level], texttype=25))
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=LABEL[level], datatype=2))
+    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[level], texttype=25))
 
 
 def kit_cells(requests):
@@ -254,6 +275,11 @@ CELL_H, GAP = 37.05, 2.0
 XD = 2.5
 PAD_PIN = {"diodevdd_4kv": (-2.3, 7.735, 1.305, 29.295), "diodevss_4kv": (-2.31, 7.66, 1.295, 29.22)}
 RAIL_PIN = {"diodevdd_4kv": (11.86, 3.715, 15.505, 33.315), "diodevss_4kv": (11.82, 3.72, 15.46, 33.33)}
+# where the combs' fingers meet the spines
+PAD_FINGERS = {"diodevdd_4kv": [(7.735, 11.295), (16.735, 20.295), (25.735, 29.295)],
+               "diodevss_4kv": [(7.66, 11.22), (16.66, 20.22), (25.66, 29.22)]}
+RAIL_FINGERS = {"diodevdd_4kv": [(3.715, 6.315), (12.715, 15.315), (21.715, 24.315), (30.715, 33.315)],
+                "diodevss_4kv": [(3.72, 6.33), (12.72, 15.33), (21.72, 24.33), (30.72, 33.33)]}
 diodes = [("DB", k) for k in range(DEVICES["DB"]["count"])] + [("DT", k) for k in range(DEVICES["DT"]["count"])]
 esd = {"pad": [], "vdd": [], "vss": [], "ring": []}
 for index, (kind, k) in enumerate(diodes):
@@ -264,8 +290,9 @@ for index, (kind, k) in enumerate(diodes):
     rail = RAIL_PIN[cell]
     pad = (XD + pad[0], y + pad[1], XD + pad[2], y + pad[3])
     rail = (XD + rail[0], y + rail[1], XD + rail[2], y + rail[3])
-    esd["pad"].append((pad, stack(pad, 2, 7)))
-    esd["vdd" if kind == "DT" else "vss"].append((rail, stack(rail, 2, 6 if kind == "DT" else 7)))
+    with strap_view():
+        esd["pad"].append((pad, stack(pad, 2, 7)))
+        esd["vdd" if kind == "DT" else "vss"].append((rail, stack(rail, 2, 6 if kind == "DT" else 7)))
     esd["ring"].append((kind, y))
 
 # the diodevss_4kv rings (vdd) joined, the top one to the first D_T's vdd comb on Metal2
@@ -286,8 +313,9 @@ pads = [box for box, _ in esd["pad"]]
 # the bar spreads the pad current over five D_T; each um of its width adds about 1.6 fF to the pad net
 RFIN_BAR_W = 6.0
 rfin_bar = (pads[0][2] - RFIN_BAR_W, pads[0][1], pads[0][2], pads[-1][3])
-metal(6, rfin_bar)
-metal(7, rfin_bar)
+with strap_view():
+    metal(6, rfin_bar)
+    metal(7, rfin_bar)
 
 # clamp beside D_T: groups in two columns, rows mirrored in pairs so that drain and source buses are shared
 mc = DEVICES["MC"]
@@ -312,17 +340,18 @@ for p in range(rows // 2 + 1):
 for p in range(rows // 2):
     d_buses.append(YC + p * PAIR + BUS / 2 + 0.6 + WF_MC + 0.8)
 s_boxes, d_boxes = [], []
-for k, y in enumerate(s_buses):
-    height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
-    if k == len(s_buses) - 1:
-        y = clamp_top - BUS / 2
-    for x in XC:
-        box = (x, y, x + GROUP_W, y + height)
-        s_boxes.append((box, stack(box, 1, 6)))
-for y in d_buses:
-    for x in XC:
-        box = (x, y, x + GROUP_W, y + BUS)
-        d_boxes.append((box, stack(box, 2, 6)))
+with strap_view():
+    for k, y in enumerate(s_buses):
+        height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
+        if k == len(s_buses) - 1:
+            y = clamp_top - BUS / 2
+        for x in XC:
+            box = (x, y, x + GROUP_W, y + height)
+            s_boxes.append((box, stack(box, 1, 6)))
+    for y in d_buses:
+        for x in XC:
+            box = (x, y, x + GROUP_W, y + BUS)
+            d_boxes.append((box, stack(box, 2, 6)))
 
 # clamp gate lines in the gaps, joined below the array
 gc_x = [(XC[0] - 1.7, XC[0] - 0.3), (XC[0] + GROUP_W + 0.3, XC[1] - 0.3), (XC[1] + GROUP_W + 0.3, XC[1] + GROUP_W + 1.7)]
@@ -354,29 +383,37 @@ top_ring, _ = taps(ring_x0 + 1.0, ring_y1 - 1.0, 5.0 * n_across, horizontal=True
 vdd_spine = (XD + 11.86, esd["vdd"][0][0][1], 20.2, esd["vdd"][-1][0][3])
 vss_spine = (XC[1] + GROUP_W + 1.8, 0.0, XC[1] + GROUP_W + 7.8, clamp_top)
 vss_plate = (XD + 11.82, 0.0, vss_spine[2], ring_db[-1] + CELL_H)
-metal(6, vdd_spine)
-metal(6, vss_spine)
-# slotted, since a top metal wider than 30 um needs slits
-for y in range(0, int(vss_plate[3]), 18):
-    strip = (vss_plate[0], y, vss_plate[2], min(y + 16.0, vss_plate[3]))
-    metal(7, strip)
-    # on TopMetal1 the strips reach on to the cascode's ring and capacitors
-    metal(6, (strip[0], strip[1], 57.0 if y < 30 else 54.0, strip[3]))
-# over the clamp TopMetal2 is two vss strips with a slot between them, each under 30 um
-VSS_TM2 = [(vdd_spine[0], 32.0), (34.0, 54.0)]
-for x0, x1 in VSS_TM2:
-    metal(7, (x0, vss_plate[3] - 2.0, x1, clamp_top))
-for y in d_buses:
-    metal(6, (vdd_spine[0], y, XC[1] + GROUP_W, y + BUS))
-tv2 = {}
-for k, y in enumerate(s_buses):
-    height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
-    if k == len(s_buses) - 1:
-        y = clamp_top - BUS / 2
-    stripe = (XC[0], y, vss_spine[2], y + height)
-    metal(6, stripe)
-    tv2[y] = sum(vias(6, (max(XC[0], x0), y, min(vss_spine[0], x1), y + height)) for x0, x1 in VSS_TM2)
-tv2["spine"] = vias(6, (vss_spine[0] + 0.1, vss_plate[3] + 1.0, min(vss_spine[2], VSS_TM2[1][1]), clamp_top - BUS / 2 - 1.0))
+with strap_view():
+    metal(6, vdd_spine)
+    metal(6, vss_spine)
+    # a top metal over 30 um wide needs slits: vss is two strips on each top metal, slotted along
+    # the return current, which runs down from the clamp to the D_B. TopMetal1 reaches on to the
+    # cascode's ring and capacitors.
+    VSS_TM2 = [(vss_plate[0], 32.0), (34.0, 54.0)]
+    for x0, x1 in VSS_TM2:
+        metal(7, (x0, 0.0, x1, clamp_top))
+    metal(6, (vss_plate[0], 0.0, 32.0, vss_plate[3]))
+    metal(6, (34.0, 0.0, 57.0, 30.0))
+    metal(6, (34.0, 0.0, 54.0, vss_plate[3]))
+    # both top metals joined over the D_B, where the vss label sits
+    tv2_db = vias(6, (esd["vss"][0][0][2] + 0.6, 0.5, 32.0, vss_plate[3] - 0.5))
+    tv2_db += vias(6, (34.0, 0.5, 54.0, vss_plate[3] - 0.5))
+    # short bridges across the slot, every 40 um
+    for y in range(10, int(clamp_top) - 10, 40):
+        metal(7, (31.0, y, 35.0, y + 8.0))
+        if y + 8.0 < vss_plate[3]:
+            metal(6, (31.0, y, 35.0, y + 8.0))
+    for y in d_buses:
+        metal(6, (vdd_spine[0], y, XC[1] + GROUP_W, y + BUS))
+    tv2 = {}
+    for k, y in enumerate(s_buses):
+        height = BUS / 2 if k in (0, len(s_buses) - 1) else BUS
+        if k == len(s_buses) - 1:
+            y = clamp_top - BUS / 2
+        stripe = (XC[0], y, vss_spine[2], y + height)
+        metal(6, stripe)
+        tv2[y] = sum(vias(6, (max(XC[0], x0), y, min(vss_spine[0], x1), y + height)) for x0, x1 in VSS_TM2)
+    tv2["spine"] = vias(6, (vss_spine[0] + 0.1, vss_plate[3] + 1.0, min(vss_spine[2], VSS_TM2[1][1]), clamp_top - BUS / 2 - 1.0))
 # ring to vss under the spine
 # (clear of the gate line that leaves the clamp below it)
 tie = (right_ring[0], YC + 1.0, right_ring[2], clamp_top - 1.0)
@@ -665,8 +702,27 @@ label(2, "gc", (50.0, YC - 1.5, 54.0, YC - 0.5))
 label(2, "vg1", (vg1_column[0], vg1_column[1] + 1.0, vg1_column[2], vg1_column[1] + 3.0))
 label(3, "vg2", (vg2_column[0], vg2_column[1] + 8.0, vg2_column[2], vg2_column[1] + 11.0))
 
+# strap ends: the ports where core has them, the diodes' pins and the clamp's buses
+label(6, "rfin", esd["pad"][middle][0], straps)
+label(6, "vdd", esd["vdd"][len(esd["vdd"]) // 2][0], straps)
+label(7, "vss", esd["vss"][-1][0], straps)
+# a diode's comb meets its spine at every finger, so each finger carries a label of the pin
+rails = {"DT": iter(esd["vdd"]), "DB": iter(esd["vss"])}
+for (kind, y), (pad, _) in zip(esd["ring"], esd["pad"]):
+    cell = DEVICES[kind]["cell"]
+    for y0, y1 in PAD_FINGERS[cell]:
+        label(2, "rfin_esd", (pad[0], y + y0, pad[2], y + y1), straps)
+    rail = next(rails[kind])[0]
+    for y0, y1 in RAIL_FINGERS[cell]:
+        label(2, "vdd_esd" if kind == "DT" else "vss_esd", (rail[0], y + y0, rail[2], y + y1), straps)
+for box, _ in d_boxes:
+    label(2, "vdd_clamp", box, straps)
+for box, _ in s_boxes:
+    label(1, "vss_clamp", box, straps)
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 library.write_gds(OUT)
+strap_library.write_gds(OUT_STRAPS)
 
 
 def esd_path():
@@ -679,9 +735,9 @@ def esd_path():
         end = k in (0, len(s_buses) - 1)
         y = clamp_top - BUS / 2 if k == len(s_buses) - 1 else y
         s_centres.append((y + (BUS / 4 if end else BUS / 2), (1.0 if end else 2.0) / rows))
-    plate_fill = 16.0 / 18.0
-    clamp_plate_r = 1.0 / (sum(x1 - x0 for x0, x1 in VSS_TM2) / SHEET[7] + (vss_spine[2] - vss_spine[0]) / SHEET[6])
-    low_plate_r = 1.0 / ((vss_plate[2] - vss_plate[0]) * plate_fill * (1 / SHEET[6] + 1 / SHEET[7]))
+    tm2_w = sum(x1 - x0 for x0, x1 in VSS_TM2)
+    clamp_plate_r = 1.0 / (tm2_w / SHEET[7] + (vss_spine[2] - vss_spine[0]) / SHEET[6])
+    low_plate_r = 1.0 / (tm2_w / SHEET[7] + (32.0 - vss_plate[0] + 54.0 - 34.0) / SHEET[6])
     vss_label_y = centre(esd["vss"][-1][0])
     collect = XC[1] + GROUP_W - XC[0]
     return [
