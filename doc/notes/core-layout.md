@@ -9,7 +9,7 @@ the table `DEVICES` at the top of the script, so a resized device is one edit th
 
 From the project's root, with the venv on PATH and PDK_ROOT set:
 
-    python3 layout/core.py                 # build/gds/core.gds, about 1.3 s from scratch
+    python3 layout/core.py                 # build/gds/core.gds and core_straps.gds, about 1.5 s from scratch
     python3 layout/core.py --resistance    # the same, and the ESD path resistance below
     $PYTHON_EXE doc/plots/layout_png.py    # doc/img/core_layout.png
 
@@ -26,7 +26,7 @@ signoff's area figure is 42,838 um²). The pad edge is on the left.
 | ESD column | x 2.5 to 16.8 | D_B (2 x diodevss_4kv) at y 0 to 76, D_T (5 x diodevdd_4kv) at y 78 to 271, 2 um apart |
 | clamp MC | x 22 to 40, y 82 to 264.5 | 32 groups of 15 fingers in two columns and 16 rows, mirrored in pairs so that rows share 5 um drain and source buses; ptap ring around it |
 | vdd straps | x 14.4 to 20.2 | TopMetal1 spine over the D_T's vdd stacks, with a TopMetal1 stripe over every drain bus; a rail at y 266.5 to 272.5 and a drop at x 50 to 55 feed the clamp's driver |
-| vss straps | x 14.4 to 54 | TopMetal1 stripe over every source bus to a spine at x 41.7 to 47.7; TopMetal2 over the clamp in two strips; slotted plate over the D_B; a rail at y 92 to 96 |
+| vss straps | x 14.4 to 54 | TopMetal1 stripe over every source bus to a spine at x 41.7 to 47.7; two strips on each top metal from the clamp down over the D_B, slotted along the return current and bridged every 40 um; a rail at y 92 to 96 |
 | cascode | x 56 to 98, y 6 to 31 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus |
 | beside the pair | | RB under the ring, Rv1 left of it, Cdc right of it, Cout over M2's drain, Cg2 and Cf above on one vss plate, Rt at x 58, Rb at x 152 |
 | clamp driver | y 100 | MP with its ntap, MN, MK, MR and a ptap; R1 at x 90 (y 190 to 250), C1 at x 96 (y 112), C2 at x 96 (y 200), R2 at x 146 (y 46 to 238) |
@@ -78,12 +78,39 @@ clamp's buses and the label are, and its resistance is the one that dissipates t
 | clamp drain Via1 | 2.9 |
 | clamp source stacks, Via1 to TopVia1 | 17.6 |
 | source stripes to TopMetal2 | 8.6 |
-| vss return to the label at D_B | 22.0 |
-| in all | 128.8 |
+| vss return to the label at D_B | 21.1 |
+| in all | 127.9 |
 
 The metal inside the kit's cells and the clamp's fingers belongs to the devices and is not
 counted. The pad bar's part assumes the pad current enters at the rfin label; a pad that abuts the
 bar along the column feeds each D_T directly.
+
+kpex's resistance mode on the strap view agrees within a few percent: 50.1 mohm from rfin to the
+D_T's pad pins, 36.7 mohm from the D_T's vdd pins to the clamp's drain buses and 43.4 mohm from
+the clamp's source buses to vss, 130.2 mohm in all (`kpex extract --pdk ihp-sg13g2 --gds
+build/gds/core_straps.gds --cell core_straps --2.5D --threads 1 --mode R`, 47 s, 12,300
+resistors; the figures are the network's resistance between the labels, solved once in /tmp).
+From the D_B's vss pins to vss it gives 50.2 mohm.
+
+## Strap view
+
+`build/gds/core_straps.gds` holds the cell `core_straps`: the same shapes as the core for the pad
+bar, the diodes' stacks, the vdd spine and stripes, the clamp's bus stacks and the vss straps, and
+no device. Its labels, each on a datatype 2 pin, are the strap ends that layout/pexmerge.py
+expects.
+
+| label | layer | place |
+|---|---|---|
+| rfin, vdd, vss | TopMetal1, TopMetal1, TopMetal2 | where core has its port |
+| rfin_esd | Metal2 | every finger of every diode's pad comb, on the pad spine |
+| vdd_esd | Metal2 | every finger of every D_T's vdd comb, on its spine |
+| vss_esd | Metal2 | every finger of every D_B's vss comb, on its spine |
+| vdd_clamp | Metal2 | each of the clamp's 16 drain buses |
+| vss_clamp | Metal1 | each of the clamp's 18 source buses |
+
+kpex joins the labels of one name into one node, so a label on every finger of a comb stands for
+the diode's pin along its whole spine; a single label per spine added 10 to 20 mohm of spreading
+in the spine's Metal2 that the diode does not see.
 
 ## Pad net capacitance
 
@@ -109,8 +136,9 @@ gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner 
 Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` exchanges vg1 and vg2
 where the bias meets the cascode and fails LVS (the [[fault]] core_vg_swap).
 `tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
-wide and 60 um long, and passes DRC and LVS; the sum above then reads 2.26 ohm, of which the
-strap is 1.32 ohm.
+wide and 60 um long, and passes DRC and LVS. The strap is drawn into the strap view as well: the
+sum above then reads 2.25 ohm, of which the strap is 1.32 ohm, and kpex gives 2.35 ohm from the
+D_T's vdd pins to the clamp.
 
 ## Failures and fixes
 
@@ -123,3 +151,4 @@ strap is 1.32 ohm.
 | gc shorted to cx | the cx tap on MP's gate pad touched MP's drain bus | the tap sits at the pad's outer end and the gc column moved out |
 | Slt.c on TopMetal1 and TopMetal2 | plates over 30 um wide need slits | the vss plate is 16 um strips, and TopMetal2 over the clamp is two strips |
 | vdd shorted to vss | with 5 um buses the clamp grew under the vdd rail and the ring's tie reached it | the rail is placed from the clamp's top, and the tie stops below it |
+| kpex read 83 mohm for the vss return against 48 by hand | the vss plate's slots ran across the return current, and its two strips met only through TopVia2 | the slots run along the current, with bridges every 40 um and TopVia2 over the D_B (43 mohm) |
