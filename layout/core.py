@@ -438,7 +438,9 @@ def resistor(name, x, y, horizontal=False):
 
 
 def capacitor(name, x, y):
-    """a kit cap_cmim at (x, y); returns the top plate (TopMetal1) and the bottom plate (Metal5)"""
+    """a kit cap_cmim at (x, y); returns the top plate (TopMetal1) and the bottom plate (Metal5).
+    Metal5 added to the bottom plate stays in its 0.6 um margin: Metal5 drawn over the MIM
+    itself splits the plate in the hierarchical LVS that kpex runs, which then drops the device."""
     device = DEVICES[name]
     place(CELLS[name + "_cmim"], x, y)
     w, l = device["w"], device["l"]
@@ -511,10 +513,10 @@ metal(2, (iref_column[0], mr2["d"][1] + 0.3, mr2["d"][2], mr2["d"][3] - 0.2))
 g1_tap = (m1["g"]["right"][2] - 1.0, m1["g"]["right"][1], m1["g"]["right"][2], m1["g"]["right"][3])
 stack(g1_tap, 1, 5)
 cdc_top, cdc_bottom = capacitor("Cdc", XK + 45.0, YK)
-g1_strap = (g1_tap[0], g1_tap[1], cdc_bottom[0] + 1.0, g1_tap[3])
+g1_strap = (g1_tap[0], g1_tap[1], cdc_bottom[0] + 0.3, g1_tap[3])
 metal(5, g1_strap)
 stack(grow(rb_high, 0.06), 1, 5)
-metal(5, (rb_high[0] - 0.06, rb_high[1] - 0.06, cdc_bottom[0] + 1.0, cdc_bottom[1] + 1.0))
+metal(5, (rb_high[0] - 0.06, rb_high[1] - 0.06, cdc_bottom[0] + 0.3, cdc_bottom[1] + 0.3))
 
 # Cout above M2's drain, Cg2 and Cf side by side on one vss plate
 cout_top, cout_bottom = capacitor("Cout", x_m2 + 13.8, ring_k[3] + 2.5)
@@ -523,17 +525,17 @@ metal(2, d_riser)
 d_tap = (cout_top[0], d_riser[3] - 2.0, cout_top[0] + 4.0, d_riser[3])
 stack(d_tap, 2, 6)
 metal(6, (d_tap[0], d_tap[1], d_tap[2], cout_top[1] + 1.0))
-rfout_tab = (cout_bottom[2] - 0.5, cout_bottom[1] + 2.5, cout_bottom[2] + 2.6, cout_bottom[1] + 6.5)
+rfout_tab = (cout_bottom[2] - 0.3, cout_bottom[1] + 2.5, cout_bottom[2] + 2.6, cout_bottom[1] + 6.5)
 metal(5, rfout_tab)
 
 cg2_top, cg2_bottom = capacitor("Cg2", XK, 48.0)
 cf_top, cf_bottom = capacitor("Cf", XK + 42.0, 48.0)
-metal(5, (cg2_bottom[2] - 1.0, cf_bottom[1], cf_bottom[0] + 1.0, cf_bottom[3]))
+metal(5, (cg2_bottom[2] - 0.3, cf_bottom[1], cf_bottom[0] + 0.3, cf_bottom[3]))
 metal(6, (cg2_top[2] - 1.0, cf_top[1] + 2.0, cf_top[0] + 1.0, cf_top[1] + 8.0))
 vg2_top = (vg2_column[0], vg2_column[3] - 3.0, vg2_column[2], vg2_column[3] - 0.4)
 stack(vg2_top, 3, 6)
 metal(6, (vg2_top[0], vg2_top[1], vg2_top[2], cg2_top[1] + 1.0))
-vss_tab_k = (XK - 6.0, 56.0, cg2_bottom[0] + 0.5, 68.0)
+vss_tab_k = (XK - 6.0, 56.0, cg2_bottom[0] + 0.3, 68.0)
 metal(5, vss_tab_k)
 vias(5, (XK - 6.0, 56.0, XK - 2.5, 68.0))
 
@@ -614,7 +616,7 @@ c1_top, c1_bottom = capacitor("C1", 96.0, YP + 12.0)
 cx_c1 = (X_R1 - 0.4, c1_top[1] + 8.0, X_R1 + 2.0, c1_top[1] + 12.0)
 stack(cx_c1, 3, 6)
 metal(6, (cx_c1[0], cx_c1[1], c1_top[0] + 1.0, cx_c1[3]))
-c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1] + 1.0, c1_bottom[0] + 14.0, c1_bottom[1] + 0.5)
+c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1] + 1.0, c1_bottom[0] + 14.0, c1_bottom[1] + 0.3)
 metal(5, c1_vss)
 vias(5, (c1_vss[0], vss_rail_p[1], c1_vss[2], vss_rail_p[3]))
 r1_vdd = (X_R1 - 0.5, r1_high[1] - 0.1, X_R1 + 1.5, vdd_rail[1] + 0.5)
@@ -638,12 +640,12 @@ stack(y_tap, 1, 4)
 y_column = (92.5, y_tap[1], 93.5, c2_bottom[1] + 9.0)
 metal(4, (y_tap[0], y_tap[1], y_column[2], y_tap[3]))
 metal(4, y_column)
-y_tab = (y_column[0], c2_bottom[1] + 5.0, c2_bottom[0] + 1.0, c2_bottom[1] + 9.0)
+y_tab = (y_column[0], c2_bottom[1] + 5.0, c2_bottom[0] + 0.3, c2_bottom[1] + 9.0)
 metal(5, y_tab)
 vias(4, (y_column[0], y_tab[1], y_column[2], y_tab[3]))
 r2_low, r2_high = resistor("R2", X_R2, 46.0)
 stack(grow(r2_high, 0.1), 1, 5)
-metal(5, (c2_bottom[2] - 1.0, r2_high[1] - 2.5, r2_high[2] + 0.1, r2_high[3] + 0.1))
+metal(5, (c2_bottom[2] - 0.3, r2_high[1] - 2.5, r2_high[2] + 0.1, r2_high[3] + 0.1))
 r2_vss = (X_R2 - 1.0, r2_low[1] - 0.1, X_R2 + 1.5, r2_low[3] + 2.0)
 metal(1, (r2_low[0] - 0.1, r2_low[1] - 0.1, r2_low[2] + 0.1, r2_low[3] + 0.1))
 stack((r2_vss[0], r2_low[1] - 2.5, r2_vss[2], r2_low[1] - 0.1), 1, 6)
