@@ -468,6 +468,13 @@ m1 = mos("M1", x_m1, y1, gate_pads=("right",), drain_bus=1.5, source_bus=1.5)
 dummy_poly(x_mr1 - 0.2, y1, DEVICES["M1"]["wf"])
 dummy_poly(x_mr1 + mr1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
 dummy_poly(x_m1 + m1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
+# the dummy gates joined by poly below the row and tied to vss under the replica's source bus,
+# since a floating net leaves the extracted netlist without a DC solution
+rect(GATPOLY, x_mr1 - 0.2, y1 - 0.58, x_m1 + m1["width"] + 0.2, y1 - 0.38)
+for x in (x_mr1 - 0.2, x_mr1 + mr1["width"] + 0.07, x_m1 + m1["width"] + 0.07):
+    rect(GATPOLY, x, y1 - 0.58, x + L_GATE, y1 - 0.1)
+rect(GATPOLY, x_mr1 - 0.35, y1 - 0.95, x_mr1 - 0.05, y1 - 0.38)
+rect(CONT, x_mr1 - 0.28, y1 - 0.88, x_mr1 - 0.12, y1 - 0.72)
 
 # M2 sits on M1's drain bus: its source bus is that bus on Metal1
 y2 = m1["d"][3] + 0.6
