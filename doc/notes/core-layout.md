@@ -33,7 +33,7 @@ signoff's area figure is 42,838 um²). The pad edge is on the left.
 
 MR1 has M1's finger width and orientation, and a dummy gate on each side at the distance that M1's
 end fingers see. The dummy gates are 0.54 um from the end gates instead of the 0.51 um pitch,
-because Gat.d keeps poly 0.07 um off the active edge. The clamp's 480 fingers are 32 groups with
+because Gat.d keeps poly 0.07 um off the active edge, and they are tied to vss. The clamp's 480 fingers are 32 groups with
 their own buses up to Metal5; the TopMetal1 stripes join them.
 
 ## Ports
@@ -151,4 +151,6 @@ D_T's vdd pins to the clamp.
 | gc shorted to cx | the cx tap on MP's gate pad touched MP's drain bus | the tap sits at the pad's outer end and the gc column moved out |
 | Slt.c on TopMetal1 and TopMetal2 | plates over 30 um wide need slits | the vss plate is 16 um strips, and TopMetal2 over the clamp is two strips |
 | vdd shorted to vss | with 5 um buses the clamp grew under the vdd rail and the ring's tie reached it | the rail is placed from the clamp's top, and the tie stops below it |
+| kpex kept two of the six cap_cmim and made ideal capacitors of the rest | Metal5 drawn onto a bottom plate reached over the MIM, which splits the plate in kpex's hierarchical LVS ("btmmetal is 3, should be 1") | Metal5 added to a bottom plate stays in its 0.6 um margin |
+| the extracted core had no DC solution (singular matrix at three nets) | the dummy gates were floating poly | the dummy gates are joined below the row and tied to vss |
 | kpex read 83 mohm for the vss return against 48 by hand | the vss plate's slots ran across the return current, and its two strips met only through TopVia2 | the slots run along the current, with bridges every 40 um and TopVia2 over the D_B (43 mohm) |
