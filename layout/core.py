@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -56,7 +57,6 @@ VIA_RULE = {
     5: (0.42, 0.42, 0.1, 0.42),
     6: (0.9, 1.06, 0.5, 0.5),
 }
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
 LABEL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}
 
 top = gdstk.Cell("core")
@@ -122,12 +122,10 @@ def vias(level, box):
     return nx * ny
 
 
-def stack(box, low, high, skip_low_metal=False):
+def stack(box, low, high):
     """metal on every level from low to high over box, full via arrays between; returns via counts"""
     counts = {}
     for level in range(low, high + 1):
-        if level == low and skip_low_metal:
-            continue
         metal(level, box)
     for level in range(low, high):
         counts[level] = vias(level, box)
@@ -255,19 +253,20 @@ def dummy_poly(x, y, wf):
 
 
 def taps(x, y, length, horizontal=False, cell="tap_unit"):
-    """a line of 1 x 5 um kit taps with one Metal1 strap over them; returns the strap"""
+    """a line of 1 x 5 um kit taps with one Metal1 strap over them; returns the line's box"""
     n = max(1, int(round(length / 5.0)))
     for k in range(n):
         if horizontal:
-            place(CELLS[cell], x + 5.0 * (k + 1), y, rotation=1.5707963267948966)
+            place(CELLS[cell], x + 5.0 * (k + 1), y, rotation=math.pi / 2)
         else:
             place(CELLS[cell], x, y + 5.0 * k)
-    strap = (x, y + 0.1, x + 1.0, y + 5.0 * n - 0.1) if not horizontal else (x + 0.1, y, x + 5.0 * n - 0.1, y + 1.0)
     if horizontal:
-        strap = (x + 0.1, y, x + 5.0 * n - 0.1, y + 1.0)
-    metal(1, (strap[0] + (0 if horizontal else 0.08), strap[1] + (0.08 if horizontal else 0.06),
-              strap[2] - (0 if horizontal else 0.08), strap[3] - (0.08 if horizontal else 0.06)))
-    return strap, 5.0 * n
+        line = (x + 0.1, y, x + 5.0 * n - 0.1, y + 1.0)
+        metal(1, (line[0], line[1] + 0.08, line[2], line[3] - 0.08))
+    else:
+        line = (x, y + 0.1, x + 1.0, y + 5.0 * n - 0.1)
+        metal(1, (line[0] + 0.08, line[1] + 0.06, line[2] - 0.08, line[3] - 0.06))
+    return line
 
 
 # esd column at the pad edge: D_B at the bottom, D_T above
@@ -373,11 +372,11 @@ ring_x0, ring_x1 = XC[0] - 3.2, XC[1] + GROUP_W + 2.0
 ring_y0 = YC - 3.5
 n_side = int((clamp_top + 2.5 - ring_y0) / 5.0 + 0.999)
 ring_y1 = ring_y0 + 5.0 * n_side
-left_ring, _ = taps(ring_x0, ring_y0, 5.0 * n_side)
-right_ring, _ = taps(ring_x1, ring_y0, 5.0 * n_side)
+left_ring = taps(ring_x0, ring_y0, 5.0 * n_side)
+right_ring = taps(ring_x1, ring_y0, 5.0 * n_side)
 n_across = int((ring_x1 - ring_x0 - 1.0) / 5.0)
-bottom_ring, _ = taps(ring_x0 + 1.0, ring_y0, 5.0 * n_across, horizontal=True)
-top_ring, _ = taps(ring_x0 + 1.0, ring_y1 - 1.0, 5.0 * n_across, horizontal=True)
+taps(ring_x0 + 1.0, ring_y0, 5.0 * n_across, horizontal=True)
+taps(ring_x0 + 1.0, ring_y1 - 1.0, 5.0 * n_across, horizontal=True)
 
 # top-metal straps of the esd path
 vdd_spine = (XD + 11.86, esd["vdd"][0][0][1], 20.2, esd["vdd"][-1][0][3])
@@ -396,8 +395,8 @@ with strap_view():
     metal(6, (34.0, 0.0, 57.0, 30.0))
     metal(6, (34.0, 0.0, 54.0, vss_plate[3]))
     # both top metals joined over the D_B, where the vss label sits
-    tv2_db = vias(6, (esd["vss"][0][0][2] + 0.6, 0.5, 32.0, vss_plate[3] - 0.5))
-    tv2_db += vias(6, (34.0, 0.5, 54.0, vss_plate[3] - 0.5))
+    vias(6, (esd["vss"][0][0][2] + 0.6, 0.5, 32.0, vss_plate[3] - 0.5))
+    vias(6, (34.0, 0.5, 54.0, vss_plate[3] - 0.5))
     # short bridges across the slot, every 40 um
     for y in range(10, int(clamp_top) - 10, 40):
         metal(7, (31.0, y, 35.0, y + 8.0))
@@ -431,7 +430,7 @@ def resistor(name, x, y, horizontal=False):
     length = DEVICES[name]["l"]
     cell = CELLS[name + "_rppd"]
     if horizontal:
-        place(cell, x + length, y, rotation=1.5707963267948966)
+        place(cell, x + length, y, rotation=math.pi / 2)
         return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
     place(cell, x, y)
     return (x + 0.02, y - 0.43, x + 0.48, y - 0.13), (x + 0.02, y + length + 0.13, x + 0.48, y + length + 0.43)
@@ -628,7 +627,7 @@ metal(5, c1_vss)
 vias(5, (c1_vss[0], vss_rail_p[1], c1_vss[2], vss_rail_p[3]))
 r1_vdd = (X_R1 - 0.5, r1_high[1] - 0.1, X_R1 + 1.5, vdd_rail[1] + 0.5)
 metal(1, (r1_high[0] - 0.1, r1_high[1] - 0.1, r1_high[2] + 0.1, r1_high[3] + 0.1))
-stack((r1_vdd[0], r1_high[1] - 0.1, r1_vdd[2], r1_high[3] + 2.0), 1, 5, skip_low_metal=False)
+stack((r1_vdd[0], r1_high[1] - 0.1, r1_vdd[2], r1_high[3] + 2.0), 1, 5)
 metal(6, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, vdd_rail[1] + 0.5))
 vias(5, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, r1_high[3] + 2.0))
 
