@@ -133,12 +133,31 @@ whole configuration stops at pex and the esd_ps row until `extracted` names the 
 netlist. `benches/core_esd_ps.sp` is core with the three coils and no decap; on the schematic it
 gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner tt --schematic`).
 
+The row was also run on an extracted core: kpex's capacitance of the whole cell
+(`--blackbox True`) joined with kpex's resistance of the strap view by layout/pexmerge.py of
+main, in a copy under /tmp with `extracted` set (`signoff sim signoff/core.toml esd_ps --corner C
+--samples 0`). Two changes to the merge were needed there: MK, whose gate is gc, is left where it
+is instead of being taken for a clamp finger, and the strap network was reduced to its eight ends
+(exact for a network of resistors alone), which gave the same figures at tt in 1 min 9 s against
+13 min 46 s with kpex's 12,300 resistors.
+
+| corner | vgs_peak_v | pad_peak_v | rail_peak_v |
+|---|---|---|---|
+| tt | 2.79 | 3.52 | 1.35 |
+| ss_hot | 2.97 | 3.66 | 1.54 |
+| ss_cold | 2.95 | 3.64 | 1.44 |
+| ff_cold | 2.65 | 3.45 | 1.24 |
+| ff_hot | 2.62 | 3.41 | 1.29 |
+
+On the schematic the row reads 2.69 V at tt.
+
 Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` exchanges vg1 and vg2
 where the bias meets the cascode and fails LVS (the [[fault]] core_vg_swap).
 `tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
 wide and 60 um long, and passes DRC and LVS. The strap is drawn into the strap view as well: the
 sum above then reads 2.25 ohm, of which the strap is 1.32 ohm, and kpex gives 2.35 ohm from the
-D_T's vdd pins to the clamp.
+D_T's vdd pins to the clamp. Extracted the same way, the faulted core reads vgs_peak_v = 4.29 V at
+tt, so core_esd_ps fails as it must.
 
 ## Failures and fixes
 
