@@ -33,8 +33,8 @@ signoff's area figure is 42,838 um²). The pad edge is on the left.
 
 MR1 has M1's finger width and orientation, and a dummy gate on each side at the distance that M1's
 end fingers see. The dummy gates are 0.54 um from the end gates instead of the 0.51 um pitch,
-because Gat.d keeps poly 0.07 um off the active edge, and they are tied to vss. The clamp's 480 fingers are 32 groups with
-their own buses up to Metal5; the TopMetal1 stripes join them.
+because Gat.d keeps poly 0.07 um off the active edge, and they are tied to vss. The clamp's 480
+fingers are 32 groups with their own buses up to Metal5; the TopMetal1 stripes join them.
 
 ## Ports
 
@@ -112,11 +112,24 @@ kpex joins the labels of one name into one node, so a label on every finger of a
 the diode's pin along its whole spine; a single label per spine added 10 to 20 mohm of spreading
 in the spine's Metal2 that the diode does not see.
 
-## Pad net capacitance
+## Wiring capacitance
 
 kpex in capacitance mode on the whole core (`kpex extract --pdk ihp-sg13g2 --gds
-build/gds/core.gds --schematic circuit/core.sp --cell core --2.5D --threads 1`, 1 min 48 s) puts
-225 fF of wiring on rfin: 112 fF to vdd and 114 fF to vss. On a cell holding one diodevdd_4kv,
+build/gds/core.gds --schematic circuit/core.sp --cell core --2.5D --threads 1 --blackbox True`,
+1 min 48 s) gives these wiring capacitances, each the sum of a net's coupling capacitors.
+
+| net | fF | estimate in circuit/matchguard.sp |
+|---|---|---|
+| rfin | 225.2 | 40 (with the bond pad, which is not in core) |
+| g | 5.5 | 10 |
+| g1 | 33.5 | none (mostly Cdc's bottom plate to the substrate) |
+| s | 25.8 | 15 |
+| d | 24.1 | 15 |
+| rfout | 4.3 | 40 (with the output pad) |
+| vg2 | 39.6 | none |
+| gc | 340.0 | none |
+
+Of rfin's 225 fF, 112 fF is to vdd and 114 fF to vss. On a cell holding one diodevdd_4kv,
 the kit's cell alone carries 22 fF on its pad pins, and the pad and vdd stacks and the bar of
 this layout add about 10 fF to that. Seven diode cells therefore hold about 150 fF before any
 strap, while the architecture leaves 450 - 347 = 103 fF for all of the pad net's metal.
@@ -168,7 +181,7 @@ tt, so core_esd_ps fails as it must.
 | LVS found Rb 40 um long | RB and Rb gave the same PCell name (`rb_rppd`), so Rb's cell was RB's | PCell names keep the device name's case |
 | xr shorted to vg1 | MR1's gate pad reached MR2's source bus above it | the replica's gate pad is lower (`pad_top`) |
 | gc shorted to cx | the cx tap on MP's gate pad touched MP's drain bus | the tap sits at the pad's outer end and the gc column moved out |
-| Slt.c on TopMetal1 and TopMetal2 | plates over 30 um wide need slits | the vss plate is 16 um strips, and TopMetal2 over the clamp is two strips |
+| Slt.c on TopMetal1 and TopMetal2 | plates over 30 um wide need slits | vss is two strips on each top metal |
 | vdd shorted to vss | with 5 um buses the clamp grew under the vdd rail and the ring's tie reached it | the rail is placed from the clamp's top, and the tie stops below it |
 | kpex kept two of the six cap_cmim and made ideal capacitors of the rest | Metal5 drawn onto a bottom plate reached over the MIM, which splits the plate in kpex's hierarchical LVS ("btmmetal is 3, should be 1") | Metal5 added to a bottom plate stays in its 0.6 um margin |
 | the extracted core had no DC solution (singular matrix at three nets) | the dummy gates were floating poly | the dummy gates are joined below the row and tied to vss |
