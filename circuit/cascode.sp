@@ -6,11 +6,11 @@
 *   g1  : M1's gate, a port so the ESD benches can probe it after extraction
 * Sizes from sizing/size.py and the tt/corner runs recorded in doc/notes/core-sizing.md.
 .subckt cascode g s d out vg1 vg2 vss g1
-* Cdc: DC block from g to M1's gate, 1.35 pF. Large against Cgs (about 0.3 pF), so the gate
-* divider k = Cdc/(Cdc + Cgs) is about 0.82: gain is kept, and under ESD M1 sees only k of g's step.
-XCdc g g1 cap_cmim w=30u l=30u
+* Cdc: DC block from g to M1's gate, about 1.8 pF. Large against Cgs (about 0.3 pF), so the gate
+* divider k = Cdc/(Cdc + Cgs) is about 0.86: gain is kept, and under ESD M1 sees only k of g's step.
+XCdc g g1 cap_cmim w=34.5u l=34.5u
 * RB: bias feed from vg1, about 21 kohm (>= 17 kohm keeps its noise term, about 860 ohm/RB, small);
-* RB*(Cdc + Cgs) is about 35 ns, well inside the 110 ns start-up allowance.
+* RB*(Cdc + Cgs) is about 45 ns, well inside the 110 ns start-up allowance.
 XRB  vg1 g1 vss rppd w=0.5u l=40u b=0
 * M1: input device, rfmode = 0 (no fixed 40 ohm gate resistor, F9). 60 fingers of 3.66 um
 * (220 um): Cgs of about 0.3 pF, the width at which LG stays small enough for Q = 10 coil loss

@@ -7,14 +7,14 @@
 .include core.sp
 .include decap.sp
 
-.subckt matchguard rfin rfout vdd vss iref lg=2.90n lgscale=1
+.subckt matchguard rfin rfout vdd vss iref lg=2.67n lgscale=1
 * ESD pair at the pad: its capacitance is part of the input match (sizing/).
 * LG: series gate coil; with LS and Cdc + Cgs it turns the pad's shunt capacitance into 50 ohm.
 Xlg    rfin g coil l={lg*lgscale}
 * LS: source degeneration; sets the real part R' = wT*LS + losses.
-Xls    s vss coil l=0.23n
+Xls    s vss coil l=0.115n
 * LD: drain coil to the filtered core rail; shunt arm of the output L-section with Cout.
-Xld    vddc d coil l=2.31n
+Xld    vddc d coil l=2.28n
 Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 x y r k f core
 Xdecap vdd vddc vss decap
 
