@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 VENV ?= .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# kpex's own venv (Python 3.12), also for the faults that rebuild the extraction in a copy
+export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 BENCHES := sp noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function pdn esd_antenna_junction
 

@@ -1,6 +1,6 @@
 """Extract the drawn core: build/extract/core.spice, the netlist that signoff simulates as `extracted`.
 
-    python3 layout/extract.py [--kpex PATH]
+    python3 layout/extract.py [--kpex PATH]     (default: $KPEX, else .venv-pex/bin/kpex)
 
 kpex runs twice on one thread: capacitance of the whole cell (MIMs kept as cap_cmim devices),
 and resistance of the strap view that layout/core.py writes beside the core. layout/pexmerge.py
@@ -39,7 +39,8 @@ def kpex(exe, gds, cell, out_dir, extra):
 
 
 def main():
-    exe = sys.argv[sys.argv.index("--kpex") + 1] if "--kpex" in sys.argv else str(ROOT / ".venv-pex/bin/kpex")
+    exe = (sys.argv[sys.argv.index("--kpex") + 1] if "--kpex" in sys.argv
+           else os.environ.get("KPEX", str(ROOT / ".venv-pex/bin/kpex")))
     for path in (GDS, STRAPS):
         if not path.exists():
             sys.exit(f"extract: {path} is missing; run make layout")

@@ -35,4 +35,4 @@ def test_every_mos_has_pre_layout_0(lines):
 
 
 def test_mims_are_kit_devices(lines):
-    assert sum(" cap_cmim " in l for l in lines) == 6
+    assert sum(" cap_cmim " in l for l in lines) == 7
