@@ -8,7 +8,7 @@ export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 BENCHES := sp noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function pdn esd_antenna_junction
 
-.PHONY: sim check test signoff plots sizing crossings layout extract clean
+.PHONY: sim check test signoff plots sizing crossings layout extract schematic results clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
 sim:
@@ -36,6 +36,15 @@ plots:
 	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
 	python3 doc/plots/make_plots.py
+
+# every bench of the sign-off on the schematic (no extraction) at every corner, for the README
+SCHEMATIC_BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat esd_antenna_junction
+schematic:
+	@for b in $(SCHEMATIC_BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 | head -n 1 || exit 1; done
+
+# the README's results table, from the last sign-off run and make schematic
+results:
+	python3 tools/results.py
 
 # Each block's shortest bench once at the six crossing corners, outside CI; the table goes to
 # doc/notes/crossings.md by hand.
