@@ -5,7 +5,8 @@ extracted twice: the whole cell for capacitance (one node a net), and a view of 
 supply straps alone (build/gds/core_straps.gds, written by layout/core.py) for resistance. In the
 strap view every strap end carries its own label, and kpex gives a resistor network between them.
 Here the device terminals that sit on a strap end are moved from the port net to that end, and
-the network is added, so that the pad, vdd and vss nets carry the straps' resistance.
+the network is added, so that the pad, vdd and vss nets carry the straps' resistance. kpex writes a
+MOS a finger; fingers on the same nets with the same sizes are joined into one instance with m.
 
     python3 layout/pexmerge.py CAP.spice STRAPS.spice SCHEMATIC.sp OUT.spice
 """
@@ -156,6 +157,37 @@ def reduce_to_ports(resistors: list[tuple[str, str, float]], ports: list[str]) -
     return out
 
 
+def merge_parallel(lines: list[str]) -> list[str]:
+    """kpex writes a MOS a finger: fingers with the same nets and sizes become one instance with m,
+    which simulates the same and loads the matrix once, not once a finger."""
+    groups: dict[tuple, list[str]] = {}
+    order: list[tuple] = []
+    out: list[str | tuple] = []
+    for line in lines:
+        if line[0] not in "Xx":
+            out.append(line)
+            continue
+        name, nodes, model, params = element(line)
+        if model not in MOS or any(p.lower().startswith("m=") for p in params):
+            out.append(line)
+            continue
+        key = (tuple(nodes), model, tuple(params))
+        if key not in groups:
+            groups[key] = []
+            out.append(key)
+        groups[key].append(name)
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        nodes, model, params = item
+        names = groups[item]
+        count = [f"m={len(names)}"] if len(names) > 1 else []
+        merged.append(" ".join([names[0], *nodes, model, *params, *count]))
+    return merged
+
+
 def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
     """The strap view's resistors, reduced to a resistor between each pair of strap ends."""
     names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
@@ -188,7 +220,7 @@ def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") 
         raise MergeError(f"ports differ: extracted {sorted(cap_ports)}, schematic {sorted(ports)}")
     network = strap_network(logical_lines(strap_text), ports)
     ends = {n for line in network for n in line.split()[1:3] if n in PORT_OF_END}
-    moved = [mend_mos(move_terminals(line)) for line in body]
+    moved = merge_parallel([mend_mos(move_terminals(line)) for line in body])
     used = {n for line in moved if line[0] in "Xx" for n in element(line)[1]}
     missing = sorted((used & set(PORT_OF_END)) - ends)
     if missing:

@@ -102,3 +102,14 @@ def test_esd_cell_on_an_unexpected_net_fails():
     cap = (CASES / "cap.spice").read_text().replace("X$1 vdd rfin vss", "X$1 vdd g1 vss")
     with pytest.raises(MergeError, match="expected rfin"):
         merged(cap=cap)
+
+
+def test_parallel_fingers_become_one_instance_with_m():
+    cap = (CASES / "cap.spice").read_text().replace(
+        "C$6 g1", "X$8 \\$7 g1 vss vss sg13_lv_nmos w=3.66e-06 l=1.3e-07 pre_layout=1\n"
+        "X$9 \\$7 g1 vss vss sg13_lv_nmos w=3.66e-06 l=1.3e-07 pre_layout=1\nC$6 g1")
+    text = merged(cap=cap)
+    m1 = [l for l in text.splitlines() if "\\$7 g1 vss vss" in l]
+    assert len(m1) == 1 and m1[0].startswith("X$5 ") and m1[0].endswith("pre_layout=0 m=3")
+    # the two clamp fingers differ in orientation, so they stay apart
+    assert lines_of(text, "X$3 ") and lines_of(text, "X$4 ")
