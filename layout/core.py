@@ -14,31 +14,41 @@ ESD_GDS = PDK + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUT = os.path.join(ROOT, "build", "gds", "core.gds")
 OUT_STRAPS = os.path.join(ROOT, "build", "gds", "core_straps.gds")
 
-# devices of circuit/core.sp: MOS as finger width (um) and fingers, rppd and cap_cmim as w, l (um)
+# devices of circuit/core.sp: MOS as finger width (um), fingers and l if not 0.13 um; rppd and
+# cap_cmim as w, l (um). MB is the bias cell's MP.
 DEVICES = {
     "DT": {"cell": "diodevdd_4kv", "count": 5},
     "DB": {"cell": "diodevss_4kv", "count": 2},
     "M1": {"type": "nmos", "wf": 3.66, "ng": 60},
     "M2": {"type": "nmos", "wf": 5.0, "ng": 32},
-    "MR1": {"type": "nmos", "wf": 3.66, "ng": 1},
-    "MR2": {"type": "nmos", "wf": 2.66, "ng": 1},
+    "MR1": {"type": "nmos", "wf": 3.66, "ng": 2},
+    "MR2": {"type": "nmos", "wf": 5.0, "ng": 1},
+    "MB": {"type": "pmos", "wf": 7.0, "ng": 2},
     "MC": {"type": "nmos", "wf": 5.0, "ng": 480, "group": 15},
     "MP": {"type": "pmos", "wf": 5.0, "ng": 12},
     "MN": {"type": "nmos", "wf": 5.0, "ng": 2},
-    "MK": {"type": "nmos", "wf": 4.0, "ng": 1},
-    "MR": {"type": "nmos", "wf": 4.0, "ng": 1},
+    "MK": {"type": "nmos", "wf": 5.0, "ng": 4},
+    "MR": {"type": "nmos", "wf": 5.0, "ng": 4},
+    "MT": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 10.0},
+    "MPR": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 5.0},
+    "MNR": {"type": "nmos", "wf": 0.5, "ng": 1, "l": 20.0},
+    "MPF": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 0.5},
+    "MS": {"type": "nmos", "wf": 2.0, "ng": 1},
     "Cdc": {"type": "cmim", "w": 30.0, "l": 30.0},
     "Cout": {"type": "cmim", "w": 11.8, "l": 11.8},
     "Cg2": {"type": "cmim", "w": 40.0, "l": 40.0},
     "Cf": {"type": "cmim", "w": 20.0, "l": 20.0},
-    "C1": {"type": "cmim", "w": 26.0, "l": 26.0},
-    "C2": {"type": "cmim", "w": 41.0, "l": 41.0},
+    "C1": {"type": "cmim", "w": 13.0, "l": 13.0},
+    "C2": {"type": "cmim", "w": 57.0, "l": 57.0},
+    "CF": {"type": "cmim", "w": 18.0, "l": 18.0},
     "RB": {"type": "rppd", "w": 0.5, "l": 40.0},
     "Rv1": {"type": "rppd", "w": 0.5, "l": 10.0},
-    "Rt": {"type": "rppd", "w": 0.5, "l": 5.6},
-    "Rb": {"type": "rppd", "w": 0.5, "l": 110.0},
-    "R1": {"type": "rppd", "w": 0.5, "l": 60.0},
-    "R2": {"type": "rppd", "w": 0.5, "l": 192.0},
+    "Rs1": {"type": "rppd", "w": 15.0, "l": 0.5},
+    "Rp": {"type": "rppd", "w": 0.5, "l": 19.0},
+    # bent in four legs: l is one leg's length, as in the netlist
+    "R1": {"type": "rppd", "w": 0.5, "l": 60.0, "b": 3},
+    "R3": {"type": "rppd", "w": 0.5, "l": 48.0, "b": 3},
+    "RF": {"type": "rppd", "w": 0.5, "l": 48.0, "b": 3},
 }
 
 L_GATE = 0.13
@@ -106,12 +116,14 @@ def vias(level, box):
     ny = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
     if nx < 1 or ny < 1:
         raise ValueError(f"no room for via{level} in {box}")
-    # a row or a column of one keeps the plain spacing
+    # an array of three rows or columns or fewer keeps the plain spacing
     if nx <= 3 or ny <= 3:
         space = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22}.get(level, space)
         pitch = size + space
         nx = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
         ny = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+        if nx > 3 and ny > 3:
+            nx, ny = (3, ny) if nx < ny else (nx, 3)
     sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
     sy = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
     layer, datatype = VIA[level]
@@ -174,20 +186,20 @@ requests = []
 MOS_CELLS = {}
 
 
-def mos_request(name, kind, wf, ng):
+def mos_request(name, kind, wf, ng, length):
     cell = f"{name}_{kind}"
-    requests.append([cell, kind, {"model": f"sg13_lv_{kind}", "w": f"{wf * ng:.4g}u", "l": "0.13u", "ng": str(ng)}])
+    requests.append([cell, kind, {"model": f"sg13_lv_{kind}", "w": f"{wf * ng:.4g}u", "l": f"{length:.4g}u", "ng": str(ng)}])
     MOS_CELLS[name] = cell
 
 
 for name, device in DEVICES.items():
     if device.get("type") in ("nmos", "pmos"):
         ng = device.get("group", device["ng"])
-        mos_request(name, device["type"], device["wf"], ng)
+        mos_request(name, device["type"], device["wf"], ng, device.get("l", L_GATE))
     elif device.get("type") == "cmim":
         requests.append([name + "_cmim", "cmim", {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u"}])
     elif device.get("type") == "rppd":
-        requests.append([name + "_rppd", "rppd", {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u", "b": "0"}])
+        requests.append([name + "_rppd", "rppd", {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u", "b": str(device.get("b", 0))}])
 requests.append(["tap_unit", "ptap1", {"w": "1u", "l": "5u"}])
 requests.append(["ntap_unit", "ntap1", {"w": "1u", "l": "5u"}])
 
@@ -205,7 +217,9 @@ def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, 
     the gate bar. mirror flips it about its own x axis (gate and drain bus below)."""
     device = DEVICES[name]
     wf, ng = device["wf"], device.get("group", device["ng"])
-    width = 0.3 + PITCH * ng
+    length = device.get("l", L_GATE)
+    pitch = length + PITCH - L_GATE
+    width = 0.3 + pitch * ng
     sign = -1 if mirror else 1
 
     def box(x0, y0, x1, y1):
@@ -215,10 +229,10 @@ def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, 
     place(CELLS[cell or MOS_CELLS[name]], x, y, x_reflection=mirror)
 
     # gate bar, a contact over every finger
-    first, last = 0.34, 0.34 + PITCH * (ng - 1) + L_GATE
+    first, last = 0.34, 0.34 + pitch * (ng - 1) + length
     rect(GATPOLY, *box(first - 0.1, wf + 0.12, last + 0.1, wf + 0.46))
     for j in range(ng):
-        xc = 0.405 + PITCH * j
+        xc = 0.405 + pitch * j
         rect(CONT, *box(xc - 0.08, wf + 0.23, xc + 0.08, wf + 0.39))
     rect(METAL[1], *box(first - 0.1, wf + 0.18, last + 0.1, wf + 0.44))
     pads = {}
@@ -236,7 +250,7 @@ def mos(name, x, y, gate_pads=("left", "right"), drain_bus=1.2, source_bus=1.2, 
     metal(2, d_bus)
     drain_vias = 0
     for i in range(ng + 1):
-        xc = 0.15 + PITCH * i
+        xc = 0.15 + pitch * i
         if i % 2 == 0:
             rect(METAL[1], *box(xc - 0.08, -0.6, xc + 0.08, 0.05))
         else:
@@ -426,14 +440,20 @@ for y in ring_dt:
 
 
 def resistor(name, x, y, horizontal=False):
-    """a kit rppd with its body from (x, y) up (or right); returns both Metal1 terminals, low end first"""
-    length = DEVICES[name]["l"]
+    """a kit rppd with its body from (x, y) up (or right); returns both Metal1 terminals, low end
+    first. A bent one (odd b) has both ends at the bottom, the low end on the left."""
+    device = DEVICES[name]
+    length, w, bends = device["l"], device["w"], device.get("b", 0)
     cell = CELLS[name + "_rppd"]
     if horizontal:
         place(cell, x + length, y, rotation=math.pi / 2)
-        return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+        return (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02), (x + length + 0.13, y + 0.02, x + length + 0.43, y + w - 0.02)
     place(cell, x, y)
-    return (x + 0.02, y - 0.43, x + 0.48, y - 0.13), (x + 0.02, y + length + 0.13, x + 0.48, y + length + 0.43)
+    low = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
+    if bends:
+        leg = bends * (w + 0.18)
+        return low, (x + leg + 0.02, y - 0.45, x + leg + w - 0.02, y - 0.15)
+    return low, (x + 0.02, y + length + 0.13, x + w - 0.02, y + length + 0.43)
 
 
 def capacitor(name, x, y):
@@ -467,13 +487,14 @@ m1 = mos("M1", x_m1, y1, gate_pads=("right",), drain_bus=1.5, source_bus=1.5)
 dummy_poly(x_mr1 - 0.2, y1, DEVICES["M1"]["wf"])
 dummy_poly(x_mr1 + mr1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
 dummy_poly(x_m1 + m1["width"] + 0.07, y1, DEVICES["M1"]["wf"])
-# the dummy gates joined by poly below the row and tied to vss under the replica's source bus,
+# the dummy gates joined by poly below the row and tied to the ring left of the replica,
 # since a floating net leaves the extracted netlist without a DC solution
 rect(GATPOLY, x_mr1 - 0.2, y1 - 0.58, x_m1 + m1["width"] + 0.2, y1 - 0.38)
 for x in (x_mr1 - 0.2, x_mr1 + mr1["width"] + 0.07, x_m1 + m1["width"] + 0.07):
     rect(GATPOLY, x, y1 - 0.58, x + L_GATE, y1 - 0.1)
-rect(GATPOLY, x_mr1 - 0.35, y1 - 0.95, x_mr1 - 0.05, y1 - 0.38)
-rect(CONT, x_mr1 - 0.28, y1 - 0.88, x_mr1 - 0.12, y1 - 0.72)
+rect(GATPOLY, x_mr1 - 1.0, y1 - 0.95, x_mr1 - 0.05, y1 - 0.38)
+rect(CONT, x_mr1 - 0.9, y1 - 0.88, x_mr1 - 0.74, y1 - 0.72)
+metal(1, (XK + 0.5, y1 - 0.98, x_mr1 - 0.64, y1 - 0.62))
 
 # M2 sits on M1's drain bus: its source bus is that bus on Metal1
 y2 = m1["d"][3] + 0.6
@@ -491,8 +512,10 @@ stack(vg2_tap, 1, 3)
 vg2_column = (vg2_tap[0] + 0.5, vg2_tap[1], vg2_tap[2] + 0.5, 47.0)
 metal(3, vg2_column)
 
-# replica source to the ring
-metal(1, (XK + 1.0, mr1["s"][1], mr1["s"][2], mr1["s"][3]))
+# Rs1 under the row, from the replica's source (sr) to the ring
+rs1_low, rs1_high = resistor("Rs1", x_mr1, YK + 2.3)
+metal(1, (rs1_low[0], YK + 0.5, rs1_low[2], rs1_low[3]))
+metal(1, (x_mr1, rs1_high[1], mr1["s"][2], mr1["s"][1]))
 # ring to the vss strips on TopMetal1
 tie_k = (XK, YK + 3.0, XK + 1.0, YK + 15.0)
 stack(tie_k, 1, 4)
@@ -545,30 +568,39 @@ vss_tab_k = (XK - 6.0, 56.0, cg2_bottom[0] + 0.3, 68.0)
 metal(5, vss_tab_k)
 vias(5, (XK - 6.0, 56.0, XK - 2.5, 68.0))
 
-# Rt from vddc to vg2, Rb from vg2 down to vss at the right edge
-rt_low, rt_high = resistor("Rt", XK + 2.0, ring_k[3] + 4.0)
-stack(grow(rt_low, 0.1), 1, 3)
-metal(3, (rt_low[0] - 0.1, rt_low[1] - 0.1, vg2_column[0] + 0.5, rt_low[3] + 0.3))
-stack(grow(rt_high, 0.1), 1, 2)
-vddc_pad = (rt_high[0] - 0.9, rt_high[1] - 0.1, rt_high[2] + 0.9, rt_high[3] + 1.6)
+# bias pMOS (MB) and Rp left of the ring, under the vss plate
+mb = mos("MB", 44.0, 40.0, gate_pads=("left",))
+mb_ntap = 47.0
+place(CELLS["ntap_unit"], mb_ntap, 40.0)
+rect(NWELL, 44.0 - 0.31, 40.0 - 0.31, mb_ntap + 1.24, 40.0 + DEVICES["MB"]["wf"] + 0.31)
+# its own well on vg2, with its source
+metal(1, (mb["s"][0], mb["s"][1], mb_ntap + 1.0, mb["s"][3]))
+metal(1, (mb_ntap, mb["s"][1], mb_ntap + 1.0, 44.9))
+vg2_west = (39.8, mb["s"][1], vg2_column[2], mb["s"][3])
+metal(3, vg2_west)
+stack((mb_ntap - 1.0, mb["s"][1], mb_ntap + 1.0, mb["s"][3]), 1, 3)
+# drain to the vss plate above
+stack((mb["d"][0] - 0.4, mb["d"][1], mb["d"][2] + 0.7, mb["d"][3] + 1.3), 2, 6)
+# gate to vg1 at Rv1's foot
+vg1_west = (41.5, rv1_low[1] - 0.1, 42.1, mb["g"]["left"][3])
+metal(2, vg1_west)
+metal(2, (vg1_west[0], rv1_low[1] - 0.1, rv1_low[0], rv1_low[3] + 0.3))
+metal(1, (vg1_west[0], mb["g"]["left"][1], mb["g"]["left"][2], mb["g"]["left"][3]))
+vias(1, (vg1_west[0], mb["g"]["left"][1], vg1_west[2], mb["g"]["left"][3]))
+
+rp_low, rp_high = resistor("Rp", 40.0, 45.0)
+stack(grow(rp_low, 0.1), 1, 3)
+metal(3, (vg2_west[0], vg2_west[1], rp_low[2] + 0.1, rp_low[3] + 0.1))
+stack(grow(rp_high, 0.1), 1, 2)
+vddc_pad = (rp_high[0] - 0.9, rp_high[1] - 0.1, rp_high[2] + 0.9, rp_high[3] + 1.6)
 metal(2, vddc_pad)
 
-# R2 and Rb stand right of C2
-X_C2 = 96.0
-X_R2 = X_C2 + DEVICES["C2"]["w"] + 9.0
-X_RB = X_R2 + 6.0
-rb2_low, rb2_high = resistor("Rb", X_RB, 30.0)
-vg2_route_y = (m2["d"][3] + 1.0, m2["d"][3] + 1.8)
-metal(4, (vg2_column[0], vg2_route_y[0], X_RB + 0.6, vg2_route_y[1]))
-vias(3, (vg2_column[0], vg2_route_y[0], vg2_column[2], vg2_route_y[1]))
-stack(grow(rb2_low, 0.1), 1, 4)
-metal(4, (rb2_low[0] - 0.1, vg2_route_y[0], rb2_low[2] + 0.1, rb2_low[3] + 0.1))
-
 # clamp driver and hold timer, right of the clamp
+X_EDGE = 155.0
 YP = 100.0
-vss_rail_p = (vss_spine[0], YP - 8.0, X_RB + 3.0, YP - 4.0)
+vss_rail_p = (vss_spine[0], YP - 8.0, 126.0, YP - 4.0)
 metal(6, vss_rail_p)
-vdd_rail = (vdd_spine[0], clamp_top + 2.0, X_RB + 3.0, clamp_top + 8.0)
+vdd_rail = (vdd_spine[0], clamp_top + 2.0, X_EDGE, clamp_top + 8.0)
 vdd_drop = (50.0, YP - 2.0, 55.0, vdd_rail[3])
 metal(6, vdd_rail)
 metal(6, vdd_drop)
@@ -587,15 +619,41 @@ ptap_x = mr["s"][2] + 2.2
 place(CELLS["tap_unit"], ptap_x, YP)
 metal(1, (mr["s"][0], mr["s"][1], ptap_x + 1.0, mr["s"][3]))
 metal(1, (ptap_x, mr["s"][1], ptap_x + 1.0, YP + 4.9))
-for device in (mn, mr):
+
+# timer row right of the driver: nMOS, a ptap, then the pMOS in one well with an ntap
+ms = mos("MS", 97.0, YP, gate_pads=("left",))
+mnr = mos("MNR", 101.5, YP, gate_pads=("right",))
+ptap_t = 125.0
+place(CELLS["tap_unit"], ptap_t, YP)
+metal(1, (mnr["s"][0], mnr["s"][1], ptap_t + 1.0, mnr["s"][3]))
+metal(1, (ptap_t, mnr["s"][1], ptap_t + 1.0, YP + 4.9))
+# the ntap in the middle keeps every pMOS within 20 um of it (LU.a)
+mt = mos("MT", 128.0, YP, gate_pads=("left",))
+ntap_t = 140.0
+place(CELLS["ntap_unit"], ntap_t, YP)
+mpr = mos("MPR", 142.5, YP, gate_pads=("left",))
+mpf = mos("MPF", 150.0, YP, gate_pads=("left",))
+rect(NWELL, 128.0 - 0.31, YP - 0.31, mpf["s"][2] + 0.31, YP + 5.31)
+# MT's gate on vss
+metal(1, (ptap_t, mt["g"]["left"][1], mt["g"]["left"][2], mt["g"]["left"][3]))
+
+for device in (mn, mr, ms, mnr):
     x0, x1 = device["s"][0], device["s"][2]
     if x1 - x0 < 1.8:
         x0, x1 = (x0 + x1) / 2 - 0.9, (x0 + x1) / 2 + 0.9
     metal(1, (x0, vss_rail_p[1] + 1.0, x1, device["s"][3]))
     stack((x0, vss_rail_p[1] + 1.0, x1, vss_rail_p[3]), 1, 6)
 
-# gc: the clamp's gate line up to the inverter's drains and the keeper's gate
-gc_column = (55.2, YC - 1.5, 56.2, YP + 8.0)
+# vdd of the timer's pMOS: TopMetal2 down from the vdd rail
+metal(1, (mt["s"][0], mt["s"][1], mpf["s"][2], mt["s"][3]))
+metal(1, (ntap_t, mt["s"][1], ntap_t + 1.0, YP + 4.9))
+vdd_east = (146.0, YP - 3.5, 154.0, vdd_rail[3])
+stack((vdd_east[0], vdd_east[1], vdd_east[2], mt["s"][3]), 1, 7)
+metal(7, vdd_east)
+vias(6, (vdd_east[0], vdd_rail[1], vdd_east[2], vdd_rail[3]))
+
+# gc: the clamp's gate line up to the inverter's drains and the keeper's gate, and on to R3 and CF
+gc_column = (55.2, YC - 1.5, 56.2, YP + 32.5)
 metal(3, gc_column)
 vias(2, (gc_column[0], YC - 1.5, gc_column[2], YC - 0.5))
 gc_line = (gc_column[0], YP + 6.8, mk["g"]["left"][0] + 0.8, YP + 8.0)
@@ -604,64 +662,93 @@ vias(2, (gc_column[0], gc_line[1], gc_column[2], gc_line[3]))
 metal(2, (mk["g"]["left"][0] - 0.4, mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, gc_line[3]))
 vias(1, (mk["g"]["left"][0], mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, mk["g"]["left"][3]))
 
-# cx: inverter input, keeper drain, R1 and C1
+# x: inverter input, keeper drain, R1 and C1
 metal(1, (mp["g"]["right"][0], mp["g"]["right"][1], mn["g"]["left"][2], mp["g"]["right"][3]))
 cx_tap = (mp["g"]["left"][0] + 0.05, mp["g"]["left"][1], mp["g"]["left"][0] + 0.9, mp["g"]["left"][3])
 stack(cx_tap, 1, 3)
 cx_y = (YP + 8.6, YP + 9.4)
+cx_line = (cx_tap[0], cx_y[0], mk["d"][2], cx_y[1])
 metal(3, (cx_tap[0], cx_tap[1], cx_tap[2], cx_y[1]))
+metal(3, cx_line)
 stack((mk["d"][0], mk["d"][1], mk["d"][2], mk["d"][3]), 2, 3)
 metal(3, (mk["d"][0], mk["d"][1], mk["d"][2], cx_y[1]))
-X_R1 = 90.0
-r1_low, r1_high = resistor("R1", X_R1, 190.0)
-cx_column = (X_R1 - 0.1, cx_y[0], X_R1 + 0.6, r1_low[3] + 0.1)
-metal(3, (cx_tap[0], cx_y[0], cx_column[2], cx_y[1]))
-metal(3, cx_column)
-stack(grow(r1_low, 0.1), 1, 3)
-c1_top, c1_bottom = capacitor("C1", 96.0, YP + 12.0)
-cx_c1 = (X_R1 - 0.4, c1_top[1] + 8.0, X_R1 + 2.0, c1_top[1] + 12.0)
-stack(cx_c1, 3, 6)
-metal(6, (cx_c1[0], cx_c1[1], c1_top[0] + 1.0, cx_c1[3]))
-c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1] + 1.0, c1_bottom[0] + 14.0, c1_bottom[1] + 0.3)
+
+# R1 above MP, its vdd end into the vdd drop
+r1_low, r1_high = resistor("R1", 57.5, YP + 13.0)
+metal(1, (53.5, r1_low[1] - 0.1, r1_low[2], r1_low[3]))
+stack((51.0, r1_low[1] - 1.8, 54.5, r1_low[3]), 1, 6)
+x_stack = (59.3, YP + 8.9, 61.3, r1_high[3] + 0.02)
+stack(x_stack, 1, 6)
+c1_top, c1_bottom = capacitor("C1", 63.0, YP + 14.0)
+metal(6, (x_stack[0], x_stack[1], x_stack[2], YP + 20.0))
+metal(6, (x_stack[0], YP + 16.0, c1_top[0] + 1.0, YP + 20.0))
+c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1], c1_bottom[0] + 14.0, c1_bottom[1] + 0.2)
 metal(5, c1_vss)
-vias(5, (c1_vss[0], vss_rail_p[1], c1_vss[2], vss_rail_p[3]))
-r1_vdd = (X_R1 - 0.5, r1_high[1] - 0.1, X_R1 + 1.5, vdd_rail[1] + 0.5)
-metal(1, (r1_high[0] - 0.1, r1_high[1] - 0.1, r1_high[2] + 0.1, r1_high[3] + 0.1))
-stack((r1_vdd[0], r1_high[1] - 0.1, r1_vdd[2], r1_high[3] + 2.0), 1, 5)
-metal(6, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, vdd_rail[1] + 0.5))
-vias(5, (r1_vdd[0] - 0.1, r1_high[1] - 0.1, r1_vdd[2] + 0.1, r1_high[3] + 2.0))
+# the plate reaches the rail through MN's source stack
+
+# R3 (gc) and RF (f) above C1; CF from gc to f beside C1
+cf_top, cf_bottom = capacitor("CF", 78.0, YP + 14.0)
+r3_low, r3_high = resistor("R3", 63.0, YP + 35.0)
+rf_low, rf_high = resistor("RF", 68.0, YP + 35.0)
+gc_strap = (56.8, YP + 30.0, cf_top[0] + 1.0, YP + 32.5)
+metal(3, (gc_column[0], gc_strap[1], gc_strap[0] + 2.0, gc_strap[3]))
+stack((gc_strap[0], gc_strap[1], gc_strap[0] + 2.0, gc_strap[3]), 3, 6)
+metal(6, gc_strap)
+stack((62.5, gc_strap[1], 64.3, r3_low[3]), 1, 6)
+# vss ends of R3 and RF to C1's bottom plate
+metal(1, (r3_high[0], r3_high[1], rf_low[2], r3_high[3]))
+rf_vss = (65.9, r3_high[1] - 1.6, 67.6, r3_high[3])
+stack(rf_vss, 1, 5)
+metal(5, (rf_vss[0], c1_bottom[3] - 0.6, rf_vss[2], rf_vss[3]))
+f_stack = (69.8, rf_high[1] - 1.6, 71.5, rf_high[3])
+stack(f_stack, 1, 5)
+f_strap = (f_stack[0], cf_bottom[3] - 0.5, cf_bottom[0] + 2.6, f_stack[3])
+metal(5, f_strap)
+# f down to MS's gate
+f_drop = (ms["g"]["left"][0] - 0.7, ms["g"]["left"][1] - 0.2, cf_bottom[2], cf_bottom[1] + 0.4)
+metal(5, f_drop)
+stack((ms["g"]["left"][0], ms["g"]["left"][1], ms["g"]["left"][0] + 0.9, ms["g"]["left"][3]), 1, 5)
 
 # k: keeper to release
 k_tap = (mk["s"][0], mk["s"][1], mk["s"][2], mk["s"][3])
 stack(k_tap, 1, 3)
-metal(3, (mk["s"][0], mk["s"][1], mr["d"][2], mk["s"][1] + 0.8))
+k_line = (mk["s"][0], mk["s"][1], mr["d"][2], mk["s"][1] + 0.8)
+metal(3, k_line)
 metal(3, (mr["d"][0], mk["s"][1], mr["d"][2], mr["d"][3]))
 vias(2, mr["d"])
 
-# y: hold timer C2 and R2, and the release gate
-c2_top, c2_bottom = capacitor("C2", X_C2, 200.0)
-metal(6, (c2_top[0] + 8.0, c2_top[3] - 1.0, c2_top[2] - 8.0, vdd_rail[1] + 0.5))
-y_tap = (mr["g"]["right"][2] - 0.8, mr["g"]["right"][1], mr["g"]["right"][2], mr["g"]["right"][3])
-stack(y_tap, 1, 4)
-y_column = (92.5, y_tap[1], 93.5, c2_bottom[1] + 9.0)
-metal(4, (y_tap[0], y_tap[1], y_column[2], y_tap[3]))
-metal(4, y_column)
-y_tab = (y_column[0], c2_bottom[1] + 5.0, c2_bottom[0] + 0.3, c2_bottom[1] + 9.0)
-metal(5, y_tab)
-vias(4, (y_column[0], y_tab[1], y_column[2], y_tab[3]))
-r2_low, r2_high = resistor("R2", X_R2, 46.0)
-stack(grow(r2_high, 0.1), 1, 5)
-metal(5, (c2_bottom[2] - 0.3, r2_high[1] - 2.5, r2_high[2] + 0.1, r2_high[3] + 0.1))
-r2_vss = (X_R2 - 1.0, r2_low[1] - 0.1, X_R2 + 1.5, r2_low[3] + 2.0)
-metal(1, (r2_low[0] - 0.1, r2_low[1] - 0.1, r2_low[2] + 0.1, r2_low[3] + 0.1))
-stack((r2_vss[0], r2_low[1] - 2.5, r2_vss[2], r2_low[1] - 0.1), 1, 6)
-metal(1, (r2_low[0] - 0.1, r2_low[1] - 2.5, r2_low[2] + 0.1, r2_low[3] + 0.1))
-metal(6, (140.5, r2_low[1] - 2.5, X_R2 + 1.5, vss_rail_p[3]))
-# Rb's far end to vss
-rb_vss = (X_RB - 1.0, rb2_high[1] - 0.1, X_RB + 1.5, rb2_high[3] + 2.0)
-metal(1, (rb2_high[0] - 0.1, rb2_high[1] - 0.1, rb2_high[2] + 0.1, rb_vss[3]))
-stack((rb_vss[0], rb2_high[3] + 0.1, rb_vss[2], rb_vss[3]), 1, 6)
-metal(6, (rb_vss[0] - 1.5, vss_rail_p[1], rb_vss[2] + 1.5, rb_vss[3]))
+# r: release inverter's drains to MR's and MPF's gates
+r_line = (mr["g"]["right"][2] - 0.64, YP + 8.0, mpf["g"]["left"][0] + 0.9, YP + 8.8)
+metal(3, r_line)
+r_tap = (mr["g"]["right"][2] - 0.64, mr["g"]["right"][1], mr["g"]["right"][2], mr["g"]["right"][3])
+stack(r_tap, 1, 3)
+metal(3, (r_tap[0], r_tap[1], r_tap[2], r_line[3]))
+r_gate = (mpf["g"]["left"][0], mpf["g"]["left"][1], mpf["g"]["left"][0] + 0.9, mpf["g"]["left"][3])
+stack(r_gate, 1, 3)
+metal(3, (r_gate[0], r_gate[1], r_gate[2], r_line[3]))
+for device, side in ((mnr, 0), (mpr, 1)):
+    d = device["d"]
+    riser = (d[0], d[1], d[0] + 1.0, r_line[3]) if side == 0 else (d[2] - 1.0, d[1], d[2], r_line[3])
+    metal(3, riser)
+    vias(2, (riser[0], d[1], riser[2], d[3]))
+
+# y: timer node, C2's top plate
+y_line = (ms["d"][0] - 0.1, YP + 9.6, mpf["d"][2], YP + 10.4)
+metal(4, y_line)
+y_taps = [(ms["d"], 2), (mt["d"], 2), (mpf["d"], 2)]
+y_taps = [((d[2] - min(1.2, d[2] - d[0]), d[1], d[2], d[3]), low) for d, low in y_taps]
+y_taps.append(((mnr["g"]["right"][2] - 0.9, mnr["g"]["right"][1], mnr["g"]["right"][2], mnr["g"]["right"][3]), 1))
+y_taps.append(((mpr["g"]["left"][0], mpr["g"]["left"][1], mpr["g"]["left"][0] + 0.9, mpr["g"]["left"][3]), 1))
+for tap, low in y_taps:
+    stack(tap, low, 4)
+    metal(4, (tap[0], tap[1], tap[2], y_line[3]))
+c2_top, c2_bottom = capacitor("C2", 97.0, YP + 36.0)
+y_stack = (130.0, y_line[1] - 0.4, 133.0, y_line[3] + 0.8)
+stack(y_stack, 4, 6)
+metal(6, (y_stack[0], y_stack[1], y_stack[2], c2_top[1] + 1.0))
+c2_vss = (99.0, vss_rail_p[1], 112.0, c2_bottom[1] + 0.6)
+# and through MNR's
+metal(5, c2_vss)
 
 # esd path resistance from the drawn geometry (sheet and via values as kpex uses them)
 SHEET = {6: 0.018, 7: 0.011}
@@ -709,6 +796,11 @@ label(5, "g1", (g1_strap[0] + 1.5, g1_strap[1], g1_strap[0] + 4.5, g1_strap[3]))
 label(2, "gc", (50.0, YC - 1.5, 54.0, YC - 0.5))
 label(2, "vg1", (vg1_column[0], vg1_column[1] + 1.0, vg1_column[2], vg1_column[1] + 3.0))
 label(3, "vg2", (vg2_column[0], vg2_column[1] + 8.0, vg2_column[2], vg2_column[1] + 11.0))
+label(3, "x", (cx_line[0] + 5.0, cx_line[1], cx_line[0] + 9.0, cx_line[3]))
+label(4, "y", (y_line[0] + 12.0, y_line[1], y_line[0] + 16.0, y_line[3]))
+label(3, "r", (r_line[0] + 3.0, r_line[1], r_line[0] + 7.0, r_line[3]))
+label(3, "k", (k_line[0] + 2.5, k_line[1], k_line[0] + 5.5, k_line[3]))
+label(5, "f", (f_drop[0], f_drop[1] + 3.0, f_drop[2], f_drop[1] + 7.0))
 
 # strap ends: the ports where core has them, the diodes' pins and the clamp's buses
 label(6, "rfin", esd["pad"][middle][0], straps)
