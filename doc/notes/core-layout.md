@@ -27,14 +27,25 @@ signoff's area figure is 42,838 um²). The pad edge is on the left.
 | clamp MC | x 22 to 40, y 82 to 264.5 | 32 groups of 15 fingers in two columns and 16 rows, mirrored in pairs so that rows share 5 um drain and source buses; ptap ring around it |
 | vdd straps | x 14.4 to 20.2 | TopMetal1 spine over the D_T's vdd stacks, with a TopMetal1 stripe over every drain bus; a rail at y 266.5 to 272.5 and a drop at x 50 to 55 feed the clamp's driver |
 | vss straps | x 14.4 to 54 | TopMetal1 stripe over every source bus to a spine at x 41.7 to 47.7; two strips on each top metal from the clamp down over the D_B, slotted along the return current and bridged every 40 um; a rail at y 92 to 96 |
-| cascode | x 56 to 98, y 6 to 31 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus |
-| beside the pair | | RB under the ring, Rv1 left of it, Cdc right of it, Cout over M2's drain, Cg2 and Cf above on one vss plate, Rt at x 58, Rb at x 152 |
-| clamp driver | y 100 | MP with its ntap, MN, MK, MR and a ptap; R1 at x 90 (y 190 to 250), C1 at x 96 (y 112), C2 at x 96 (y 200), R2 at x 146 (y 46 to 238) |
+| cascode | x 56 to 98, y 6 to 31 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus; Rs1 under M1's row |
+| beside the pair | | RB under the ring, Rv1 left of it, Cdc right of it, Cout over M2's drain, Cg2 and Cf above on one vss plate |
+| bias pMOS | x 40 to 48, y 38 to 66 | MB (the bias cell's MP) with its own ntap on vg2, Rp beside it, under the vss plate |
+| clamp driver | y 97 to 108, x 58 to 90 | MP with its ntap, MN, MK, MR and a ptap |
+| timer row | y 97 to 108, x 97 to 151 | MS, MNR, a ptap, then MT, an ntap, MPR and MPF in one n-well |
+| above the driver | x 57 to 96, y 112 to 185 | R1 (x 57.5), C1 and CF side by side at y 114, R3 and RF above C1 |
+| hold timer | x 97 to 154, y 136 to 193 | C2; a TopMetal2 strip at x 146 to 154 brings vdd down from the rail to the timer's pMOS |
 
-MR1 has M1's finger width and orientation, and a dummy gate on each side at the distance that M1's
-end fingers see. The dummy gates are 0.54 um from the end gates instead of the 0.51 um pitch,
-because Gat.d keeps poly 0.07 um off the active edge, and they are tied to vss. The clamp's 480
+MR1 is two of M1's fingers, with M1's finger width and orientation, and a dummy gate on each side
+at the distance that M1's end fingers see. MR2 is one of M2's 5 um fingers. The dummy gates are
+0.54 um from the end gates instead of the 0.51 um pitch, because Gat.d keeps poly 0.07 um off the
+active edge, and they are tied to the ring left of MR1, whose source bus is sr. Rs1 (15 um wide)
+lies between the ring's bottom side and M1's source bus, from MR1's source to the ring. The clamp's 480
 fingers are 32 groups with their own buses up to Metal5; the TopMetal1 stripes join them.
+
+The long-channel devices (MT, MPR, MNR, MPF) are the kit's single-finger PCells with the
+netlist's l, wired by the same helper as the short ones. R1, R3 and RF are bent PCells (b = 3,
+four legs) drawn with the netlist's l, which the kit's model takes as one leg's length, so LVS
+reads the netlist's size. Both ends of a bent resistor are at its foot.
 
 ## Ports
 
@@ -51,12 +62,17 @@ resistor network.
 | s | Metal1 | M1's source bus |
 | d | Metal2 | M2's drain bus |
 | rfout | Metal5 | tab on Cout's bottom plate |
-| vddc | Metal2 | Rt's top end |
+| vddc | Metal2 | Rp's top end |
 | iref | Metal2 | column from Rv1 to MR2's drain |
 | g1 | Metal5 | strap from M1's gate to Cdc |
 | gc | Metal2 | the clamp's gate line below the array |
 | vg1 | Metal2 | column from MR1's gate to RB and Rv1 |
 | vg2 | Metal3 | column from the MR2 and M2 gates to Cg2 |
+| x | Metal3 | line from MP's gate to MK's drain |
+| y | Metal4 | line over the timer row |
+| r | Metal3 | line from MR's gate to MPF's gate |
+| k | Metal3 | line from MK's source to MR's drain |
+| f | Metal5 | drop from CF's bottom plate to MS's gate |
 
 ## ESD path resistance
 
@@ -116,20 +132,21 @@ in the spine's Metal2 that the diode does not see.
 
 kpex in capacitance mode on the whole core (`kpex extract --pdk ihp-sg13g2 --gds
 build/gds/core.gds --schematic circuit/core.sp --cell core --2.5D --threads 1 --blackbox True`,
-1 min 48 s) gives these wiring capacitances, each the sum of a net's coupling capacitors.
+1 min 35 s, the first of the two runs of `python3 layout/extract.py`) gives these wiring capacitances, each the sum of a net's coupling capacitors.
 
 | net | fF | estimate in circuit/matchguard.sp |
 |---|---|---|
 | rfin | 225.2 | 40 (with the bond pad, which is not in core) |
 | g | 5.5 | 10 |
-| g1 | 33.5 | none (mostly Cdc's bottom plate to the substrate) |
-| s | 25.8 | 15 |
-| d | 24.1 | 15 |
+| g1 | 29.3 | none (mostly Cdc's bottom plate to the substrate) |
+| s | 25.9 | 15 |
+| d | 23.5 | 15 |
 | rfout | 4.3 | 40 (with the output pad) |
-| vg2 | 39.6 | none |
-| gc | 340.0 | none |
+| vg2 | 34.0 | none |
+| gc | 355.5 | none |
 
-Of rfin's 225 fF, 112 fF is to vdd and 114 fF to vss. On a cell holding one diodevdd_4kv,
+Of rfin's 225 fF, 112 fF is to vdd and 114 fF to vss. The extraction keeps all seven cap_cmim
+(Cdc, Cout, Cg2, Cf, C1, C2, CF) as devices. On a cell holding one diodevdd_4kv,
 the kit's cell alone carries 22 fF on its pad pins, and the pad and vdd stacks and the bar of
 this layout add about 10 fF to that. Seven diode cells therefore hold about 150 fF before any
 strap, while the architecture leaves 450 - 347 = 103 fF for all of the pad net's metal.
@@ -145,6 +162,8 @@ its maximal rules) and an LVS match (the kit's KLayout deck, which extracts the 
 whole configuration stops at pex and the esd_ps row until `extracted` names the project's own
 netlist. `benches/core_esd_ps.sp` is core with the three coils and no decap; on the schematic it
 gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner tt --schematic`).
+The LVS match needs the cell's `ports` in signoff/core.toml to be the .subckt line of
+circuit/core.sp, with x, y, r, k and f, or signoff stops at core/port_order.
 
 The row was also run on an extracted core: kpex's capacitance of the whole cell
 (`--blackbox True`) joined with kpex's resistance of the strap view by layout/pexmerge.py of
@@ -153,6 +172,10 @@ main, in a copy under /tmp with `extracted` set (`signoff sim signoff/core.toml 
 is instead of being taken for a clamp finger, and the strap network was reduced to its eight ends
 (exact for a network of resistors alone), which gave the same figures at tt in 1 min 9 s against
 13 min 46 s with kpex's 12,300 resistors.
+
+These figures are from the core as drawn before the bias and clamp were brought to the present
+netlists (Rs1, Rp, MB, R3, the hold timer and the re-arm), and have not been repeated on the
+present layout.
 
 | corner | vgs_peak_v | pad_peak_v | rail_peak_v |
 |---|---|---|---|
@@ -186,3 +209,6 @@ tt, so core_esd_ps fails as it must.
 | kpex kept two of the six cap_cmim and made ideal capacitors of the rest | Metal5 drawn onto a bottom plate reached over the MIM, which splits the plate in kpex's hierarchical LVS ("btmmetal is 3, should be 1") | Metal5 added to a bottom plate stays in its 0.6 um margin |
 | the extracted core had no DC solution (singular matrix at three nets) | the dummy gates were floating poly | the dummy gates are joined below the row and tied to vss |
 | kpex read 83 mohm for the vss return against 48 by hand | the vss plate's slots ran across the return current, and its two strips met only through TopVia2 | the slots run along the current, with bridges every 40 um and TopVia2 over the D_B (43 mohm) |
+| V1.b1 to V4.b1 on the 1.7 x 1.9 um stacks at R3 and RF | a box too narrow for the array spacing took the plain 0.22 um spacing, which then fitted four vias each way | such an array is cut to three in its narrower direction |
+| TV1.a and TV1.b under C1's and C2's vss tabs | the tabs' TopVia1 arrays overlapped those of MN's and MNR's source stacks and merged | the tabs reach the vss rail through those stacks and have no TopVia1 of their own |
+| LU.a on MT | the timer's ntap at the well's far end was 24 um from MT's left end | the ntap sits between MT and MPR |
