@@ -35,4 +35,5 @@ def test_every_mos_has_pre_layout_0(lines):
 
 
 def test_mims_are_kit_devices(lines):
-    assert sum(" cap_cmim " in l for l in lines) == 6
+    # Cdc, Cout, Cg2, Cf, C1, C2, CF
+    assert sum(" cap_cmim " in l for l in lines) == 7
