@@ -173,17 +173,19 @@ is instead of being taken for a clamp finger, and the strap network was reduced 
 (exact for a network of resistors alone), which gave the same figures at tt in 1 min 9 s against
 13 min 46 s with kpex's 12,300 resistors.
 
-These figures are from the core as drawn before the bias and clamp were brought to the present
-netlists (Rs1, Rp, MB, R3, the hold timer and the re-arm), and have not been repeated on the
-present layout.
+On the present layout the row was run on `build/extract/core.spice` from `python3
+layout/extract.py`, with a copy of signoff/core.toml under build/ whose `ports`, `extracted` and
+bench carry the five clamp ports (x, y, r, k, f), because `benches/core_esd_ps.sp` still
+instantiates core with 13 ports (`signoff sim build/core_ports.toml esd_ps --corner C --samples 0`,
+1 min 15 s a corner).
 
 | corner | vgs_peak_v | pad_peak_v | rail_peak_v |
 |---|---|---|---|
-| tt | 2.79 | 3.52 | 1.35 |
-| ss_hot | 2.97 | 3.66 | 1.54 |
-| ss_cold | 2.95 | 3.64 | 1.44 |
-| ff_cold | 2.65 | 3.45 | 1.24 |
-| ff_hot | 2.62 | 3.41 | 1.29 |
+| tt | 2.75 | 3.52 | 1.36 |
+| ss_hot | 2.94 | 3.66 | 1.54 |
+| ss_cold | 2.92 | 3.65 | 1.44 |
+| ff_cold | 2.61 | 3.45 | 1.24 |
+| ff_hot | 2.59 | 3.41 | 1.29 |
 
 On the schematic the row reads 2.69 V at tt.
 
