@@ -34,7 +34,7 @@ DEVICES = {
     "MNR": {"type": "nmos", "wf": 0.5, "ng": 1, "l": 20.0},
     "MPF": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 0.5},
     "MS": {"type": "nmos", "wf": 2.0, "ng": 1},
-    "Cdc": {"type": "cmim", "w": 30.0, "l": 30.0},
+    "Cdc": {"type": "cmim", "w": 34.5, "l": 34.5},
     "Cout": {"type": "cmim", "w": 11.8, "l": 11.8},
     "Cg2": {"type": "cmim", "w": 40.0, "l": 40.0},
     "Cf": {"type": "cmim", "w": 20.0, "l": 20.0},

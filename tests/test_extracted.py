@@ -31,7 +31,7 @@ def test_strap_ends_are_joined_to_devices_and_straps(lines, end):
 
 def test_every_mos_has_pre_layout_0(lines):
     mos = [l for l in lines if " sg13_lv_nmos " in l or " sg13_lv_pmos " in l]
-    assert mos and all(l.endswith("pre_layout=0") for l in mos)
+    assert mos and all("pre_layout=0" in l.split() and l.count("pre_layout=") == 1 for l in mos)
 
 
 def test_mims_are_kit_devices(lines):
