@@ -684,7 +684,7 @@ metal(6, (x_stack[0], x_stack[1], x_stack[2], YP + 20.0))
 metal(6, (x_stack[0], YP + 16.0, c1_top[0] + 1.0, YP + 20.0))
 c1_vss = (c1_bottom[0] + 4.0, vss_rail_p[1], c1_bottom[0] + 14.0, c1_bottom[1] + 0.2)
 metal(5, c1_vss)
-# the plate reaches the rail through MN's source stack
+# C1's plate reaches the rail through MN's source stack
 
 # R3 (gc) and RF (f) above C1; CF from gc to f beside C1
 cf_top, cf_bottom = capacitor("CF", 78.0, YP + 14.0)
@@ -747,7 +747,7 @@ y_stack = (130.0, y_line[1] - 0.4, 133.0, y_line[3] + 0.8)
 stack(y_stack, 4, 6)
 metal(6, (y_stack[0], y_stack[1], y_stack[2], c2_top[1] + 1.0))
 c2_vss = (99.0, vss_rail_p[1], 112.0, c2_bottom[1] + 0.6)
-# and through MNR's
+# C2's plate reaches the rail through MNR's source stack
 metal(5, c2_vss)
 
 # esd path resistance from the drawn geometry (sheet and via values as kpex uses them)
