@@ -9,10 +9,10 @@ XMR1 xr vg1 sr vss sg13_lv_nmos w=7.32u l=0.13u ng=2 rfmode=0
 * devices must stay saturated inside vg1, which is only Vdsat(MR1) + Vdsat(MR2) + 75 mV at
 * ff, 85 C.
 XMR2 iref vg2 xr vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=0
-* Rs1: about 13 ohm, half of 30 x LS's series resistance (0.84 ohm in the coil model). With
-* MR1's source on vss the mirror read 4% low at ss, -40 C (LS drops 5 mV under M1). DIBL
-* makes up the other half: MR2's drain sits 0.4 V below M2's, so MR1 gets the lower Vds.
-XRs1 sr vss vss rppd w=15u l=0.5u b=0
+* Rs1: about 6.7 ohm, half of 30 x LS's series resistance (0.42 ohm in the coil model at
+* 0.115 nH), so MR1's source sits where M1's does. DIBL makes up the other half: MR2's drain
+* sits 0.4 V below M2's, so MR1 gets the lower Vds. Its size follows LS.
+XRs1 sr vss vss rppd w=30u l=0.5u b=0
 * Rv1: no DC current; with MR1's Cgs it filters iref's noise
 XRv1 iref vg1 vss rppd w=0.5u l=10u b=0
 

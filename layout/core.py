@@ -43,7 +43,7 @@ DEVICES = {
     "CF": {"type": "cmim", "w": 18.0, "l": 18.0},
     "RB": {"type": "rppd", "w": 0.5, "l": 40.0},
     "Rv1": {"type": "rppd", "w": 0.5, "l": 10.0},
-    "Rs1": {"type": "rppd", "w": 15.0, "l": 0.5},
+    "Rs1": {"type": "rppd", "w": 30.0, "l": 0.5},
     "Rp": {"type": "rppd", "w": 0.5, "l": 19.0},
     # bent in four legs: l is one leg's length, as in the netlist
     "R1": {"type": "rppd", "w": 0.5, "l": 60.0, "b": 3},

@@ -3,7 +3,7 @@
 The bias cell (`circuit/bias.sp`) sets M1's current as N = 30 times the reference, 200 uA, so
 6 mA. The replica is two of M1's 3.66 x 0.13 um fingers (MR1) under one of M2's 5 um fingers
 (MR2), both separate instances from M1 and M2. MR1's gate is fed from the iref node through Rv1,
-so vg1 is MR1's Vgs and the iref pin sits at vg1 (0.55 to 0.72 V). Rs1 (about 13 ohm) under MR1
+so vg1 is MR1's Vgs and the iref pin sits at vg1 (0.55 to 0.72 V). Rs1 (about 6.7 ohm) under MR1
 stands for half of LS's DC drop scaled by N. vg2 is pulled up to vddc by Rp and held one pMOS Vsg
 above vg1 by MP, with Cf on it. A pMOS current source from vddc can't feed vg2, because at ss,
 -40 C, 1.08 V vddc is 1.046 V and vg2 must be above 0.95 V. The resistor needs no headroom,
@@ -18,7 +18,7 @@ All figures are from the schematic with estimated wire loads.
 |---|---|---|---|---|---|
 | XMR1 | sg13_lv_nmos, rfmode 0 | 7.32 um | 0.13 um | 2 | xr vg1 sr vss |
 | XMR2 | sg13_lv_nmos, rfmode 0 | 5 um | 0.13 um | 1 | iref vg2 xr vss |
-| XRs1 | rppd, b 0 | 15 um | 0.5 um | | sr vss vss |
+| XRs1 | rppd, b 0 | 30 um | 0.5 um | | sr vss vss |
 | XRv1 | rppd, b 0 | 0.5 um | 10 um | | iref vg1 vss |
 | XRp | rppd, b 0 | 0.5 um | 19 um | | vddc vg2 vss |
 | XMP | sg13_lv_pmos | 14 um | 0.13 um | 2 | vss vg1 vg2 vg2 |
@@ -101,3 +101,12 @@ Each was run with the change in `circuit/bias.sp` and
    because MR2's lower drain already trims MR1 by DIBL. Fix: Rs1 of about 13 ohm (0.986 to
    1.017 over all corners). Note that it is matched to the coil model's series resistance; a
    real LS with a lower DC resistance reads M1 high, by about 4% if it had none.
+
+## Rs1 after the match moved
+
+When LS went from 0.23 to 0.115 nH (doc/notes/match-centring.md), the coil model's series
+resistance under M1 halved, and Rs1 at 13 ohm over-compensated it: the ratio read 1.016 to 1.038
+at the five corners, 1.038 at ff_hot and 1.32 V, on the schematic and on the extracted core
+alike. Rs1 was halved to about 6.7 ohm (30 um wide): 0.998 to 1.026 on the schematic
+(`signoff sim signoff/matchguard.toml mirror --samples 0 --schematic --at vdd=1.08,1.32`). A 40 um
+Rs1 did not fit under M1's row in the layout.

@@ -38,7 +38,7 @@ signoff's area figure is 42,838 um²). The pad edge is on the left.
 MR1 is two of M1's fingers, with M1's finger width and orientation, and a dummy gate on each side
 at the distance that M1's end fingers see. MR2 is one of M2's 5 um fingers. The dummy gates are
 0.54 um from the end gates instead of the 0.51 um pitch, because Gat.d keeps poly 0.07 um off the
-active edge, and they are tied to the ring left of MR1, whose source bus is sr. Rs1 (15 um wide)
+active edge, and they are tied to the ring left of MR1, whose source bus is sr. Rs1 (30 um wide)
 lies between the ring's bottom side and M1's source bus, from MR1's source to the ring. The clamp's 480
 fingers are 32 groups with their own buses up to Metal5; the TopMetal1 stripes join them.
 
