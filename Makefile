@@ -6,12 +6,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # kpex's own venv (Python 3.12), also for the faults that rebuild the extraction in a copy
 export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
-BENCHES := sp noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function pdn esd_antenna_junction
+BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
 .PHONY: sim check test signoff plots sizing crossings layout extract schematic results clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
-sim:
+sim: extract
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 | head -n 1 || exit 1; done
 	python3 tools/simtable.py
 
@@ -32,7 +32,7 @@ signoff: extract
 check: test signoff
 
 # The datasheet's curves at tt (doc/img/*.png), from the sp and noise benches' netlists.
-plots:
+plots: extract
 	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
 	python3 doc/plots/make_plots.py

@@ -10,7 +10,7 @@ Xlg    rfin g coil l={lg*lgscale}
 * LS sets the real part, wT*LS plus the losses
 Xls    s vss coil l=0.115n
 * LD: shunt arm of the output L-section with Cout
-Xld    vddc d coil l=2.28n
+Xld    vddc d coil l=2.05n
 Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 x y r k f core
 Xdecap vdd vddc vss decap
 

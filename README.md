@@ -22,58 +22,108 @@ The coils are lumped models with a Q of 10, outside the drawn core; the amplifie
 
 ## Results
 
-From `signoff run signoff/matchguard.toml` on 2026-12-22 (the sign-off's own run, 20 mismatch
-seeds on the mismatch rows), on the **schematic with estimated wire loads**: no layout is drawn
-yet, so no figure here is from an extracted layout. Worst corner over tt, ss_hot, ss_cold,
-ff_cold and ff_hot.
+The core (ESD pair, cascode, bias and clamp) is drawn (`layout/core.py`) and every row below is
+simulated with the core as its own extraction (`make extract`: kpex capacitance of the whole cell
+and kpex resistance of the ESD path and supply straps), the decap as a schematic and the coils as
+Q = 10 models. The "extracted" columns come from `signoff run signoff/matchguard.toml` on
+2026-12-22 (20 mismatch seeds on the mismatch rows); signoff's own table calls these rows "met on
+the schematic" because the decap is not drawn. The "schematic" columns come from `make schematic`
+(`signoff sim ... --schematic`, the core's schematic with no wire loads inside it) on the same
+day. Worst corner over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is written by
+`python3 tools/results.py`.
 
-| row | limit | tt | worst corner |
-|---|---|---|---|
-| S21 at 5.8 GHz (sp) | >= 11 dB | 16.35 dB | 15.60 dB (ss_hot) |
-| NF at 5.8 GHz (noise) | <= 4.3 dB | 2.01 dB | 2.45 dB (ss_hot) |
-| S11, 5.7 to 5.9 GHz (sp) | <= -9 dB | -20.1 dB | -17.6 dB (ss_hot) |
-| supply rejection at 5.8 GHz (supply) | >= 25 dB | 39.3 dB | 39.3 dB (tt) |
-| K min, 0.1 to 20 GHz (sp) | > 1 | 2.48 | 2.29 (ff_hot) |
-| abs(delta) max, 0.1 to 20 GHz (sp) | < 1 | 0.9972 | 0.9973 (ss_hot) |
-| peak M1 abs(Vgs), PD / PS / ND / NS (esd_*) | <= 4.0 V | 1.68 / 2.62 / 2.27 / 2.29 V | 1.76 / 2.85 / 2.38 / 2.39 V (ss_cold); from `signoff sim` (rows pending, see below) |
-| clamp leakage at 85 C, 1.32 V (leakage) | <= 10 uA | 1.54 uA | 7.01 uA (ff) |
-| clamp current in a 1 us ramp (ramp) | <= 1 mA | 0.008 mA | 0.037 mA (ff_hot) |
-| power at tt (function) | <= 15 mW | 7.17 mW | |
-| start-up, 1% settle (startup) | <= 2 us | 1.03 us | 1.06 us (ss_cold) |
-| gain of a -40 dBm tone after power-up (function) | >= 11 dB | 16.19 dB | 15.41 dB (ss_hot) |
-| NF, S21 over 20 mismatch seeds at tt | <= 4.3 dB, >= 11 dB | 1.99 to 2.06 dB, 16.03 to 16.51 dB | |
-| model NF against transistors (model) | <= 0.4 dB | not built (step 3) | |
+| row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |
+|---|---|---|---|---|---|
+| s21 | >= 11 dB | 16.51 | 15.45 (ff_hot) | 16.62 | 15.15 (ff_hot) |
+| nf | <= 4.3 dB | 2.542 | 3 (ss_hot) | 1.962 | 2.384 (ss_hot) |
+| s11 | <= -9 dB | -17.34 | -16.37 (ss_cold) | -11.7 | -10.29 (ff_hot) |
+| supply_rejection | >= 25 dB | 36.02 | 35.96 (ff_cold) | 39.32 | 39.32 (tt) |
+| k | >= 1 | 1.489 | 1.276 (ff_cold) | 2.294 | 2.294 (tt) |
+| delta | <= 1 | 0.9975 | 0.9976 (ff_cold) | 0.9971 | 0.9971 (ss_cold) |
+| esd_pd | <= 4.0 V | 1.823 | 1.894 (ss_cold) | 1.742 | 1.814 (ss_cold) |
+| esd_ps | <= 4.0 V | 2.901 | 3.078 (ss_hot) | 2.797 | 2.978 (ss_hot) |
+| esd_nd | <= 4.0 V | 2.474 | 2.572 (ss_cold) | 2.405 | 2.5 (ss_cold) |
+| esd_ns | <= 4.0 V | 2.479 | 2.576 (ss_cold) | 2.406 | 2.501 (ss_cold) |
+| clamp_leakage | <= 10 uA | 1.557 | 7.072 (ff_cold temp=85 vdd=1.32) | 1.559 | 7.08 (ff_cold temp=85 vdd=1.32) |
+| clamp_ramp | <= 1 mA | 0.02124 | 0.0339 (ff_cold) | 0.02193 | 0.03498 (ff_cold) |
+| power | <= 15 mW | 7.529 | 7.529 (tt) | 7.529 | 7.529 (tt) |
+| startup | <= 2 us | 1.098 | 1.123 (ss_hot) | 1.095 | 1.121 (ss_hot) |
+| function_tt | >= 11 dB | 16.48 | 16.48 (tt) | 16.69 | 16.69 (tt) |
+| function | >= 11 dB | 16.48 | 15.48 (ff_hot) | 16.69 | 15.29 (ff_hot) |
+| nf_mismatch | <= 4.3 dB | 2.514 to 2.576 (20 seeds) |  | not run |  |
+| s21_mismatch | >= 11 dB | 16.27 to 16.74 (20 seeds) |  | not run |  |
+| model_nf | <= 0.4 dB | not run |  | not run |  |
+| iip3 | >= -10 dBm (stretch) | not run |  | not run |  |
+| s11_model | <= -12 dB (stretch) | not run |  | not run |  |
+| bias_loop_overshoot | <= 10 % | 9.928e-09 | 2.079e-08 (ss_cold) | 7.052e-09 | 1.145e-08 (ff_cold) |
+| esd_dpantenna | <= 4.0 V (stretch) | 537.7 | 537.7 (tt) | 537.7 | 537.7 (tt) |
+| esd_dantenna | <= 4.0 V (stretch) | 1407 | 1407 (ss_cold) | 1407 | 1407 (ss_cold) |
+| mirror_ratio | >= 0.97 and <= 1.03 | 1.007 to 1.013 | 1.001 to 1.026 | 1.007 to 1.013 | 1.001 to 1.026 |
+| mirror_sigma | <= 0.05 | 0.03217 (sigma/mean, 20 seeds) |  | not run |  |
+| s11_lg_tolerance | <= -9 dB | -9.038 to -7.59 | -7.538 (ss_cold lgscale=1.15) | -12.61 to -6.792 | -6.035 (ff_hot lgscale=0.85) |
+| hbm_rail | <= 2.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
+| hbm_clamp_devices | <= 4.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
+| hbm_powered_release | <= 1 uA | 0.006272 | 0.00906 (ss_hot) | 0.00507 | 0.008268 (ss_hot) |
+| hot_plug_release | <= 1 uA | 0.0002717 | 0.0004502 (ss_cold) | 7.026e-05 | 0.0003831 (ff_cold) |
+| hbm_repeat_rail | <= 2.0 V | 1.313 | 1.488 (ss_hot) | 1.253 | 1.428 (ss_hot) |
 
-![S21, S11 and NF at tt](doc/img/rf_tt.png)
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors in the
+kit's KLayout deck, an LVS match against `circuit/core.sp`, its extraction, the locked row
+`core_esd_ps` (the core with its coils and no decap) at every corner, and both layout faults. The
+crossing case kept from `make crossings` passes `signoff run signoff/crossings.toml`.
 
-The figure is made by `make plots` (generator `doc/plots/make_plots.py`) from the sp and noise
-benches at tt, schematic with estimated wire loads.
+| drawn core | value |
+|---|---|
+| cell | 157.2 x 272.5 um (42,838 um²) |
+| ESD path resistance (pad, D_T, vdd strap, clamp, vss return) | 128 mohm from the geometry, 130 mohm from kpex's strap view (budget 150 mohm) |
+| pad net capacitance (extracted) | 225 fF of wiring on about 347 fF of diode junction |
+
+![the drawn core](doc/img/core_layout.png)
+
+The layout picture is made by `doc/plots/layout_png.py`; `make plots` makes
+doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
 
 ## Commands
 
-    make check     # the test command: pytest, then signoff run signoff/matchguard.toml
-    make sim       # every bench at tt, then a table of figure, limit and margin
-    make plots     # doc/img/rf_tt.png
-    make sizing    # device tables and the first-cut sizes of the core (sizing/size.py)
+    make check      # the test command: layout, extraction, pytest, then signoff run on every configuration in signoff/
+    make sim        # every bench at tt on the extracted core, then a table of figure, limit and margin
+    make layout     # build/gds/core.gds and the strap view core_straps.gds
+    make extract    # build/extract/core.spice (kpex on one thread, about 3 minutes)
+    make schematic  # every bench on the core's schematic at every corner
+    make results    # the results table above, from the last sign-off run and make schematic
+    make crossings  # each block's shortest bench at the six crossing corners (doc/notes/crossings.md)
+    make plots      # doc/img/rf_tt.png
+    make sizing     # device tables and the first-cut sizes of the core (sizing/size.py)
 
-`.ci/run` makes the Python environment (`.venv`, from requirements.txt: numpy, scipy,
-scikit-rf, pytest, matplotlib) and calls `make check`. ngspice 45, the IHP SG13G2 kit under
-PDK_ROOT and `signoff` come with the machine.
+`.ci/run` makes the Python environments (`.venv` from requirements.txt: numpy, scipy,
+scikit-rf, pytest, matplotlib, gdstk; `.venv-pex` from requirements-pex.txt: klayout-pex, which
+runs on Python 3.12 only, from the machine's pyenv) and calls `make check`. ngspice 45, KLayout's
+Python module ($PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the
+machine.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool that comes with the machine. It runs every bench
 at the five corners and the mismatch seeds, holds each figure to the specification's locked rows
-(`signoff/matchguard.limits.toml`) and plants the faults in a copy. Its last line is its verdict,
-and only **SIGNOFF PASS** is signed off. Today it ends with SIGNOFF OPEN: everything that fails
-stands in `signoff/pending` with its reason, which CI prints:
+(`signoff/matchguard.limits.toml`, and `signoff/core.limits.toml` for the drawn core), runs DRC,
+LVS and the extraction check on the drawn core, and plants the faults in a copy. Its last line is
+its verdict, and only **SIGNOFF PASS** is signed off. `make check` runs three configurations:
 
-- the four ESD rows, measured by their benches at every corner (above) but not judged: signoff asks
-  these unpowered benches' locked rows for a reason that only the specification's owner can add
-  (doc/notes/esd-rows-unpowered.md);
-- the model and its row (step 3), the drawn core with DRC, LVS, extraction and its layout fault
-  (step 2), the model's fault;
-- two block budgets of the plan that no row holds (abs(v(vdd)/v(d)) and D_T's drop at -40 C);
+| configuration | what | verdict on 2026-12-22 |
+|---|---|---|
+| signoff/core.toml | the drawn core alone: DRC, LVS, extraction, core_esd_ps, two layout faults | SIGNOFF PASS |
+| signoff/crossings.toml | the HBM case that failed at a crossing corner before the clamp's hold was redesigned | SIGNOFF PASS |
+| signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults | SIGNOFF OPEN |
+
+Everything that fails stands in `signoff/pending` with its reason, which CI prints:
+
+- the model and its row (model_nf, with the stretch rows iip3 and s11_model) and the model's
+  fault, which come in the next step;
+- the project's row on S11 with LG 15% off nominal, unmet after three recorded attempts
+  (doc/notes/match-centring.md);
+- two block budgets of the plan that no row holds (the pad net's capacitance and
+  abs(v(vdd)/v(d)));
+- the comparison of kpex's and Magic's gate capacitance on a cell holding M1 alone, not run yet;
 - one listed test miss (a strict xfail).
 
 ## The co-design (sizing/)
@@ -90,11 +140,13 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 
 | path | what |
 |---|---|
-| circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp, decap (the leaf cells), coil, and the top matchguard |
+| circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp (the drawn core's leaves), core, decap, coil, and the top matchguard |
+| layout/ | core.py (the gdstk layout of core and its strap view), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction) |
 | benches/ | plain ngspice decks, one a bench; benches/parts/ holds the bond wire |
 | matchguard/ | the RF measurements (numpy, scipy): Touchstone reader, K and abs(delta), NF, rejection, settle time, and the benches' post step |
-| tests/ | pytest against scikit-rf on known two-ports, ngspice cases in tests/cases/, the planted faults in tests/faults/ |
+| tests/ | pytest against scikit-rf on known two-ports, the extraction's merge and its output, ngspice cases in tests/cases/, the planted faults in tests/faults/ |
 | sizing/ | device tables and the sizing scripts |
-| signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| doc/ | review table (doc/review.md), design notes (doc/notes/), plots |
-| doc/ | the second design review's cases (doc/design_review.rst) |
+| signoff/ | the configurations, the locked limits (copies) and the pending list |
+| crossings/ | the six crossing corners for `make crossings` (outside CI) |
+| tools/ | the tables of `make sim`, `make crossings` and `make results` |
+| doc/ | the review tables (doc/review.md, doc/design_review.rst), design notes (doc/notes/), plots and their generators |

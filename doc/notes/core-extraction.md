@@ -1,0 +1,41 @@
+# Extraction of the drawn core
+
+`make extract` writes build/extract/core.spice, the netlist that every configuration simulates
+for `core` (`extracted` in signoff/benches.toml and signoff/core.toml). Magic can't extract the
+kit's ESD cells, so the netlist is the project's own, from klayout-pex (kpex 0.6.12, Python 3.12,
+one thread).
+
+| step | what | time |
+|---|---|---|
+| capacitance | kpex `--2.5D --blackbox True` on build/gds/core.gds, with circuit/core.sp for LVS: one node a net, coupling capacitors between nets, MIMs kept as cap_cmim | about 2.5 min |
+| resistance | kpex `--2.5D --mode R` on build/gds/core_straps.gds, the ESD path and supply straps alone with a label at every strap end | about 5 s |
+| merge | layout/pexmerge.py: ESD cell pins and the clamp's fingers moved onto their strap ends, the strap network reduced exactly to those ends, pre_layout=0 on every MOS, parallel fingers joined with m | under 1 s |
+
+The merged netlist holds 7 strap resistors. From the pad to vss through D_T and the clamp they
+add about 0.13 ohm (pad to rfin_esd 50 mohm, the vdd strap about 35 mohm with its parallel
+route, the clamp's vss return 45 mohm), against 128 mohm from the geometry (doc/notes/core-layout.md).
+tests/test_pexmerge.py checks the merge on small netlists written for it, and
+tests/test_extracted.py checks the built netlist (resistors on rfin, vdd and vss; pre_layout=0;
+seven cap_cmim).
+
+## Failures met
+
+1. kpex's RC mode on the whole core does not finish: the clamp's 480 fingers make one network
+   (over 34 minutes, kit notes). Fix: capacitance of the whole cell and resistance of a strap
+   view, joined by the merge step.
+2. kpex dropped four of the six MIMs as devices and folded their plates into ideal capacitors
+   (1.357 pF from g to g1), because the kit's LVS deck found more than one port on their bottom
+   plates ("No. of ports exist for cap_cmim btmmetal is 3, should be 1"). Fix in the layout:
+   Metal5 added to a bottom plate stays off the MIM; with `--blackbox True` kpex keeps every
+   cap_cmim as a kit device.
+3. The strap view gave about 12,300 resistors, and an ESD bench then took 13 min 46 s a corner.
+   Fix: the network is reduced onto its strap ends (a Schur complement of the conductance
+   matrix, exact for resistors): 7 resistors, the same figures, 1 min 9 s.
+4. kpex writes one MOS line a finger, and the sp bench took 255 s a corner on about 600 PSP
+   instances. Fix: fingers with the same nets and sizes are one instance with m; the sp bench
+   runs in under a second, and noise on both netlists gave the same NF to six digits (1.54684 dB).
+5. The keeper MK also has its gate on gc, and the first rule that moves the clamp's fingers onto
+   the strap ends stopped on it. Fix: only a device on gc between vdd and vss is a clamp finger.
+6. The circuit fault clamp_detector_on patched only the schematic, so signoff refused the
+   unchanged extraction as not matching it. Fix: the fault's build step
+   (tests/faults/clamp_detector_on.py) puts the same slip into the copy's extracted netlist.
