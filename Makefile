@@ -8,7 +8,7 @@ export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
-.PHONY: sim check test signoff plots sizing crossings layout extract schematic results clean
+.PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
 sim: extract
@@ -21,6 +21,10 @@ layout:
 
 extract: layout
 	python3 layout/extract.py
+
+# kpex's wiring capacitance of M1 against Magic's, on a cell holding M1 alone (outside CI)
+m1-compare:
+	python3 layout/m1_compare.py
 
 test: extract
 	python3 -m pytest -q tests

@@ -115,9 +115,9 @@ models, unless a row says schematic.
    * - P2
      - the kit's pre_layout=1 gate allowance would be counted twice after extraction
      - pre_layout=0 on every MOS of the extracted netlist
-     - tests/test_extracted.py; the comparison of kpex's and Magic's gate capacitance on a cell
-       holding M1 alone is not run
-     - fix met; comparison in signoff/pending
+     - tests/test_extracted.py; `make m1-compare` on a cell holding M1 alone: kpex 15.2 fF of
+       wiring on the gate against Magic's 17.3 fF (doc/notes/core-extraction.md)
+     - met
    * - P3
      - probes into the core's subcircuits would not survive extraction
      - every probed net (g1, gc, vg1, vg2, x, y, r, k, f) is a port of ``core``

@@ -283,6 +283,21 @@ def taps(x, y, length, horizontal=False, cell="tap_unit"):
     return line
 
 
+# M1 alone, wired as in the core, for comparing kpex's gate capacitance with Magic's
+# (layout/m1_compare.py); its bulk is a line of taps under the source bus
+if "--m1" in sys.argv:
+    top.name = "m1"
+    alone = mos("M1", 0.0, 0.0, gate_pads=("right",), drain_bus=1.5, source_bus=1.5)
+    bulk = taps(0.0, alone["s"][1] - 3.0, alone["width"], horizontal=True)
+    label(1, "g1", alone["g"]["right"])
+    label(1, "s", alone["s"])
+    label(2, "d", alone["d"])
+    label(1, "vss", bulk)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    library.write_gds(os.path.join(os.path.dirname(OUT), "m1.gds"))
+    sys.exit(0)
+
+
 # esd column at the pad edge: D_B at the bottom, D_T above
 CELL_H, GAP = 37.05, 2.0
 XD = 2.5

@@ -92,6 +92,7 @@ doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
     make schematic  # every bench on the core's schematic at every corner
     make results    # the results table above, from the last sign-off run and make schematic
     make crossings  # each block's shortest bench at the six crossing corners (doc/notes/crossings.md)
+    make m1-compare # kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md)
     make plots      # doc/img/rf_tt.png
     make sizing     # device tables and the first-cut sizes of the core (sizing/size.py)
 
@@ -121,9 +122,8 @@ Everything that fails stands in `signoff/pending` with its reason, which CI prin
   fault, which come in the next step;
 - the project's row on S11 with LG 15% off nominal, unmet after three recorded attempts
   (doc/notes/match-centring.md);
-- two block budgets of the plan that no row holds (the pad net's capacitance and
-  abs(v(vdd)/v(d)));
-- the comparison of kpex's and Magic's gate capacitance on a cell holding M1 alone, not run yet;
+- three block budgets of the plan that no row holds (the pad net's capacitance,
+  abs(v(vdd)/v(d)) and K at tt);
 - one listed test miss (a strict xfail).
 
 ## The co-design (sizing/)
@@ -141,7 +141,7 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | path | what |
 |---|---|
 | circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp (the drawn core's leaves), core, decap, coil, and the top matchguard |
-| layout/ | core.py (the gdstk layout of core and its strap view), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction) |
+| layout/ | core.py (the gdstk layout of core and its strap view, or M1 alone with --m1), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction), m1_compare.py with m1.sp and m1.toml (kpex against Magic on M1) |
 | benches/ | plain ngspice decks, one a bench; benches/parts/ holds the bond wire |
 | matchguard/ | the RF measurements (numpy, scipy): Touchstone reader, K and abs(delta), NF, rejection, settle time, and the benches' post step |
 | tests/ | pytest against scikit-rf on known two-ports, the extraction's merge and its output, ngspice cases in tests/cases/, the planted faults in tests/faults/ |

@@ -18,6 +18,22 @@ tests/test_pexmerge.py checks the merge on small netlists written for it, and
 tests/test_extracted.py checks the built netlist (resistors on rfin, vdd and vss; pre_layout=0;
 seven cap_cmim).
 
+## kpex against Magic on M1 alone
+
+`make m1-compare` draws M1 alone as the core wires it (`python3 layout/core.py --m1`: 60 fingers,
+gate bar and pad, source and drain buses, a line of taps for the bulk), extracts it with Magic
+(`signoff extract layout/m1.toml m1`) and with kpex, and sums the wiring capacitance on each net.
+Run on 2026-12-22:
+
+| net | Magic (fF) | kpex (fF) | kpex / Magic |
+|---|---|---|---|
+| g1 | 17.3 | 15.2 | 0.88 |
+| d | 37.6 | 26.2 | 0.70 |
+| s | 36.2 | 24.4 | 0.67 |
+
+On the gate kpex finds 12% less than Magic, mostly to the substrate (5.2 against 8.5 fF). The gate's
+own capacitance comes from the model in both, with pre_layout=0, so the wiring is counted once.
+
 ## Failures met
 
 1. kpex's RC mode on the whole core does not finish: the clamp's 480 fingers make one network
