@@ -89,7 +89,7 @@ def element(line: str) -> tuple[str, list[str], str, list[str]]:
 
 def move_terminals(line: str) -> str:
     """Move ESD cell pins and the clamp device's drain and source onto their strap ends."""
-    if not line[0] in "Xx":
+    if line[0] not in "Xx":
         return line
     name, nodes, model, params = element(line)
     if model in ESD_PINS:
