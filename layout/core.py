@@ -162,7 +162,11 @@ def kit_cells(requests):
         with open(os.path.join(work, "requests.json"), "w") as handle:
             json.dump(requests, handle)
         gds = os.path.join(work, "kit.gds")
-        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), handle.name, gds], check=True)
+        # the kit's PCell library writes and deletes a module in the temporary folder as it loads,
+        # under a fixed name, so two builds at once (signoff's faults) break each other: give
+        # each build its own
+        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), handle.name, gds], check=True,
+                       env=dict(os.environ, TMPDIR=work))
         cells = {c.name: c for c in gdstk.read_gds(gds).cells}
     finally:
         shutil.rmtree(work)

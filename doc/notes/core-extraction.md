@@ -55,3 +55,8 @@ own capacitance comes from the model in both, with pre_layout=0, so the wiring i
 6. The circuit fault clamp_detector_on patched only the schematic, so signoff refused the
    unchanged extraction as not matching it. Fix: the fault's build step
    (tests/faults/clamp_detector_on.py) puts the same slip into the copy's extracted netlist.
+7. In one CI run the layout fault core_vg_swap failed to build: signoff rebuilds both layout
+   faults at once, and the kit's PCell library writes and deletes a preprocessed module under a
+   fixed name in the temporary folder as it loads (`bondpad_code_pre.py`), so one build deleted
+   the other's file. Fix: layout/core.py runs the kit's PCells with TMPDIR set to a folder of
+   its own; three builds at once then gave the same layout as one.
