@@ -6,6 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # kpex's own venv (Python 3.12), also for the faults that rebuild the extraction in a copy
 export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
+# every configuration in signoff/: the locked limits and the shared benches are included, not run
+CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
 BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
 .PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
@@ -31,7 +33,7 @@ test: extract
 
 # every configuration in signoff/; the last line of each run is its verdict
 signoff: extract
-	@status=0; for c in signoff/core.toml signoff/crossings.toml $(CONFIG); do signoff run $$c || status=1; done; exit $$status
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 
@@ -41,10 +43,9 @@ plots: extract
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
 	python3 doc/plots/make_plots.py
 
-# every bench of the sign-off on the schematic (no extraction) at every corner, for the README
-SCHEMATIC_BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat esd_antenna_junction
+# every bench on the schematic (no extraction) at every corner, for the README
 schematic:
-	@for b in $(SCHEMATIC_BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 | head -n 1 || exit 1; done
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 | head -n 1 || exit 1; done
 
 # the README's results table, from the last sign-off run and make schematic
 results:

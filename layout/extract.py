@@ -38,14 +38,19 @@ def kpex(exe, gds, cell, out_dir, extra):
     return netlist
 
 
-def main():
+def kpex_exe():
     exe = (sys.argv[sys.argv.index("--kpex") + 1] if "--kpex" in sys.argv
            else os.environ.get("KPEX", str(ROOT / ".venv-pex/bin/kpex")))
+    if not Path(exe).exists() and not shutil.which(exe):
+        sys.exit(f"extract: no kpex at {exe}; .ci/run makes .venv-pex")
+    return exe
+
+
+def main():
     for path in (GDS, STRAPS):
         if not path.exists():
             sys.exit(f"extract: {path} is missing; run make layout")
-    if not Path(exe).exists() and not shutil.which(exe):
-        sys.exit(f"extract: no kpex at {exe}; .ci/run makes .venv-pex")
+    exe = kpex_exe()
     caps = kpex(exe, GDS, "core", OUT / "c", ["--schematic", str(SCHEMATIC), "--blackbox", "True"])
     straps = kpex(exe, STRAPS, "core_straps", OUT / "r", ["--mode", "R"])
     text = merge(caps.read_text(), straps.read_text(), schematic_ports(SCHEMATIC, "core"))

@@ -4,13 +4,14 @@ Draws the cell (python3 layout/core.py --m1), extracts it with Magic through `si
 layout/m1.toml m1` and with kpex (2.5D, one thread), and prints the capacitance of each of M1's
 nets in both. Either extraction failing stops it.
 """
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+from extract import kpex, kpex_exe  # noqa: E402
 NETS = ("g1", "d", "s")
 UNITS = {"f": 1.0, "p": 1e3, "a": 1e-3}
 
@@ -42,14 +43,12 @@ def per_net(path):
 
 
 def main():
-    kpex = os.environ.get("KPEX", str(ROOT / ".venv-pex/bin/kpex"))
+    exe = kpex_exe()
     run([sys.executable, "layout/core.py", "--m1"])
     run(["signoff", "extract", "layout/m1.toml", "m1"])
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-    run([kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", "build/gds/m1.gds", "--schematic", "layout/m1.sp",
-         "--cell", "m1", "--2.5D", "--threads", "1", "--out-dir", "build/m1_kpex"], env=env)
     magic = per_net(ROOT / "build/extracted/m1.spice")
-    pex = per_net(ROOT / "build/m1_kpex/m1__m1/m1_k25d_pex_netlist.spice")
+    pex = per_net(kpex(exe, ROOT / "build/gds/m1.gds", "m1", ROOT / "build/m1_kpex",
+                       ["--schematic", str(ROOT / "layout/m1.sp")]))
     print("| net | Magic (fF) | kpex (fF) | kpex / Magic |")
     print("|---|---|---|---|")
     for net in NETS:
