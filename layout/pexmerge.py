@@ -21,6 +21,9 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import splu
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from matchguard import netlist  # noqa: E402
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # the strap ends: which device terminals move from a port net to a node of the strap network.
@@ -37,19 +40,10 @@ class MergeError(ValueError):
 
 
 def logical_lines(text: str) -> list[str]:
-    """Netlist lines with '+' continuations joined and comments dropped."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MergeError("continuation line before any element")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    try:
+        return netlist.logical_lines(text)
+    except netlist.NetlistError as exc:
+        raise MergeError(str(exc)) from exc
 
 
 def subckt(lines: list[str], name: str) -> tuple[list[str], list[str]]:

@@ -39,6 +39,7 @@ class BenchError(RuntimeError):
 
 def assemble(path: Path, cells: set[str], seen: set[Path] | None = None) -> list[str]:
     """A deck's lines with its .include files inlined and the netlist's own cells left out."""
+    title = seen is None
     seen = set() if seen is None else seen
     path = path.resolve()
     if path in seen:
@@ -47,11 +48,9 @@ def assemble(path: Path, cells: set[str], seen: set[Path] | None = None) -> list
     out: list[str] = []
     skipping = False
     lines = path.read_text().splitlines()
-    for number, line in enumerate(lines):
+    for line in lines[1:] if title else lines:
         words = line.split()
         head = words[0].lower() if words else ""
-        if number == 0 and path.suffix == ".sp" and path.parent.name == "benches":
-            continue
         if head == ".include":
             out += assemble(path.parent / words[1].strip("'\""), cells, seen)
         elif head == ".subckt" and words[1].lower() in cells:
@@ -321,7 +320,6 @@ def characterise(workdir: Path) -> tuple[dict, float]:
 
     # the top's coils and estimated loads, the bond wire, and the core's and decap's passives
     top = read_subckts(TOP)["matchguard"]
-    top_params = [w for w in (TOP.read_text().split(".subckt matchguard", 1)[1].splitlines()[0]).split() if "=" in w]
     top_parts = {"-".join(e.nodes): e for e in flatten({"matchguard": top}, "matchguard") if len(e.nodes) == 2}
     wanted = {"lg": "rfin-g", "ls": "s-0", "ld": "vddc-d", "pad_load": "rfin-0", "out_load": "rfout-0"}
     parts: dict[str, tuple[str, bool]] = {}
@@ -342,7 +340,7 @@ def characterise(workdir: Path) -> tuple[dict, float]:
         decap_keys.append((f"decap{k}", e))
         parts[f"decap{k}"] = (f"{e.model} {e.params}", e.model.lower() == "rppd")
     include = [f".include {ROOT / 'circuit' / 'coil.sp'}", f".include {ROOT / 'benches' / 'parts' / 'bondwire.sp'}"]
-    impedance = passives(workdir, parts, include, [f".param {w}" for w in top_params])
+    impedance = passives(workdir, parts, include, [f".param {w}" for w in top.params])
 
     params["parts"] = {name: as_part(impedance[name], parts[name][1]) for name in model.PARTS}
     params["decap"] = []

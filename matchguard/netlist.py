@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-__all__ = ["NetlistError", "Element", "Subckt", "read_subckts", "flatten", "spice_number"]
+__all__ = ["NetlistError", "Element", "Subckt", "logical_lines", "read_subckts", "flatten", "spice_number"]
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -45,9 +45,10 @@ class Subckt:
     name: str
     ports: list[str]
     lines: list[list[str]]
+    params: list[str]      # the defaults on the .subckt line, as name=value
 
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -68,14 +69,14 @@ def read_subckts(path) -> dict[str, Subckt]:
         raise NetlistError(f"{path}: no such netlist")
     subckts: dict[str, Subckt] = {}
     current: Subckt | None = None
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             if current is not None:
                 raise NetlistError(f"{path}: .subckt {words[1]} inside .subckt {current.name}")
             ports = [w.lower() for w in words[2:] if "=" not in w]
-            current = Subckt(words[1].lower(), ports, [])
+            current = Subckt(words[1].lower(), ports, [], [w for w in words[2:] if "=" in w])
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{path}: .ends with no .subckt")
