@@ -322,6 +322,8 @@ def s11_max_db(p: Params, band=BAND) -> float:
 
 def rejection_db(p: Params, f: float = F0) -> float:
     s = s_params(p, f, supply_port=True)
+    if s[1, 2] == 0:
+        raise ModelError("the supply does not reach the output")
     return float(20 * np.log10(abs(s[1, 0])) - 20 * np.log10(abs(s[1, 2])))
 
 
