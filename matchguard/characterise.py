@@ -1,10 +1,4 @@
-"""The model bench: block simulations at one corner, the model, and the transistors' own NF.
-
-Run by signoff as a command bench (``python3 -m matchguard.characterise``) once for each corner,
-in $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER and the cells' $SIGNOFF_NETLIST.  It writes
-its own decks there, runs ngspice on each, writes params.json and prints the figures.  Any
-simulation or reading that fails stops it with a non-zero exit and no figure printed.
-"""
+"""Block simulations for the model at one corner, and the transistors' own NF."""
 
 from __future__ import annotations
 
@@ -35,7 +29,7 @@ class BenchError(RuntimeError):
     """A block simulation failed or gave nothing to read."""
 
 
-# ---- decks ----
+# decks
 
 def assemble(path: Path, cells: set[str], seen: set[Path] | None = None) -> list[str]:
     """A deck's lines with its .include files inlined and the netlist's own cells left out."""
@@ -139,7 +133,7 @@ def read_raw(path: Path) -> dict[str, float]:
     return {re.sub(r"^v\((.*)\)$", r"\1", n.lower()).replace("\\", ""): v for n, v in zip(names, numbers)}
 
 
-# ---- the blocks, found by their nets ----
+# the blocks, found by their nets
 
 def find(elements: list[Element], test, what: str, many: bool = False) -> list[Element]:
     found = [e for e in elements if test(e)]
@@ -162,7 +156,7 @@ def other_terminal(device: Element, terminal: str) -> str:
     return device.nodes[2] if device.nodes[0] == terminal else device.nodes[0]
 
 
-# ---- block simulations ----
+# block simulations
 
 def operating_point(workdir: Path, cells: set[str]) -> tuple[dict[str, float], float]:
     """The whole IP as the noise bench has it: operating point and the transistors' NF."""
@@ -264,7 +258,7 @@ def pad_block(workdir: Path, core_ports: list[str], op, forced: list[str]) -> np
     return np.array([[v["yrrfin"], v["yrvdd"]], [v["yvrfin"], v["yvvdd"]]])
 
 
-# ---- parameters ----
+# parameters
 
 def pairs(z: complex) -> list[float]:
     return [float(z.real), float(z.imag)]

@@ -1,9 +1,7 @@
-"""Small-signal model of the matchguard LNA: gain, match, noise, supply coupling and IIP3.
+"""Small-signal model of the matchguard LNA.
 
-The IP is a nodal network of lumped parts whose values come from block simulations at one corner
-(matchguard.characterise writes them to a parameter file).  Every two-terminal passive is
-r + j omega l (coils, bond wire), r + 1/(j omega c) (capacitors) or r (resistors), and is noisy at
-the corner's temperature with a current density of 4 k T Re(y).  A transistor is y = g + j omega c
+Every two-terminal passive is r + j omega l (coils, bond wire), r + 1/(j omega c) (capacitors)
+or r (resistors), and is noisy at the corner's temperature with a current density of 4 k T Re(y).  A transistor is y = g + j omega c
 over its gate, drain and source with the bulk at ground, and its noise is the pair of
 short-circuit currents at gate and drain, returned at the source, with correlation matrix CY.
 M2's gate is an ideal AC ground (the ideal cascode).
@@ -51,7 +49,7 @@ class ModelError(ValueError):
     """The model's parameters are missing, garbled or give no answer."""
 
 
-# ---- parameters ----
+# parameters
 
 def _complex_matrix(value, shape, where) -> np.ndarray:
     try:
@@ -206,7 +204,7 @@ def load_params(path) -> Params:
     )
 
 
-# ---- nodal network ----
+# nodal network
 
 class Network:
     """Nodal admittance matrix with its noise sources, ground is '0'."""
@@ -381,7 +379,7 @@ def iip3_dbm(p: Params, tones: tuple[float, float] = TONES) -> float:
     return float(10 * np.log10(watts / 1e-3))
 
 
-# ---- noise parameters ----
+# noise parameters
 
 def ca_to_cy(y: np.ndarray, fmin: float, rn: float, yopt: complex, temp_k: float) -> np.ndarray:
     """Short-circuit noise currents of a 2-port from Fmin (ratio), Rn and Yopt at temp_k."""

@@ -59,7 +59,7 @@ def load(table, tmp_path, name="params.json"):
     return model.load_params(path)
 
 
-# ---- match and gain
+# match and gain
 
 def test_lossless_matched_input_gives_no_reflection_at_centre(tmp_path):
     p = load(base_table(), tmp_path)
@@ -100,7 +100,7 @@ def test_swapped_drain_and_source_of_m1_shows(tmp_path):
     assert 20 * math.log10(abs(model.s_params(q, F0)[0, 0])) > -3
 
 
-# ---- noise
+# noise
 
 def test_noiseless_devices_leave_the_coil_loss_alone(tmp_path):
     r = W0 * LG / 10
@@ -149,7 +149,7 @@ def test_nodal_noise_figure_matches_the_noise_parameters(ys):
     assert f == pytest.approx(expected, rel=1e-9)
 
 
-# ---- IIP3
+# IIP3
 
 def iip3_table(g2=0.0, ls=1e-15):
     # gate open behind a short LG, no degeneration: vgs = EMF, and the drain current reaches
@@ -177,7 +177,7 @@ def test_iip3_second_order_returns_only_through_feedback(tmp_path):
     assert abs(model.iip3_dbm(degenerated) - model.iip3_dbm(reference)) > 0.5
 
 
-# ---- parameter file
+# parameter file
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ModelError, match="no parameter file"):
@@ -228,7 +228,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert names == ["nf_model_db", "s21_model_db", "s11_max_db", "rejection_model_db", "iip3_dbm"]
 
 
-# ---- netlist
+# netlist
 
 NETLIST = """\
 * two levels
