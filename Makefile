@@ -13,9 +13,14 @@ BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startu
 .PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
+# signoff sim exits 1 on a missed row and 2 on an error. Its output goes to a file, because a
+# pipe into head would report head's status. Every bench runs, and one that failed is shown in
+# full and fails the target at the end.
 sim: extract
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 | head -n 1 || exit 1; done
-	python3 tools/simtable.py
+	@mkdir -p build/sim; status=0; for b in $(BENCHES); do \
+	  if signoff sim $(CONFIG) $$b --corner tt --samples 0 > build/sim/$$b.txt 2>&1; then head -n 1 build/sim/$$b.txt; \
+	  else status=1; cat build/sim/$$b.txt; fi; done; \
+	python3 tools/simtable.py || status=1; exit $$status
 
 # the drawn core and its extracted netlist (build/gds, build/extract)
 layout:
@@ -39,13 +44,17 @@ check: test signoff
 
 # The datasheet's curves at tt (doc/img/*.png), from the sp and noise benches' netlists.
 plots: extract
-	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
-	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
+	@mkdir -p build/plots; for b in sp noise; do \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 0 > build/plots/$$b.txt 2>&1 || { cat build/plots/$$b.txt; exit 1; }; \
+	  head -n 1 build/plots/$$b.txt; done
 	python3 doc/plots/make_plots.py
 
-# every bench on the schematic (no extraction) at every corner, for the README
+# every bench on the schematic (no extraction) at every corner, for the README; as make sim, a
+# failed bench is shown in full and fails the target at the end
 schematic:
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 | head -n 1 || exit 1; done
+	@mkdir -p build/schematic; status=0; for b in $(BENCHES); do \
+	  if signoff sim $(CONFIG) $$b --schematic --samples 0 > build/schematic/$$b.txt 2>&1; then head -n 1 build/schematic/$$b.txt; \
+	  else status=1; cat build/schematic/$$b.txt; fi; done; exit $$status
 
 # the README's results table, from the last sign-off run and make schematic
 results:
