@@ -1,4 +1,4 @@
-"""Readers for the S-parameter files the benches write.
+"""Readers for the S-parameter files the benches write, and a 2-port Touchstone writer.
 
 Two formats:
 
@@ -6,7 +6,10 @@ Two formats:
   scikit-rf.  Option line ``# <unit> S <RI|MA|DB> R <z0>``; ``!`` starts a comment.  A 1- or
   2-port record is one line (2-port order S11 S21 S12 S22, the format's own quirk); a record of
   3 or more ports is row-major (S11 S12 S13, S21 ...), each matrix row on its own line(s) with at
-  most 4 pairs a line.
+  most 4 pairs a line.  A 2-port file may end with a noise block: its first line is the first
+  whose frequency is not above the last S-parameter record's, and each of its lines holds
+  frequency, NFmin (dB), the magnitude and angle (degrees) of the optimum source reflection and
+  Rn / z0.
 * ngspice ``wrdata`` of the N*N vectors S_1_1 S_1_2 ... S_N_N in row-major order: each complex
   vector is written as the three columns "freq re im"; with ``set wr_singlescale`` one frequency
   column leads instead; with ``set wr_vecnames`` a first line names the columns.
@@ -25,7 +28,8 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["TouchstoneError", "SParams", "read_touchstone", "read_wrdata_sparams", "read_columns"]
+__all__ = ["TouchstoneError", "NoiseParams", "SParams", "read_touchstone", "write_s2p",
+           "read_wrdata_sparams", "read_columns"]
 
 
 class TouchstoneError(ValueError):
@@ -33,20 +37,42 @@ class TouchstoneError(ValueError):
 
 
 @dataclass(frozen=True)
+class NoiseParams:
+    """A 2-port's noise parameters at port 1: f in Hz, NFmin in dB, the optimum source
+    reflection (complex, to z0) and the noise resistance Rn in ohm, all referred to 290 K."""
+
+    f: np.ndarray
+    nfmin_db: np.ndarray
+    gamma_opt: np.ndarray
+    rn: np.ndarray
+
+    def nf_db(self, gamma_s: complex, z0: float) -> np.ndarray:
+        """NF for a source of reflection gamma_s (to z0)."""
+        fmin = 10.0 ** (self.nfmin_db / 10.0)
+        d = np.abs(gamma_s - self.gamma_opt) ** 2
+        f = fmin + 4.0 * self.rn / z0 * d / ((1.0 - abs(gamma_s) ** 2) * np.abs(1.0 + self.gamma_opt) ** 2)
+        return 10.0 * np.log10(f)
+
+
+@dataclass(frozen=True)
 class SParams:
-    """S-parameters on a frequency grid: f in Hz (n,), s complex (n, N, N), one real z0 in ohm."""
+    """S-parameters on a frequency grid: f in Hz (n,), s complex (n, N, N), one real z0 in ohm,
+    and a 2-port's noise parameters if its file had them."""
 
     f: np.ndarray
     s: np.ndarray
     z0: float
     source: str = ""
+    noise: NoiseParams | None = None
 
     @property
     def nports(self) -> int:
         return self.s.shape[1]
 
     def swapped(self, p: int = 0, q: int = 1) -> "SParams":
-        """The same network with ports p and q exchanged (S21 <-> S12, S11 <-> S22 for 0, 1)."""
+        """The same network with ports p and q exchanged (S21 <-> S12, S11 <-> S22 for 0, 1).
+
+        Noise parameters belong to port 1 as the network was, so they are dropped."""
         order = list(range(self.nports))
         order[p], order[q] = order[q], order[p]
         return SParams(self.f, self.s[:, order][:, :, order], self.z0, self.source)
@@ -155,6 +181,7 @@ def read_touchstone(path, nports: int | None = None) -> SParams:
 
     option = None
     records: list[list[float]] = []
+    noise: list[list[float]] = []
     current: list[float] = []
     line_in_record = 0
     record_start = 0
@@ -176,7 +203,16 @@ def read_touchstone(path, nports: int | None = None) -> SParams:
         if option is None:
             raise TouchstoneError(f"{where}: data before the option line ('# <unit> S <fmt> R <z0>')")
         # in DB format a zero magnitude is written as -inf dB (scikit-rf does): allowed there only
-        vals = [_float(t, where, neg_inf_ok=option[1] == "DB") for t in body.split()]
+        vals = [_float(t, where, neg_inf_ok=option[1] == "DB" and not noise) for t in body.split()]
+        if n == 2 and records and (noise or (len(vals) == 5 and vals[0] <= records[-1][0])):
+            if len(vals) != 5:
+                raise TouchstoneError(
+                    f"{where}: {len(vals)} values on a line of the noise block, which needs 5 "
+                    f"(frequency, NFmin, |Gopt|, angle, Rn/z0)")
+            if not all(math.isfinite(v) for v in vals):
+                raise TouchstoneError(f"{where}: not a finite number in the noise block")
+            noise.append(vals)
+            continue
         if not current:
             record_start = lineno
             line_in_record = 0
@@ -200,6 +236,7 @@ def read_touchstone(path, nports: int | None = None) -> SParams:
         raise TouchstoneError(f"{path}: no data records")
 
     unit, fmt, z0 = option
+    noise_params = _noise_params(noise, unit, z0, path) if noise else None
     data = np.array(records, dtype=float)
     bad = ~np.isfinite(data)
     if fmt == "DB":
@@ -215,7 +252,41 @@ def read_touchstone(path, nports: int | None = None) -> SParams:
     if n == 2:
         # v1 2-port order is S11 S21 S12 S22: the reshape put S21 at [0, 1]; transpose it back
         s = s.transpose(0, 2, 1)
-    return SParams(f, s, z0, str(path))
+    return SParams(f, s, z0, str(path), noise_params)
+
+
+def _noise_params(rows: list[list[float]], unit: float, z0: float, path) -> NoiseParams:
+    data = np.array(rows, dtype=float)
+    f = data[:, 0] * unit
+    _check_increasing(f, f"{path} (noise block)")
+    nfmin, mag, ang, rn = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    for bad, what in ((nfmin < 0, "a negative NFmin"), (mag >= 1, "an optimum reflection of 1 or more"),
+                      (mag < 0, "a negative |Gopt|"), (rn < 0, "a negative Rn")):
+        if bad.any():
+            r = int(np.nonzero(bad)[0][0])
+            raise TouchstoneError(f"{path}: noise block line {r + 1} has {what}")
+    return NoiseParams(f, nfmin, mag * np.exp(1j * np.deg2rad(ang)), rn * z0)
+
+
+def write_s2p(path, net: SParams, comments: list[str] = ()) -> Path:
+    """Write a 2-port as Touchstone v1 (Hz, RI), with its noise block if it has one."""
+    if net.nports != 2:
+        raise TouchstoneError(f"{path}: write_s2p writes 2-ports, this has {net.nports}")
+    lines = [f"! {c}" for c in comments]
+    lines.append(f"# Hz S RI R {net.z0:g}")
+    for f, s in zip(net.f, net.s):
+        pairs = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
+        lines.append(f"{f:.10g} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in pairs))
+    if net.noise is not None:
+        n = net.noise
+        if n.f.size and net.f.size and n.f[0] > net.f[-1]:
+            raise TouchstoneError(f"{path}: the noise block must start at or below the last S frequency")
+        lines.append("! noise: frequency, NFmin (dB), |Gopt|, angle of Gopt (deg), Rn / z0")
+        for f, nf, g, rn in zip(n.f, n.nfmin_db, n.gamma_opt, n.rn):
+            lines.append(f"{f:.10g} {nf:.9g} {abs(g):.9g} {np.degrees(np.angle(g)):.9g} {rn / net.z0:.9g}")
+    p = Path(path)
+    p.write_text("\n".join(lines) + "\n")
+    return p
 
 
 def _check_increasing(f: np.ndarray, path) -> None:

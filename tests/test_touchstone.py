@@ -7,7 +7,7 @@ import pytest
 import skrf as rf
 
 from conftest import CASES, built_two_ports, feedback_amp, shipped_two_ports, write_ts
-from matchguard.touchstone import TouchstoneError, read_touchstone, read_wrdata_sparams
+from matchguard.touchstone import TouchstoneError, read_touchstone, read_wrdata_sparams, write_s2p
 
 SKRF_DATA = Path(rf.data.__file__).parent
 
@@ -275,3 +275,92 @@ def test_wrdata_bad(tmp_path):
         read_wrdata_sparams(_w(tmp_path, good, "ok.txt"), 2)  # a 3-port read as a 2-port
     with pytest.raises(TouchstoneError, match="no data"):
         read_wrdata_sparams(_w(tmp_path, "\n", "empty.txt"), 3)
+
+
+# ---- noise block --------------------------------------------------------------------------
+
+def noisy_amp():
+    """feedback_amp with noise parameters that vary over frequency."""
+    net = feedback_amp()
+    f = net.frequency
+    nfmin = np.linspace(0.8, 2.5, len(f))
+    gopt = 0.4 * np.exp(1j * np.deg2rad(np.linspace(60, 140, len(f))))
+    rn = np.linspace(8, 25, len(f))
+    net.set_noise_a(f, nfmin_db=nfmin, gamma_opt=gopt, rn=rn)
+    return net, nfmin, gopt, rn
+
+
+def test_noise_block_from_scikit_rf(tmp_path):
+    net, nfmin, gopt, rn = noisy_amp()
+    got = read_touchstone(write_ts(net, tmp_path, "ri"))
+    np.testing.assert_allclose(got.s, net.s, rtol=1e-9, atol=1e-12)
+    n = got.noise
+    np.testing.assert_allclose(n.f, net.f, rtol=1e-12)
+    np.testing.assert_allclose(n.nfmin_db, nfmin, rtol=1e-9)
+    np.testing.assert_allclose(n.gamma_opt, gopt, rtol=1e-9)
+    np.testing.assert_allclose(n.rn, rn, rtol=1e-9)
+    # NF for a 50 ohm source and for a reactive one, against scikit-rf's own
+    np.testing.assert_allclose(n.nf_db(0.0, 50.0), 10 * np.log10(net.nf(50.0)), atol=1e-9)
+    zs = 30 + 20j
+    gs = (zs - 50) / (zs + 50)
+    np.testing.assert_allclose(n.nf_db(gs, 50.0), 10 * np.log10(net.nf(zs)), atol=1e-9)
+
+
+def test_write_s2p_reads_in_scikit_rf(tmp_path):
+    net, nfmin, gopt, rn = noisy_amp()
+    ours = read_touchstone(write_ts(net, tmp_path, "ma"))
+    path = write_s2p(tmp_path / "out.s2p", ours, ["a comment"])
+    ref = rf.Network(str(path))
+    np.testing.assert_allclose(ref.s, net.s, rtol=1e-8)
+    assert ref.noisy
+    np.testing.assert_allclose(ref.nfmin_db, nfmin, atol=1e-6)
+    np.testing.assert_allclose(ref.g_opt, gopt, atol=1e-5)
+    np.testing.assert_allclose(ref.rn, rn, rtol=1e-6)
+    back = read_touchstone(path)
+    np.testing.assert_allclose(back.noise.rn, rn, rtol=1e-6)
+
+
+def test_file_without_noise_has_none(tmp_path):
+    assert read_touchstone(_w(tmp_path, GOOD2)).noise is None
+
+
+def test_swapped_drops_noise(tmp_path):
+    net, *_ = noisy_amp()
+    got = read_touchstone(write_ts(net, tmp_path, "ri"))
+    assert got.noise is not None and got.swapped().noise is None
+
+
+NOISY2 = GOOD2 + "! noise\n1 1.5 0.3 45 0.4\n2 1.7 0.35 50 0.5\n"
+
+
+def test_noise_block_minimal(tmp_path):
+    n = read_touchstone(_w(tmp_path, NOISY2)).noise
+    np.testing.assert_array_equal(n.f, [1e9, 2e9])
+    np.testing.assert_allclose(n.rn, [20.0, 25.0])
+    np.testing.assert_allclose(n.gamma_opt[0], 0.3 * np.exp(1j * np.pi / 4))
+
+
+def test_noise_block_may_start_below_the_last_s_frequency(tmp_path):
+    n = read_touchstone(_w(tmp_path, GOOD2 + "1.5 1.5 0.3 45 0.4\n")).noise
+    np.testing.assert_array_equal(n.f, [1.5e9])
+
+
+@pytest.mark.parametrize("tail,msg", [
+    ("1 1.5 0.3 45\n", "4 values"),                         # a noise line cut short
+    ("1 1.5 0.3 45 0.4\n2 1.5 0.3 45\n", "4 values"),
+    ("1 1.5 0.3 45 0.4\n3 0.1 0 0.9 0 0.2 0 0.3 0\n", "9 values"),  # S data after the noise block
+    ("2 1.5 0.3 45 0.4\n1 1.7 0.3 45 0.4\n", "do not increase"),
+    ("1 1.5 1.0 45 0.4\n", "optimum reflection"),
+    ("1 1.5 0.3 45 -0.4\n", "negative Rn"),
+    ("1 -0.1 0.3 45 0.4\n", "negative NFmin"),
+    ("1 1.5 0.3 nan 0.4\n", "number"),
+])
+def test_bad_noise_block(tmp_path, tail, msg):
+    with pytest.raises(TouchstoneError, match=msg):
+        read_touchstone(_w(tmp_path, GOOD2 + tail))
+
+
+def test_five_values_above_the_last_frequency_are_a_short_record(tmp_path):
+    """A cut S record is not taken for a noise line: its frequency is above the last one."""
+    with pytest.raises(TouchstoneError, match="5 values"):
+        read_touchstone(_w(tmp_path, GOOD2 + "3 0.1 0 0.9 0\n"))
