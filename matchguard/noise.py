@@ -11,6 +11,10 @@ With the source resistor noiseless (noisy=0), inoise^2 is the amplifier's part a
     F = 1 + inoise^2 / (4 k T0 Rs)                                          (nf_db_quiet_source)
 
 The second form does not depend on the temperature ngspice gives the source resistor.
+
+ngspice's sp analysis with its noise flag gives NFmin and Rn against a source at the circuit's
+own temperature T, not at T0: the excess noise is (F_T - 1) k T, so F = 1 + (F_T - 1) T / T0
+and Rn scales by T / T0 (``refer_to_t0``).  The optimum source reflection does not move.
 """
 
 from __future__ import annotations
@@ -20,7 +24,8 @@ import numpy as np
 from .rf import RfError, index_at
 from .touchstone import TouchstoneError, read_columns
 
-__all__ = ["K_BOLTZMANN", "T0", "NoiseError", "nf_db", "nf_db_quiet_source", "read_noise", "nf_db_at"]
+__all__ = ["K_BOLTZMANN", "T0", "NoiseError", "nf_db", "nf_db_quiet_source", "read_noise", "nf_db_at",
+           "refer_to_t0"]
 
 K_BOLTZMANN = 1.380649e-23  # J/K, exact (SI 2019)
 T0 = 290.0                  # K, the standard noise temperature
@@ -69,3 +74,15 @@ def nf_db_at(path, f0: float = 5.8e9, rs: float = 50.0, quiet_source: bool = Fal
         raise NoiseError(f"{path}: {exc}") from None
     fn = nf_db_quiet_source if quiet_source else nf_db
     return float(fn(v[i], rs))
+
+
+def refer_to_t0(nf_db_t, rn_t, temp_k: float):
+    """NF (dB) and Rn (ohm) that ngspice referred to a source at temp_k, referred to T0 instead."""
+    if not temp_k > 0:
+        raise NoiseError(f"circuit temperature must be positive, got {temp_k} K")
+    f_t = 10.0 ** (np.asarray(nf_db_t, dtype=float) / 10.0)
+    rn = np.asarray(rn_t, dtype=float)
+    if np.any(f_t < 1.0 - 1e-9) or np.any(rn < 0):
+        raise NoiseError("noise figure below 0 dB or negative noise resistance")
+    scale = temp_k / T0
+    return 10.0 * np.log10(1.0 + (f_t - 1.0) * scale), rn * scale

@@ -10,22 +10,29 @@ supply    supply_s.txt (wrdata, 3 ports)          rejection_db
 noise     noise.txt (wrdata inoise_spectrum)      nf_db  (source resistor noisy at 290 K)
 noise_quiet  noise.txt, the source resistor noisy=0  nf_db = 10 log10(1 + inoise^2 / 4 k T0 Rs)
 startup   startup.txt (wrdata time, current)      settle_us
+touchstone  touchstone.txt (wrdata S, NFmin, Rn,    nfmin_db, rn_ohm, gopt_mag, gopt_deg, nf50_db, s21_db
+          SOpt) and run.log's temperature         at 5.8 GHz, 290 K; writes matchguard.s2p with noise
+
+The touchstone kind also writes a file: matchguard.s2p, the 2-port with its noise block referred
+to 290 K, in the same folder.
 """
 
 from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import rf
-from .noise import NoiseError, nf_db_at
+from .noise import NoiseError, T0, nf_db_at, refer_to_t0
 from .settle import SettleError, settle_us
 from .supply import rejection_db
-from .touchstone import TouchstoneError, read_touchstone, read_wrdata_sparams
+from .touchstone import (NoiseParams, SParams, TouchstoneError, read_columns, read_touchstone,
+                         read_wrdata_sparams, write_s2p)
 
 F0 = 5.8e9                 # Hz: the operating frequency
 S11_BAND = (5.7e9, 5.9e9)  # Hz: the S11 row's band; both edges and f0 must be grid points
@@ -86,8 +93,61 @@ def figures_startup(d: Path) -> dict[str, float]:
     return {"settle_us": settle_us(d / "startup.txt")}
 
 
+TOUCHSTONE_VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2", "NFmin", "Rn", "SOpt")
+TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def circuit_temp_k(d: Path) -> float:
+    """The temperature ngspice ran the deck at, from its log."""
+    try:
+        text = (d / "run.log").read_text(errors="replace")
+    except OSError as exc:
+        raise PostError(f"cannot read the run's log: {exc}") from None
+    temps = set(TEMP_LINE.findall(text))
+    if len(temps) != 1:
+        raise PostError(f"{d / 'run.log'}: expected one 'Doing analysis at TEMP' value, found {sorted(temps)}")
+    try:
+        return float(temps.pop()) + 273.15
+    except ValueError as exc:
+        raise PostError(f"{d / 'run.log'}: {exc}") from None
+
+
+def figures_touchstone(d: Path) -> dict[str, float]:
+    data, header = read_columns(d / "touchstone.txt", header_ok=True)
+    want = ["frequency"] + [n for v in TOUCHSTONE_VECTORS for n in (v, v)]
+    if header is None or [h.lower() for h in header] != [w.lower() for w in want]:
+        raise PostError(f"touchstone.txt: columns {header}, expected {want} (set wr_singlescale, wr_vecnames)")
+    f = data[:, 0]
+    col = {v: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, v in enumerate(TOUCHSTONE_VECTORS)}
+    for v in ("NFmin", "Rn"):
+        if np.any(np.abs(col[v].imag) > 1e-9 * np.maximum(1.0, np.abs(col[v].real))):
+            raise PostError(f"touchstone.txt: {v} is not real")
+    s = np.stack([np.stack([col["S_1_1"], col["S_1_2"]], -1), np.stack([col["S_2_1"], col["S_2_2"]], -1)], -2)
+    temp_k = circuit_temp_k(d)
+    nfmin, rn = refer_to_t0(col["NFmin"].real, col["Rn"].real, temp_k)
+    noise = NoiseParams(f, nfmin, col["SOpt"], rn)
+    net = SParams(f, s, 50.0, str(d / "touchstone.txt"), noise)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    cells = (d / "cells.spice").read_text().splitlines()[1:2] if (d / "cells.spice").exists() else []
+    comments = [f"matchguard at {corner}, {os.environ.get('SIGNOFF_VDD', '?')} V, {temp_k - 273.15:g} C",
+                *(c.lstrip("* ").strip() for c in cells),
+                "port 1: rfin behind an ideal 100 nF DC block; port 2: rfout; 50 ohm",
+                "supply through a 1 nH, 0.1 ohm bond wire; iref from an ideal 200 uA source",
+                f"noise parameters referred to {T0:g} K (ngspice gave them at {temp_k:g} K)",
+                "written by python3 -m matchguard.post touchstone (benches/touchstone.sp)"]
+    write_s2p(d / "matchguard.s2p", net, comments)
+    i = rf.index_at(f, F0)
+    check = read_touchstone(d / "matchguard.s2p")
+    if check.noise is None or check.noise.f.size != f.size:
+        raise PostError("matchguard.s2p does not read back with its noise block")
+    g = noise.gamma_opt[i]
+    return {"nfmin_db": float(nfmin[i]), "rn_ohm": float(rn[i]), "gopt_mag": float(abs(g)),
+            "gopt_deg": float(np.degrees(np.angle(g))), "nf50_db": float(noise.nf_db(0.0, 50.0)[i]),
+            "s21_db": float(rf.db(s[i, 1, 0])), "temp_k": temp_k}
+
+
 KINDS = {"sp": figures_sp, "supply": figures_supply, "noise": figures_noise,
-         "noise_quiet": figures_noise_quiet, "startup": figures_startup}
+         "noise_quiet": figures_noise_quiet, "startup": figures_startup, "touchstone": figures_touchstone}
 
 
 def main(argv: list[str] | None = None) -> int:

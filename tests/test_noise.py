@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from matchguard.noise import K_BOLTZMANN, T0, NoiseError, nf_db, nf_db_at, nf_db_quiet_source, read_noise
-from matchguard.touchstone import TouchstoneError
+from matchguard.noise import (K_BOLTZMANN, T0, NoiseError, nf_db, nf_db_at, nf_db_quiet_source, read_noise,
+                             refer_to_t0)
+from matchguard.touchstone import NoiseParams, TouchstoneError
 
 Z0 = 50.0
 
@@ -100,3 +101,94 @@ def test_non_positive_noise_fails(tmp_path):
         nf_db_at(_w(tmp_path, " 5.8e9 0\n"))
     with pytest.raises(NoiseError):
         nf_db(-1e-9)
+
+
+# ---- sp's noise parameters, referred from the circuit's temperature to T0 -----------------------
+
+TWO_PORT = """R1 in a 30
+C1 a 0 2p
+R2 a 0 200
+G1 out 0 a 0 0.05
+R3 a out 2k
+Ro out 0 300
+"""
+
+
+def sp_noise_deck(temp_c, circuit):
+    return f"""sp with noise parameters
+.temp {temp_c}
+{circuit}Vp1 in 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 out 0 dc 0 ac 1 portnum 2 z0 50
+.control
+set num_threads=1
+sp lin 3 1e9 3e9 1
+wrdata sp.txt NF NFmin Rn SOpt
+.endc
+.end
+"""
+
+
+def dot_noise_deck(temp_c, circuit):
+    return f"""the same two-port under .noise, source and load noiseless
+.temp {temp_c}
+{circuit}Vin src 0 dc 0 ac 1
+Rs src in 50 noisy=0
+Rl out 0 50 noisy=0
+.control
+set num_threads=1
+noise v(out) Vin lin 3 1e9 3e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def sp_noise(ngspice, temp_c, circuit):
+    d = ngspice(sp_noise_deck(temp_c, circuit), "sp.sp")
+    data = np.loadtxt(d / "sp.txt")
+    return data[:, 0], data[:, 1], data[:, 4], data[:, 7], data[:, 10] + 1j * data[:, 11]
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 85.0])
+def test_sp_noise_refers_to_the_circuit_temperature(ngspice, temp_c):
+    """A 3 dB pi at T: ngspice's sp NF is the loss (its own reference is T), and referred to T0
+    it is 1 + (L - 1) T / T0, as .noise with a noiseless source gives it."""
+    rsh, rse = pi_attenuator(3.0)
+    circuit = f"R1 in 0 {rsh:.9g}\nR2 in out {rse:.9g}\nR3 out 0 {rsh:.9g}\n"
+    f, nf, nfmin, rn, _ = sp_noise(ngspice, temp_c, circuit)
+    np.testing.assert_allclose(nf, 3.0, atol=0.01)
+    temp_k = temp_c + 273.15
+    want = 10 * np.log10(1 + (10 ** 0.3 - 1) * temp_k / T0)
+    got, _ = refer_to_t0(nf, rn, temp_k)
+    np.testing.assert_allclose(got, want, atol=0.01)
+    d = ngspice(dot_noise_deck(temp_c, circuit), "noise.sp")
+    _, inoise = read_noise(d / "noise.txt")
+    np.testing.assert_allclose(got, nf_db_quiet_source(inoise), atol=0.01)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 85.0])
+def test_noise_parameters_give_the_dot_noise_figure(ngspice, temp_c):
+    """A mismatched, reactive two-port with gain: NFmin, Rn and SOpt referred to T0 give, for a
+    50 ohm source, the NF of .noise with a noiseless source (which refers to T0 by itself)."""
+    f, nf, nfmin, rn, sopt = sp_noise(ngspice, temp_c, TWO_PORT)
+    nfmin0, rn0 = refer_to_t0(nfmin, rn, temp_c + 273.15)
+    params = NoiseParams(f, nfmin0, sopt, rn0)
+    d = ngspice(dot_noise_deck(temp_c, TWO_PORT), "noise.sp")
+    _, inoise = read_noise(d / "noise.txt")
+    np.testing.assert_allclose(params.nf_db(0.0, Z0), nf_db_quiet_source(inoise), atol=1e-3)
+    assert np.all(np.abs(sopt) > 0.1)  # Rn matters: the 50 ohm source is off the optimum
+    # unreferred, the 85 C case reads about 0.5 dB low
+    if temp_c > 20:
+        assert np.all(nf_db_quiet_source(inoise) - nf > 0.3)
+
+
+def test_refer_to_t0_rejects_bad_input():
+    with pytest.raises(NoiseError):
+        refer_to_t0(1.0, 10.0, 0.0)
+    with pytest.raises(NoiseError):
+        refer_to_t0(-0.5, 10.0, 300.0)
+    with pytest.raises(NoiseError):
+        refer_to_t0(1.0, -1.0, 300.0)
+    nf, rn = refer_to_t0(3.0, 40.0, T0)
+    assert nf == pytest.approx(3.0) and rn == pytest.approx(40.0)

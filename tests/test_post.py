@@ -133,7 +133,7 @@ def test_startup_short_run_fails():
     assert_fails(run_post("startup", CASES / "startup_short"), "short of 10 us")
 
 
-@pytest.mark.parametrize("kind", ["sp", "supply", "noise", "noise_quiet", "startup"])
+@pytest.mark.parametrize("kind", ["sp", "supply", "noise", "noise_quiet", "startup", "touchstone"])
 def test_missing_files_fail(tmp_path, kind):
     assert_fails(run_post(kind, tmp_path), "no such file")
 
@@ -145,3 +145,57 @@ def test_no_signoff_dir_fails():
 def test_bad_kind_fails():
     r = run_post("nope", CASES / "noise_ok")
     assert r.returncode == 1 and "=" not in r.stdout
+
+
+# ---- touchstone: S-parameters and noise parameters from sp's noise flag -------------------------
+
+def touchstone_case(tmp_path):
+    """Run tests/cases/spnoise.sp in tmp_path; its stdout is the run's log, as signoff keeps it."""
+    import shutil
+    import subprocess
+    exe = shutil.which("ngspice")
+    if exe is None:
+        pytest.fail("ngspice is not on PATH: the touchstone post tests cannot run, so they fail")
+    shutil.copy(CASES / "spnoise.sp", tmp_path / "run.sp")
+    with (tmp_path / "run.log").open("w") as log:
+        r = subprocess.run([exe, "-b", "run.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT, timeout=120)
+    assert r.returncode == 0, (tmp_path / "run.log").read_text()
+    return tmp_path
+
+
+def test_touchstone(tmp_path):
+    from matchguard.noise import refer_to_t0
+    d = touchstone_case(tmp_path)
+    r = run_post("touchstone", d)
+    assert r.returncode == 0, r.stderr
+    got = figures(r)
+    assert list(got) == ["nfmin_db", "rn_ohm", "gopt_mag", "gopt_deg", "nf50_db", "s21_db", "temp_k"]
+    assert got["temp_k"] == pytest.approx(358.15)
+    raw = np.loadtxt(d / "touchstone.txt", skiprows=1)
+    nf_raw = np.loadtxt(d / "nf.txt", skiprows=1)[:, 1]
+    nfmin0, rn0 = refer_to_t0(raw[2, 9], raw[2, 11], 358.15)
+    assert got["nfmin_db"] == pytest.approx(float(nfmin0), abs=1e-5)
+    assert got["rn_ohm"] == pytest.approx(float(rn0), rel=1e-5)
+    net = rf.Network(str(d / "matchguard.s2p"))
+    assert net.noisy
+    i = int(np.argmin(abs(net.f - 5.8e9)))
+    assert got["nf50_db"] == pytest.approx(10 * np.log10(net.nf(50.0)[i]), abs=1e-4)
+    assert got["s21_db"] == pytest.approx(net.s_db[i, 1, 0], abs=1e-4)
+    # ngspice's own NF for the 50 ohm port, referred to T0 in the same way
+    assert got["nf50_db"] == pytest.approx(float(refer_to_t0(nf_raw[2], 0.0, 358.15)[0]), abs=1e-4)
+    assert got["nf50_db"] - nf_raw[2] > 0.3  # unreferred, 85 C reads low
+
+
+def test_touchstone_without_temperature_fails(tmp_path):
+    d = touchstone_case(tmp_path)
+    log = (d / "run.log").read_text()
+    (d / "run.log").write_text(re.sub(r"Doing analysis at TEMP = \S+", "", log))
+    assert_fails(run_post("touchstone", d), "TEMP")
+
+
+def test_touchstone_columns_out_of_order_fail(tmp_path):
+    d = touchstone_case(tmp_path)
+    text = (d / "touchstone.txt").read_text().splitlines()
+    text[0] = text[0].replace("NFmin", "Rx")
+    (d / "touchstone.txt").write_text("\n".join(text) + "\n")
+    assert_fails(run_post("touchstone", d), "columns")

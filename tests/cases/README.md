@@ -15,6 +15,7 @@ beside it (plain test circuits, not the IP). Rerun a deck from this folder with
 | atten6q.sp | noise_quiet_ok/noise.txt | the same, source noisy=0: `noise_quiet` gives the loss |
 | ramp_rc.sp | startup_ok/startup.txt | settle_us = T + tau ln(100 (tau/T)(1 - exp(-T/tau))) = 2.8811 us |
 | ramp_rc.sp | startup_short/startup.txt | an 8 us run: the post fails |
+| spnoise.sp | (run by the tests in a temporary folder) | `touchstone` refers NFmin and Rn from 85 C to 290 K, its NF for 50 ohm equals ngspice's own NF referred the same way, and matchguard.s2p reads in scikit-rf with its noise block; a log without the temperature or a misnamed column fails |
 
 The sp files sit flat here (`CASE.sp_dec.s2p`) because the project's .gitignore keeps only
 `tests/cases/*.s2p`; the tests copy a case into a temporary folder under the names the post reads.
