@@ -1,4 +1,4 @@
-# matchguard: make sim (every bench at tt), make check (pytest, then signoff run), make plots.
+# matchguard: make sim (every bench at tt), make check (pytest, then signoff run), make datasheet.
 # ngspice and signoff come with the machine; .ci/run makes .venv from requirements.txt.
 SHELL := /bin/bash
 VENV ?= .venv
@@ -10,7 +10,7 @@ CONFIG := signoff/matchguard.toml
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
 BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
-.PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
+.PHONY: sim check test signoff datasheet touchstone sizing crossings layout extract schematic results m1-compare clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
 # signoff sim exits 1 on a missed row and 2 on an error. Its output goes to a file, because a
@@ -42,12 +42,17 @@ signoff: extract
 
 check: test signoff
 
-# The datasheet's curves at tt (doc/img/*.png), from the sp and noise benches' netlists.
-plots: extract
-	@mkdir -p build/plots; for b in sp noise; do \
-	  signoff sim $(CONFIG) $$b --corner tt --samples 0 > build/plots/$$b.txt 2>&1 || { cat build/plots/$$b.txt; exit 1; }; \
-	  head -n 1 build/plots/$$b.txt; done
-	python3 doc/plots/make_plots.py
+# doc/datasheet.rst's tables and doc/img's PNGs from a fresh sign-off run, the Touchstone
+# files and the layout picture (outside CI); JOBS=N passes -j N to signoff run
+datasheet: extract
+	signoff run $(CONFIG) $(if $(JOBS),-j $(JOBS))
+	python3 tools/touchstone.py
+	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plots/layout_png.py
+	python3 tools/datasheet.py
+
+# build/touchstone/matchguard_CORNER.s2p: the extracted IP with its noise parameters (outside CI)
+touchstone: extract
+	python3 tools/touchstone.py
 
 # every bench on the schematic (no extraction) at every corner, for the README; as make sim, a
 # failed bench is shown in full and fails the target at the end

@@ -37,5 +37,10 @@ echo "vgs_peak_v = $&vgs_peak"
 echo "pad_peak_v = $&pad_peak"
 echo "rail_peak_v = $&rail_peak"
 echo "clamp_on_ns = $&clamp_on"
+
+* waveforms for the datasheet (tools/datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata esd_ps.txt v(pad) v(vddn) vgs
 .endc
 .end

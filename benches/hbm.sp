@@ -23,7 +23,7 @@ Rvdd vddn 0 1G
 Rout rfout 0 1G
 Riref iref 0 1G
 
-.save v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc) v(xdut.x) v(xdut.y) v(xdut.r) v(xdut.k) v(xdut.f)
+.save v(pad) v(vddn) v(vssn) v(xdut.g1) v(xdut.s) v(xdut.gc) v(xdut.x) v(xdut.y) v(xdut.r) v(xdut.k) v(xdut.f)
 .control
 set num_threads=1
 tran 0.2n 2u 0 1n
@@ -85,5 +85,11 @@ echo "clamp_dev_peak_v = $&dev_peak"
 echo "clamp_on_ns = $&clamp_on"
 let rail_end = vd[length(vd)-1]
 echo "rail_end_v = $&rail_end"
+
+* waveforms for the datasheet (tools/datasheet.py)
+let vgs = v(xdut.g1) - v(xdut.s)
+set wr_singlescale
+set wr_vecnames
+wrdata hbm.txt v(pad) v(vddn) vgs
 .endc
 .end

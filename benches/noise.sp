@@ -20,7 +20,8 @@ Xdut rfin rfout vdd 0 iref matchguard
 
 .control
 set num_threads=1
-noise v(rfout) Vin lin 1 5.8e9 5.8e9
+* 3 to 9 GHz in 100 MHz steps for the datasheet's curve; 5.8 GHz is a grid point
+noise v(rfout) Vin lin 61 3e9 9e9
 setplot noise1
 * input-referred noise (V/sqrt(Hz), referred to the 50 ohm source); `python3 -m matchguard.post
 * noise_quiet` prints nf_db = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)). A failed analysis leaves no

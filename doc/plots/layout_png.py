@@ -1,5 +1,6 @@
-# generates doc/img/core_layout.png from build/gds/core.gds (run `python3 layout/core.py` first)
-# run under a python that has klayout, for example $PYTHON_EXE doc/plots/layout_png.py
+# draws build/gds/core.gds into build/datasheet/core_layout.png, which tools/datasheet.py turns
+# into doc/img/core_layout.png; run under a python that has klayout, for example
+# $PYTHON_EXE doc/plots/layout_png.py
 import os
 
 import klayout.db as db
@@ -8,7 +9,7 @@ import klayout.lay as lay
 root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 gds = os.path.join(root, "build", "gds", "core.gds")
-png = os.path.join(root, "doc", "img", "core_layout.png")
+png = os.path.join(root, "build", "datasheet", "core_layout.png")
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
@@ -23,5 +24,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
+os.makedirs(os.path.dirname(png), exist_ok=True)
 view.save_image(png, 540, 900)
 print(png)

@@ -80,27 +80,31 @@ crossing case kept from `make crossings` passes `signoff run signoff/crossings.t
 
 ![the drawn core](doc/img/core_layout.png)
 
-The layout picture is made by `doc/plots/layout_png.py`; `make plots` makes
-doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
+The datasheet, doc/datasheet.rst, holds every row with its status and source, the ESD ratings,
+the noise parameters and the main curves at the five corners. Its tables and PNGs (doc/img,
+with the layout picture of `doc/plots/layout_png.py`) are written by `tools/datasheet.py` from a
+fresh sign-off run (`make datasheet`).
 
 ## Commands
 
     make check      # the test command: layout, extraction, pytest, then signoff run on every configuration in signoff/
-    make sim        # every bench at tt on the extracted core, then a table of figure, limit and margin
+    make sim        # every bench at tt on the extracted core, then a table of figure, limit and margin;
+                    # fails if a bench misses a row or errors
     make layout     # build/gds/core.gds and the strap view core_straps.gds
     make extract    # build/extract/core.spice (kpex on one thread, about 3 minutes)
     make schematic  # every bench on the core's schematic at every corner
     make results    # the results table above, from the last sign-off run and make schematic
     make crossings  # each block's shortest bench at the six crossing corners (doc/notes/crossings.md)
     make m1-compare # kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md)
-    make plots      # doc/img/rf_tt.png
+    make datasheet  # signoff run, Touchstone files, layout picture, then the datasheet's tables and PNGs
+    make touchstone # build/touchstone/matchguard_CORNER.s2p, the extracted IP with noise parameters
     make sizing     # device tables and the first-cut sizes of the core (sizing/size.py)
 
 `.ci/run` makes the Python environments (`.venv` from requirements.txt: numpy, scipy,
-scikit-rf, pytest, matplotlib, gdstk; `.venv-pex` from requirements-pex.txt: klayout-pex, which
-runs on Python 3.12 only, from the machine's pyenv) and calls `make check`. ngspice 45, KLayout's
-Python module ($PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the
-machine.
+scikit-rf, pytest, matplotlib with pillow, gdstk, docutils; `.venv-pex` from
+requirements-pex.txt: klayout-pex, which runs on Python 3.12 only, from the machine's pyenv) and
+calls `make check`. ngspice 45, KLayout's Python module ($PYTHON_EXE), the IHP SG13G2 kit under
+PDK_ROOT and `signoff` come with the machine.
 
 ## Sign-off
 
@@ -148,5 +152,5 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | sizing/ | device tables and the sizing scripts |
 | signoff/ | the configurations, the locked limits (copies) and the pending list |
 | crossings/ | the six crossing corners for `make crossings` (outside CI) |
-| tools/ | the tables of `make sim`, `make crossings` and `make results` |
-| doc/ | the review tables (doc/review.md, doc/design_review.rst), design notes (doc/notes/), plots and their generators |
+| tools/ | the tables of `make sim`, `make crossings` and `make results`, the datasheet's generator and the Touchstone files |
+| doc/ | the datasheet (doc/datasheet.rst, its PNGs in doc/img), the review tables (doc/review.md, doc/design_review.rst), design notes (doc/notes/) and the layout picture's script (doc/plots/) |

@@ -11,7 +11,7 @@ From the project's root, with the venv on PATH and PDK_ROOT set:
 
     python3 layout/core.py                 # build/gds/core.gds and core_straps.gds, about 1.5 s from scratch
     python3 layout/core.py --resistance    # the same, and the ESD path resistance below
-    $PYTHON_EXE doc/plots/layout_png.py    # doc/img/core_layout.png
+    $PYTHON_EXE doc/plots/layout_png.py    # build/datasheet/core_layout.png; make datasheet puts it in doc/img
 
 ![core layout](../img/core_layout.png)
 

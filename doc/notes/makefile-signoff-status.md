@@ -13,9 +13,9 @@ bench sp_lg, whose row s11_lg_tolerance reads -7.59 dB with LG at 1.15 of nomina
 that passed. A bench that failed is shown in full, the loop goes on to the other benches, and the
 target exits 1 at the end. `set -o pipefail` in front of the old pipe was not used, because head
 closes the pipe after one line and signoff could then be stopped by SIGPIPE on a later line,
-failing a bench that passed. `make plots` writes its two benches to files in the same way.
-tests/test_makefile.py fails on any recipe that pipes `signoff sim` or `signoff run` into
-another command.
+failing a bench that passed. `make plots` wrote its two benches to files in the same way until
+`make datasheet` took its place. tests/test_makefile.py fails on any recipe that pipes
+`signoff sim` or `signoff run` into another command.
 
 `make crossings` already writes each bench to a file, but goes on whatever signoff returns. Its
 table is read by hand, and it was left as it is.
