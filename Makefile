@@ -8,7 +8,7 @@ export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # every configuration in signoff/: the locked limits and the shared benches are included, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
+BENCHES := sp sp_lg noise supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
 .PHONY: sim check test signoff datasheet touchstone sizing crossings layout extract schematic results m1-compare clean
 

@@ -19,7 +19,7 @@ def main() -> int:
     print(f"{'row':<18} {'figure':<24} {'value':>10} {'limit':>10} {'margin':>9}  note")
     for row in limits["spec"]:
         bench = row["figure"].split(".")[0]
-        if bench == "model" or row.get("samples"):
+        if row.get("samples"):
             continue
         vals = ROOT / f"build/signoff/matchguard.sim.{bench}/spec/values.csv"
         value = None
