@@ -1,17 +1,10 @@
-bias_loop: stability of the replica bias loop (MR1, MR2 and Rv1 in the bias cell)
-* The replica is a feedback loop: iref's node drives MR1's gate through Rv1, and MR1's current,
-* through MR2, pulls that node back. Its stability is shown by the step response: once powered
-* up, iref steps from 200 to 210 uA with a 1 ns edge (a bench source on the bench supply), and
-* the overshoot of M1's current (LS sense source) past its new final value is printed as a share
-* of the step. A second-order loop with 60 degrees of phase margin overshoots about 9%; a loop
-* near oscillation rings near 100%.
-*   overshoot_pct : 100 (peak - final) / (final - initial), over 3 to 8 us
-*   settle_ns     : last time M1's current is outside +/-2% of the step around the final value
+bias_loop: step response of the replica bias loop (MR1, MR2 and Rv1 in the bias cell)
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 
 Vsup sup 0 {vdd}
 Xbw  sup vdd bondwire
+* 200 to 210 uA at 3 us, 1 ns edge
 Iref sup iref pwl(0 200u 3u 200u 3.001u 210u)
 Rs   rfin 0 50
 Rl   rfout 0 50
@@ -21,19 +14,24 @@ Xdut rfin rfout vdd 0 iref matchguard
 set num_threads=1
 save i(v.xdut.xls.vsense)
 tran 0.1n 8u 2.5u 0.5n
-* on a uniform 0.5 ns grid, so plain means are time averages (meas would print extra lines)
+* on a uniform 0.5 ns grid, plain means are time averages (meas would print extra lines)
 linearize i(v.xdut.xls.vsense)
 let i1 = i(v.xdut.xls.vsense)
 let pre = (time ge 2.9u) * (time lt 3u)
 let post = time ge 7.5u
 let iinit = mean(i1*pre)/mean(pre)
 let ifin = mean(i1*post)/mean(post)
+
+* overshoot as a share of the step
 let ipk = vecmax(i1*(time ge 3u))
 let os = 100*(ipk - ifin)/(ifin - iinit)
+
+* last time outside 2% of the step
 let band = 0.02*abs(ifin - iinit)
 let outside = abs(i1 - ifin) gt band
 let tl = time*outside
 let ts = 1e9*(vecmax(tl) - 3u)
+
 echo "overshoot_pct = $&os"
 echo "settle_ns = $&ts"
 .endc

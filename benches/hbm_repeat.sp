@@ -1,13 +1,9 @@
 hbm_repeat: a second 2 kV HBM discharge 20 us after the first, vss at 0 V, vdd floating
-* The hbm bench's network and mode, fired twice: a second 2 kV step on the same source recharges
-* the network as a tester does. Between the two the floating rail keeps what the first left
-* (0.3 to 1.1 V), and the hold timer has run out on it within 6 us, so any longer interval that
-* the rail's charge outlasts (at -40 C, seconds) is the same case.
-*   rail_peak_v : max |v(vddn)| from 19 to 22 us, the second discharge
 .include ../circuit/matchguard.sp
 
 Xdut pad rfout vddn vssn iref matchguard
-* the 1 ns step has a breakpoint at 1 ns: a step at t = 0 stalls the first time step (ss_hot)
+* The steps start at 1 ns, since a step at t = 0 stalls the first time step (ss_hot).
+* A second 2 kV step recharges the network, as a tester does.
 Vhbm hv 0 pwl(0 0 1n 0 3n 2k 20u 2k 20.002u 4k)
 Chbm hv h1 100p
 Rhbm h1 h2 1.5k
@@ -21,6 +17,7 @@ Riref iref 0 1G
 .control
 set num_threads=1
 tran 0.2n 22u 0 1n
+* floating rail, 19 to 22 us
 let n = length(time)
 let k = vecmax((time lt 19e-6) * vector(n))
 let second = abs(v(vddn)[k,n-1])

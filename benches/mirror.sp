@@ -1,8 +1,4 @@
 mirror: M1's bias current against N times the reference, after power-up (replica mirror)
-* Supply 0 to {vdd} in 1 us through the 1 nH bond wire; iref from a bench source on the bench
-* supply, ramped with it. M1's current is read through the 0 V sense source in the LS coil model,
-* averaged over the last 1 us of a 4 us run (start-up settles by about 1.1 us).
-*   ratio : I(M1) / (nmirror * iset)
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 
@@ -19,8 +15,9 @@ Xdut rfin rfout vdd 0 iref matchguard
 set num_threads=1
 save i(v.xdut.xls.vsense)
 tran 2n 4u 0 5n
-* on a uniform grid, so a plain mean is the time average
+* on a uniform grid, a plain mean is the time average
 linearize i(v.xdut.xls.vsense)
+* mean of I(M1) over the last 1 us
 let last = time ge 3u
 let im1 = mean(i(v.xdut.xls.vsense)*last)/mean(last)
 let ratio = im1/(nmirror*iset)

@@ -1,8 +1,4 @@
 mirror_margins: saturation margins of M1, MR1 and MR2 at the operating point (schematic only)
-* Vds less the model's Vdsat (PSP vdss) of each device, from device probes, so it runs on the
-* schematic alone (signoff sim ... --schematic): extraction renumbers the devices. No row.
-*   m1_margin_v, mr1_margin_v, mr2_margin_v : Vds - Vdsat
-*   vg1_v, vg2_v                            : the two gate biases
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 
@@ -16,6 +12,7 @@ Xdut rfin rfout vdd 0 iref matchguard
 .control
 set num_threads=1
 op
+* Vds less the model's Vdsat; device probes, which extraction renames
 let m1 = v(xdut.xcore.xcas.x) - v(xdut.s) - @n.xdut.xcore.xcas.xm1.nsg13_lv_nmos[vdss]
 let mr1 = v(xdut.xcore.xbias.xr) - v(xdut.xcore.xbias.sr) - @n.xdut.xcore.xbias.xmr1.nsg13_lv_nmos[vdss]
 let mr2 = v(iref) - v(xdut.xcore.xbias.xr) - @n.xdut.xcore.xbias.xmr2.nsg13_lv_nmos[vdss]

@@ -1,4 +1,3 @@
-* core: the drawn cell of matchguard (esd_pair, cascode, bias, clamp)
 .include esd_pair.sp
 .include cascode.sp
 .include bias.sp

@@ -1,19 +1,18 @@
 nmos_sweep: gm/ID and fT table of sg13_lv_nmos (rfmode = 0) for sizing/size.py
-* One 10 um, L = 0.13 um device of two 5 um fingers at Vds = 0.45 V (M1's Vds at typical), Vgs
-* swept 0.30 to 0.90 V. At each point: the drain current (op), and from a 1 GHz AC run the
-* y-parameters: Cgg = Im(y11)/w, Cgd = -Im(y12)/w, gm = Re(y21), gds = Re(y22).
-* The corner's model section is given by size.py through the CORNER and TEMP lines below.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .param vgs=0.6 vgac=1 vdac=0
+* M1's Vds at typical
 Vd d 0 dc 0.45 ac {vdac}
 Vg g 0 dc {vgs} ac {vgac}
+* two 5 um fingers
 XM1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=0
 .control
 set num_threads=1
 let vlist = vector(31)*0.02 + 0.30
 let k = 0
 echo "vgs id gm gds cgg cgd" > nmos_table.txt
+* Vgs 0.30 to 0.90 V: drain current, then y-parameters at 1 GHz
 while k < length(vlist)
   let v = vlist[k]
   alterparam vgs = $&v
@@ -23,6 +22,7 @@ while k < length(vlist)
   op
   let idq = -i(vd)
   set idt = "$&idq"
+  * gate drive: Cgg = Im(y11)/w, gm = Re(y21)
   ac lin 1 1e9 1e9
   let y11 = -i(vg)
   let y21 = -i(vd)
@@ -34,6 +34,7 @@ while k < length(vlist)
   alterparam vgac = 0
   alterparam vdac = 1
   reset
+  * drain drive: Cgd = -Im(y12)/w, gds = Re(y22)
   ac lin 1 1e9 1e9
   let y12 = -i(vg)
   let y22 = -i(vd)

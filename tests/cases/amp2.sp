@@ -1,8 +1,4 @@
 amp2: test two-port for the sp post case (a transconductor with feedback; not the IP)
-* Writes sp_ok.sp_{dec,fine,band}.s2p (a good case), sp_no_edge.* (a band without 5.9 GHz)
-* and sp_short.* (a decade sweep that stops short of 20 GHz). The tests copy a case into a
-* folder as sp_dec.s2p, sp_fine.s2p, sp_band.s2p, the names the sp post reads.
-* Run from tests/cases: ngspice -b amp2.sp
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50
 Rin in 0 60

@@ -1,6 +1,5 @@
 atten6: test case for the noise post (a matched 6 dB resistive pi; not the IP)
-* Every resistor at 290 K (.temp 16.85), the load noiseless: NF must equal the loss, 6.00 dB
-* for these rounded values. Writes noise_ok/noise.txt. Run from tests/cases: ngspice -b atten6.sp
+* every resistor at 290 K, the load noiseless
 .temp 16.85
 Vin src 0 dc 0 ac 1
 Rs src in 50

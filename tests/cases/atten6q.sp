@@ -1,7 +1,5 @@
 atten6q: test case for the noise_quiet post (the 6 dB pi of atten6.sp, source noiseless)
-* Every resistor at 290 K (.temp 16.85), source and load noiseless: NF = 10 log10(1 + inoise^2/4kT0Rs)
-* must equal the loss, 6.00 dB for these rounded values. Writes noise_quiet_ok/noise.txt.
-* Run from tests/cases: ngspice -b atten6q.sp
+* every resistor at 290 K, source and load noiseless
 .temp 16.85
 Vin src 0 dc 0 ac 1
 Rs src in 50 noisy=0

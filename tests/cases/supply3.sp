@@ -1,7 +1,5 @@
 supply3: test three-port for the supply post case (1 rfin, 2 rfout, 3 supply; not the IP)
-* Non-reciprocal, so a transposed S matrix gives a different rejection. Writes
-* supply_ok/supply_s.txt (5.8 GHz on the grid) and supply_off_grid/supply_s.txt (it is not).
-* Run from tests/cases: ngspice -b supply3.sp
+* non-reciprocal, so a transposed S gives another rejection
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50
 V3 sup 0 dc 0 ac 1 portnum 3 z0 50

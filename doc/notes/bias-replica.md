@@ -26,6 +26,18 @@ All figures are from the schematic with estimated wire loads.
 
 MP's n-well is its own, tied to vg2. The cell's ports are unchanged (iref vg1 vg2 vddc vss).
 
+## Reasons for the sizes
+
+| device | reason |
+|---|---|
+| XMR1 | Two of M1's fingers as a separate instance, so that it mismatches M1 as drawn. Its area sets the spread of I(M1)/(N iref): 3.9% sigma over 20 seeds at tt, against 4.7% with one finger (N = 60). |
+| XMR2 | One of M2's fingers at 40 uA/um against M2's 37.5, so MR1's Vds is within 50 mV of M1's. Both replica devices must stay saturated inside vg1, which is only Vdsat(MR1) + Vdsat(MR2) + 75 mV at ff, 85 C. |
+| XRs1 | About 6.7 ohm, half of 30 times LS's series resistance (0.42 ohm in the coil model at 0.115 nH), so MR1's source sits where M1's does. DIBL makes up the other half, because MR2's drain sits 0.4 V below M2's and MR1 gets the lower Vds. Its size follows LS. |
+| XRv1 | Carries no DC current; with MR1's Cgs it filters iref's noise. |
+| XRp, XMP | Rp pulls vg2 up to vddc and MP holds it one pMOS Vsg above vg1, so vg2 follows MR1's Vgs over process and temperature and not vddc. At 1.08 V MP is off and vg2 sits at vddc, which leaves M1 0.10 V over Vdsat at ss, -40 C. At 1.32 V MP holds vg2 at 0.91 V at ff, 85 C, where MR2's Vds clears Vdsat by 20 mV. |
+| XMP | Wide, in weak inversion: Rp's current (20 to 43 uA at ff, 85 C) still doubles from 1.08 to 1.32 V and moves vg2 by 40 mV. |
+| XCf | 0.6 pF; with Rp and MP it keeps vddc's noise off M2's gate, while Cg2 in the cascode takes RF. |
+
 ## Results
 
 `ratio` is I(M1)/(N iref) from the `mirror` bench. The margins are Vds less the model's Vdsat

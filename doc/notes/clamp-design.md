@@ -28,24 +28,24 @@ powered IP does not fire it, because the supply holds the rail, which rises by a
 
 ## Devices
 
-| device | kit device | w | l | ng | role |
+| device | kit device | w | l | ng | role and reason for the size |
 |---|---|---|---|---|---|
-| R1 | rppd | 0.5 um | 60 um | b = 3 (4 legs, about 127 kohm) | detector |
+| R1 | rppd | 0.5 um | 60 um | b = 3 (4 legs, about 127 kohm) | detector: tau1 = 127 kohm x 0.36 pF (C1 and the inverter's gates), about 45 ns |
 | C1 | cap_cmim | 13 um | 13 um | | detector, 0.26 pF |
-| MP | sg13_lv_pmos | 60 um | 0.13 um | 12 | driver |
+| MP | sg13_lv_pmos | 60 um | 0.13 um | 12 | driver: charges MC's gate (about 4 pF) within the pulse's 10 ns rise; its off current adds to the rest leakage |
 | MN | sg13_lv_nmos | 10 um | 0.13 um | 2 | driver |
-| R3 | rppd | 0.5 um | 48 um | b = 3 (4 legs, about 100 kohm) | gc pull-down |
-| MK | sg13_lv_nmos | 20 um | 0.13 um | 4 | keeper |
+| R3 | rppd | 0.5 um | 48 um | b = 3 (4 legs, about 100 kohm) | gc pull-down below the inverter's threshold in a power-up, where gc otherwise floats up and the armed keeper can latch (ff_hot) |
+| MK | sg13_lv_nmos | 20 um | 0.13 um | 4 | keeper, in series with MR; 20 um each so that they beat R1 at the end of an HBM discharge, when the rail is down to 0.3 V |
 | MR | sg13_lv_nmos | 20 um | 0.13 um | 4 | keeper release |
 | MT | sg13_lv_pmos | 0.5 um | 10 um | 1 | timer charge, gate at vss |
 | C2 | cap_cmim | 57 um | 57 um | | timer, 4.9 pF |
-| MPR | sg13_lv_pmos | 0.5 um | 5 um | 1 | release inverter |
+| MPR | sg13_lv_pmos | 0.5 um | 5 um | 1 | release inverter, long and weak; MPR outweighs MNR so that r stays high at a low rail |
 | MNR | sg13_lv_nmos | 0.5 um | 20 um | 1 | release inverter |
-| MPF | sg13_lv_pmos | 0.5 um | 0.5 um | 1 | timer snap |
+| MPF | sg13_lv_pmos | 0.5 um | 0.5 um | 1 | timer snap: without it y creeps up to the rail through MT in triode, and the inverter still draws 0.3 to 0.7 uA 4 us after a power-up (85 C) |
 | CF | cap_cmim | 18 um | 18 um | | re-arm edge, 0.49 pF |
-| RF | rppd | 0.5 um | 48 um | b = 3 (4 legs, about 100 kohm) | re-arm edge |
-| MS | sg13_lv_nmos | 2 um | 0.13 um | 1 | re-arm |
-| MC | sg13_lv_nmos | 2400 um | 0.13 um | 480 | main device |
+| RF | rppd | 0.5 um | 48 um | b = 3 (4 legs, about 100 kohm) | re-arm edge, about 50 ns with CF |
+| MS | sg13_lv_nmos | 2 um | 0.13 um | 1 | re-arm; 2 um outweighs MPF, which holds y up while r is low |
+| MC | sg13_lv_nmos | 2400 um | 0.13 um | 480 | main device: 480 fingers of 5 um carry 1.3 A at 1.48 V at ss_hot (1.5 V allowed); the leakage row (10 uA at ff, 85 C) keeps W from growing, and a longer L leaks more |
 
 ## Ports
 
@@ -123,8 +123,8 @@ into the capacitors and MC's drain junction.
 
 ## Limits of what was run
 
-The ramp and leakage benches simulate the clamp cell's schematic alone (it is not a listed cell),
-so their rows do not yet follow the drawn core. No mismatch runs. The ESD and hbm figures depend on
+The ramp and leakage figures above were taken on the clamp cell's schematic alone; the benches
+now instantiate the drawn core. No mismatch runs. The ESD and hbm figures depend on
 the cascode and ESD cells as they stood on 2026-12-22. A device held at 0 V between power-downs
 leaves y to discharge through junction leakage; the re-arm by MS covers a discharge soon after a
 power-down as it covers a second discharge (simulated only for the latter).

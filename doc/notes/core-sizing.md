@@ -22,6 +22,17 @@ M1 178 um, LG 3.10 nH, LS 0.109 nH (S21 2.3 dB higher, S11 at worst -14.2 dB aga
 NF 0.05 dB higher, `refine.py --check` at five corners). The netlist keeps the first point for
 its match margin; both meet every row.
 
+## Reasons for the cascode's sizes
+
+| device | reason |
+|---|---|
+| Cdc | DC block from g to M1's gate, about 1.8 pF. Large against Cgs (about 0.3 pF), so the gate divider k = Cdc/(Cdc + Cgs) is about 0.86: gain is kept, and under ESD M1 sees only k of g's step. |
+| RB | Bias feed from vg1, about 21 kohm. At 17 kohm or more its noise term (about 860 ohm/RB) stays small, and RB (Cdc + Cgs), about 45 ns, is well inside the 110 ns start-up allowance. |
+| M1 | rfmode = 0, so no fixed 40 ohm gate resistor. 60 fingers of 3.66 um (220 um) give Cgs of about 0.3 pF, the width at which LG stays small enough for the loss of a Q = 10 coil while 6 mA gives an fT of about 35 GHz. The replica copies two of its fingers (N = 30). |
+| M2 | Common-gate cascode, 32 fingers of 5 um (160 um), wide enough that its Vgs leaves M1 about 0.28 V of Vds at ss, -40 C, 1.08 V. |
+| Cout | 0.21 pF, the series arm of the output L-section with LD: the drain sees about 200 ohm. |
+| Cg2 | 2.4 pF beside M2, M2's gate to ground at RF (11 ohm at 5.8 GHz); its history is failure 3 below. |
+
 ## Failures and fixes
 1. **M1 in triode at ss, -40 C** (refine's ideal bias, vg2 divider at 0.87 of vddc, M2 120 um):
    M1's Vds 0.18 V, S21 12.3 dB, S11 -8.7 dB at ss_cold. Cause: M2's Vgs (0.73 V, body effect

@@ -13,7 +13,7 @@ beside it (plain test circuits, not the IP). Rerun a deck from this folder with
 | supply3.sp | supply_off_grid/supply_s.txt | no 5.8 GHz point: the post fails |
 | atten6.sp | noise_ok/noise.txt | a 6 dB pi at 290 K, source noisy: nf_db equals the loss (5.9998 dB) |
 | atten6q.sp | noise_quiet_ok/noise.txt | the same, source noisy=0: `noise_quiet` gives the loss |
-| ramp_rc.sp | startup_ok/startup.txt | settle_us = T + tau ln(100 (tau/T)(1 - exp(-T/tau))) = 2.8811 us |
+| ramp_rc.sp | startup_ok/startup.txt | settle_us = T + tau ln(100 (tau/T)(1 - exp(-T/tau))) = 2.8811 us, with T = 1 us and tau = (1 kohm parallel 1 Mohm) x 0.5 nF = 0.4995 us |
 | ramp_rc.sp | startup_short/startup.txt | an 8 us run: the post fails |
 
 The sp files sit flat here (`CASE.sp_dec.s2p`) because the project's .gitignore keeps only
