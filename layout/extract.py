@@ -1,11 +1,4 @@
-"""Extract the drawn core: build/extract/core.spice, the netlist that signoff simulates as `extracted`.
-
-    python3 layout/extract.py [--kpex PATH]     (default: $KPEX, else .venv-pex/bin/kpex)
-
-kpex runs twice on one thread: capacitance of the whole cell (MIMs kept as cap_cmim devices),
-and resistance of the strap view that layout/core.py writes beside the core. layout/pexmerge.py
-joins the two. Any kpex failure, or a netlist it did not write, stops the build.
-"""
+"""Extraction of the drawn core into build/extract/core.spice, the netlist signoff simulates."""
 import os
 import shutil
 import subprocess
@@ -39,6 +32,7 @@ def kpex(exe, gds, cell, out_dir, extra):
 
 
 def kpex_exe():
+    """kpex from --kpex PATH, else $KPEX, else .venv-pex/bin/kpex."""
     exe = (sys.argv[sys.argv.index("--kpex") + 1] if "--kpex" in sys.argv
            else os.environ.get("KPEX", str(ROOT / ".venv-pex/bin/kpex")))
     if not Path(exe).exists() and not shutil.which(exe):
@@ -51,6 +45,8 @@ def main():
         if not path.exists():
             sys.exit(f"extract: {path} is missing; run make layout")
     exe = kpex_exe()
+    # kpex's RC mode does not finish on the clamp's 480 fingers, so the capacitance of the whole
+    # cell and the resistance of the strap view are extracted apart and merged
     caps = kpex(exe, GDS, "core", OUT / "c", ["--schematic", str(SCHEMATIC), "--blackbox", "True"])
     straps = kpex(exe, STRAPS, "core_straps", OUT / "r", ["--mode", "R"])
     text = merge(caps.read_text(), straps.read_text(), schematic_ports(SCHEMATIC, "core"))

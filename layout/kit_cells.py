@@ -1,5 +1,4 @@
-# writes the kit's PCells named in a json list to one GDS, one flat cell each
-# run under a python that has klayout (pya), for example $PYTHON_EXE
+"""The kit's PCells named in a JSON list, one flat cell each in one GDS (under klayout's Python)."""
 import json
 import os
 import sys

@@ -1,9 +1,4 @@
-"""kpex's wiring capacitance of M1 against Magic's, on a cell holding M1 alone (make m1-compare).
-
-Draws the cell (python3 layout/core.py --m1), extracts it with Magic through `signoff extract
-layout/m1.toml m1` and with kpex (2.5D, one thread), and prints the capacitance of each of M1's
-nets in both. Either extraction failing stops it.
-"""
+"""kpex's wiring capacitance of M1 against Magic's, on a cell holding M1 alone (make m1-compare)."""
 import re
 import subprocess
 import sys

@@ -1,15 +1,4 @@
-"""Join kpex's capacitance netlist of the whole core with its resistance netlist of the straps.
-
-kpex's RC mode does not finish on the clamp's 480 fingers wired as one network, so the core is
-extracted twice: the whole cell for capacitance (one node a net), and a view of the ESD path and
-supply straps alone (build/gds/core_straps.gds, written by layout/core.py) for resistance. In the
-strap view every strap end carries its own label, and kpex gives a resistor network between them.
-Here the device terminals that sit on a strap end are moved from the port net to that end, and
-the network is added, so that the pad, vdd and vss nets carry the straps' resistance. kpex writes a
-MOS a finger; fingers on the same nets with the same sizes are joined into one instance with m.
-
-    python3 layout/pexmerge.py CAP.spice STRAPS.spice SCHEMATIC.sp OUT.spice
-"""
+"""kpex's capacitance netlist of the whole core joined with its resistance netlist of the straps."""
 from __future__ import annotations
 
 import re
@@ -33,6 +22,7 @@ ESD_PINS = {"diodevdd_4kv": ("vdd_esd", "rfin_esd", "vss_esd"),
 PORT_OF_END = {"vdd_esd": "vdd", "rfin_esd": "rfin", "vss_esd": "vss",
                "vdd_clamp": "vdd", "vss_clamp": "vss"}
 CLAMP_GATE = "gc"
+USAGE = "python3 layout/pexmerge.py CAP.spice STRAPS.spice SCHEMATIC.sp OUT.spice"
 
 
 class MergeError(ValueError):
@@ -208,6 +198,12 @@ def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
 
 
 def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") -> str:
+    """The core's capacitance netlist with the straps' resistor network added.
+
+    Every strap end carries its own label in the strap view, and kpex gives a resistor network
+    between them. The device terminals that sit on a strap end are moved from the port net to that
+    end, so the pad, vdd and vss nets carry the straps' resistance.
+    """
     cap = logical_lines(cap_text)
     cap_ports, body = subckt(cap, cell)
     if sorted(cap_ports) != sorted(ports):
@@ -228,7 +224,7 @@ def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") 
 
 def main(argv: list[str]) -> int:
     if len(argv) != 5:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     cap, straps, schematic, target = map(Path, argv[1:])
     text = merge(cap.read_text(), straps.read_text(), schematic_ports(schematic, "core"))

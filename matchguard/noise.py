@@ -1,17 +1,4 @@
-"""Noise figure from ngspice .noise output.
-
-ngspice's inoise_spectrum (V/sqrt(Hz)) is the output noise referred back to the source as an
-equivalent source-voltage noise.  With the source resistor Rs noisy at T0 = 290 K and the load
-noiseless, it holds the source's own 4 k T0 Rs plus everything the amplifier adds, so
-
-    F = inoise^2 / (4 k T0 Rs),       NF = 10 log10 F                      (nf_db)
-
-With the source resistor noiseless (noisy=0), inoise^2 is the amplifier's part alone and
-
-    F = 1 + inoise^2 / (4 k T0 Rs)                                          (nf_db_quiet_source)
-
-The second form does not depend on the temperature ngspice gives the source resistor.
-"""
+"""Noise figure from ngspice .noise output (inoise_spectrum, V/sqrt(Hz), referred to the source)."""
 
 from __future__ import annotations
 
@@ -40,13 +27,23 @@ def _check(inoise, rs):
 
 
 def nf_db(inoise, rs: float = 50.0):
-    """NF in dB from inoise_spectrum (V/sqrt(Hz)) with the source resistor noisy at 290 K."""
+    """NF in dB from inoise_spectrum (V/sqrt(Hz)) with the source resistor noisy at 290 K.
+
+    inoise then holds the source's own noise and all the amplifier adds, with a noiseless load:
+
+        F = inoise^2 / (4 k T0 Rs)
+    """
     v = _check(inoise, rs)
     return 10.0 * np.log10(v * v / (4.0 * K_BOLTZMANN * T0 * rs))
 
 
 def nf_db_quiet_source(inoise, rs: float = 50.0):
-    """NF in dB from inoise_spectrum (V/sqrt(Hz)) with the source resistor noiseless."""
+    """NF in dB from inoise_spectrum (V/sqrt(Hz)) with the source resistor noiseless (noisy=0).
+
+    inoise is then the amplifier's part alone, whatever temperature ngspice gives the source:
+
+        F = 1 + inoise^2 / (4 k T0 Rs)
+    """
     v = _check(inoise, rs)
     return 10.0 * np.log10(1.0 + v * v / (4.0 * K_BOLTZMANN * T0 * rs))
 

@@ -1,16 +1,4 @@
-"""Bench post-processing: ``python3 -m matchguard.post KIND`` after each ngspice run.
-
-Reads the files the deck wrote in the folder named by $SIGNOFF_DIR and prints its figures as
-"name = number" lines, and nothing else in that form.  Every figure is computed before any is
-printed: on any error the message goes to stderr, the exit status is 1 and no figure is printed.
-
-KIND      reads                                   prints
-sp        sp_dec.s2p sp_fine.s2p sp_band.s2p      s21_db, s11_max_db, k_min, k_min_ghz, delta_max
-supply    supply_s.txt (wrdata, 3 ports)          rejection_db
-noise     noise.txt (wrdata inoise_spectrum)      nf_db  (source resistor noisy at 290 K)
-noise_quiet  noise.txt, the source resistor noisy=0  nf_db = 10 log10(1 + inoise^2 / 4 k T0 Rs)
-startup   startup.txt (wrdata time, current)      settle_us
-"""
+"""The benches' post step, run by signoff after each deck: ``python3 -m matchguard.post KIND``."""
 
 from __future__ import annotations
 
@@ -90,12 +78,24 @@ KINDS = {"sp": figures_sp, "supply": figures_supply, "noise": figures_noise,
          "noise_quiet": figures_noise_quiet, "startup": figures_startup}
 
 
+USAGE = """usage: python3 -m matchguard.post KIND, in the folder named by $SIGNOFF_DIR
+
+KIND         reads                                   prints
+sp           sp_dec.s2p sp_fine.s2p sp_band.s2p      s21_db, s11_max_db, k_min, k_min_ghz, delta_max
+supply       supply_s.txt (wrdata, 3 ports)          rejection_db
+noise        noise.txt, source noisy at 290 K        nf_db
+noise_quiet  noise.txt, source noisy=0               nf_db
+startup      startup.txt (wrdata time, current)      settle_us"""
+
+
 def main(argv: list[str] | None = None) -> int:
+    """Print the figures as "name = number" lines, or none at all and exit 1 on any error."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in KINDS:
-        print(f"usage: python3 -m matchguard.post {{{'|'.join(KINDS)}}}", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 1
     kind = argv[0]
+    # every figure is computed before any is printed
     try:
         figs = KINDS[kind](_dir())
         for name, v in figs.items():

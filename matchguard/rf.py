@@ -1,9 +1,4 @@
-"""Two-port figures: Rollett K, |delta|, S in dB, exact-frequency picks and worst-case picks.
-
-K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|),  delta = S11 S22 - S12 S21.
-A unilateral point (S12 S21 = 0) has K = +inf.  Picks never interpolate: a frequency must be on
-the grid within 1 kHz, and a band's edges must be on it too where the caller asks.
-"""
+"""Two-port figures from S-parameters: Rollett K, |delta|, dB and picks on the grid."""
 
 from __future__ import annotations
 
@@ -27,7 +22,12 @@ def _two_port(s: np.ndarray) -> np.ndarray:
 
 
 def rollett(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Return (K, |delta|) for each frequency of a 2-port S array (n, 2, 2)."""
+    """Return (K, |delta|) for each frequency of a 2-port S array (n, 2, 2).
+
+        K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|),  delta = S11 S22 - S12 S21
+
+    A unilateral point (S12 S21 = 0) has K = +inf.
+    """
     s = _two_port(s)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21

@@ -1,12 +1,4 @@
-"""Start-up settle time of a bias current (design review F7).
-
-Input: ``wrdata startup.txt <current>`` from a transient that starts the supply ramp at t = 0:
-columns time (s) and value.  The run must be at least 10 us long, else it ended early and gives
-no figure.  The final value is the time-weighted mean over the last 1 us (ngspice's steps are
-uneven, so a plain mean of samples would lean on the busy stretches).  The settle time is the
-last time the waveform is outside +/-1% of that final value, from t = 0, in us; the crossing is
-placed by linear interpolation between the two samples around it.
-"""
+"""Start-up settle time of a bias current, from a transient that starts the supply ramp at t = 0."""
 
 from __future__ import annotations
 
@@ -43,7 +35,10 @@ def _check_wave(t, y):
 
 
 def final_value(t, y) -> float:
-    """Time-weighted mean of y over the last WINDOW_S of the run."""
+    """Time-weighted mean of y over the last WINDOW_S of the run.
+
+    ngspice's steps are uneven, so a plain mean of the samples would lean on the busy stretches.
+    """
     t, y = _check_wave(t, y)
     t1 = t[-1]
     t0 = t1 - WINDOW_S
@@ -54,7 +49,10 @@ def final_value(t, y) -> float:
 
 
 def settle_time(t, y, band: float = BAND) -> float:
-    """Last time (s) y is outside final*(1 +/- band); 0 if it never leaves the band."""
+    """Last time (s) y is outside final*(1 +/- band); 0 if it never leaves the band.
+
+    The crossing is placed by linear interpolation between the two samples around it.
+    """
     t, y = _check_wave(t, y)
     yf = final_value(t, y)
     if yf == 0:
@@ -74,7 +72,7 @@ def settle_time(t, y, band: float = BAND) -> float:
 
 
 def settle_us(path) -> float:
-    """Settle time in us from a wrdata file (time, value)."""
+    """Settle time in us from ``wrdata startup.txt <current>`` (columns time and value)."""
     data, _ = read_columns(path, ncols=2)
     try:
         return settle_time(data[:, 0], data[:, 1]) * 1e6

@@ -1,9 +1,4 @@
-"""Supply rejection from one 3-port S-parameter run.
-
-Ports: 1 rfin, 2 rfout, 3 supply (a 50 ohm port behind the bond wire and the bench bias tee).
-rejection_db = 20 log10|S21| - 20 log10|S23| at 5.8 GHz: how far the supply-to-output transfer
-lies below the gain.  Exact grid point, no interpolation.
-"""
+"""Supply rejection from one 3-port S-parameter run."""
 
 from __future__ import annotations
 
@@ -18,7 +13,10 @@ F0_HZ = 5.8e9
 
 
 def rejection_db(net: SParams, f0: float = F0_HZ) -> float:
-    """20 log|S21| - 20 log|S23| at f0 of a 3-port (1 rfin, 2 rfout, 3 supply)."""
+    """20 log|S21| - 20 log|S23| at the grid point f0 of a 3-port (1 rfin, 2 rfout, 3 supply).
+
+    It is how far the supply-to-output transfer lies below the gain.
+    """
     if net.nports != 3:
         raise RfError(f"supply rejection needs a 3-port, got {net.nports} ports")
     i = index_at(net.f, f0)

@@ -1,17 +1,7 @@
-"""Refine the core's sizes on whole-circuit ngspice runs (after size.py's first cut).
+"""The core's sizes tuned on whole-circuit ngspice runs, after size.py's first cut.
 
-Builds, in build/refine/, a copy of the top in which M1's and M2's widths, LG, LS, LD and Cout
-are parameters, with the real esd_pair and coil models, the bond wire, a 2 ohm / 20 pF stand-in
-for the rail filter and an ideal replica bias (MR1 at 1/ng1 of M1, fed ibias/ng1), and runs
-  - an .sp at 5.7 to 5.9 GHz (21 points): S21 at 5.8 GHz, largest S11 in the band;
-  - a .noise at 5.8 GHz with a noiseless 50 ohm source: NF = 10 log10(1 + inoise^2/(4 k T0 Rs)).
-A Nelder-Mead search (scipy) minimises NF + 0.4 dB per dB of S21 under 18.5 dB + 1 per dB of
-S11 over -16 dB, at tt, from size.py's first cut or from values given on the command line.
-The stand-ins (ideal bias, simple rail) make this a sizing aid: the benches on the real cells
-are the figures. The netlist copies the result by hand, rounded to the kit's grid.
-
-    python3 refine.py                 # search from the first cut
-    python3 refine.py --check w1=219.6u lg=2.78n ...   # one evaluation at five corners
+The top is copied here with an ideal replica bias and a simple rail, so the result is a sizing
+aid and the benches on the real cells give the figures.
 """
 from __future__ import annotations
 
@@ -138,6 +128,7 @@ def params(x: np.ndarray) -> dict:
 
 
 def search() -> int:
+    """Nelder-Mead on NF + 0.4 dB per dB of S21 under 18.5 dB + 1 per dB of S11 over -16 dB, at tt."""
     from scipy.optimize import minimize
     x0 = np.log([float(START[n][:-1]) for n in NAMES])
     best: dict = {}
@@ -169,5 +160,6 @@ def check(args: list[str]) -> int:
 
 
 if __name__ == "__main__":
+    # python3 refine.py searches from the first cut; --check NAME=VALUE ... runs five corners once
     a = sys.argv[1:]
     sys.exit(check(a[1:]) if a and a[0] == "--check" else search())

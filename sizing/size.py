@@ -1,31 +1,4 @@
-"""First-cut sizes of matchguard's core from ngspice device tables (the ESD co-design).
-
-Runs nmos_sweep.sp (sg13_lv_nmos, rfmode = 0, L = 0.13 um, Vds = 0.45 V, tt, 25 C) for a
-gm/ID and fT table, then sizes the inductively degenerated cascode with the ESD pad
-capacitance Cp counted as part of the input network:
-
-  source seen by the series branch:  Rs || Cp  ->  R' = Rs / (1 + (w Cp Rs)^2),
-                                                   X' = w Cp Rs R'   (the branch presents R' + jX')
-  real part:    R' = gm LS / Cgg + R_LG + R_LS + r_g      (coils with Q = 10: R = w L / 10)
-  reactance:    w (LG + LS) = 1/(w Cdc) + 1/(w Cgg) + X'
-  noise factor: F = 1 + (R_LG + R_LS + r_g)/R' + 860 ohm/RB
-                    + (gamma/alpha) chi (w/wT)^2 gm R'         (Shaeffer and Lee, 1997, with R')
-                chi = 1 - 2|c| sqrt(delta alpha^2/(5 gamma)) + delta alpha^2/(5 gamma) (1 + Q_L^2),
-                Q_L = 1/(2 w Cgg R')
-  gain:         |Vgs| = |V'| / (2 R' w Cgg), |V'| = Vs sqrt(R'/Rs); i_d = gm |Vgs|;
-                the drain sees R_D = 200 ohm (Cout-LD L-section from 50 ohm) in parallel with
-                LD's loss Q w LD; G_T = P_load / (Vs^2 / 8 Rs).
-
-The core current is fixed by the power budget (6 mA of the 11 mW at tt); M1's width is swept and
-the width with the least predicted NF whose predicted gain is at least 17 dB is taken. The script
-prints each value with its reason, and the predicted NF, S21, S11, the gate divider
-k = Cdc/(Cdc + Cgg) and RB (Cdc + Cgg) (design-review F6, F8). The netlist copies values by hand;
-refine.py then tunes LG, LS, LD, Cout and the widths on whole-circuit ngspice runs, and the
-netlist holds the refined values (doc/notes/core-sizing.md).
-
-The classic noise constants (gamma, alpha, delta, c) are long-channel textbook values and make
-the NF prediction an estimate; the noise bench is the figure.
-"""
+"""First-cut sizes of matchguard's core from ngspice device tables (make sizing)."""
 from __future__ import annotations
 
 import math
@@ -77,6 +50,23 @@ def sweep(folder: Path) -> dict[str, np.ndarray]:
 
 
 def design(t: dict[str, np.ndarray], width: float) -> dict[str, float] | None:
+    """The cascode at M1 width `width` with the pad capacitance Cp in the input network.
+
+    source seen by the series branch:  Rs || Cp  ->  R' = Rs / (1 + (w Cp Rs)^2),
+                                                     X' = w Cp Rs R'   (the branch presents R' + jX')
+    real part:    R' = gm LS / Cgg + R_LG + R_LS + r_g      (coils with Q = 10: R = w L / 10)
+    reactance:    w (LG + LS) = 1/(w Cdc) + 1/(w Cgg) + X'
+    noise factor: F = 1 + (R_LG + R_LS + r_g)/R' + 860 ohm/RB
+                      + (gamma/alpha) chi (w/wT)^2 gm R'         (Shaeffer and Lee, 1997, with R')
+                  chi = 1 - 2|c| sqrt(delta alpha^2/(5 gamma)) + delta alpha^2/(5 gamma) (1 + Q_L^2),
+                  Q_L = 1/(2 w Cgg R')
+    gain:         |Vgs| = |V'| / (2 R' w Cgg), |V'| = Vs sqrt(R'/Rs); i_d = gm |Vgs|;
+                  the drain sees R_D in parallel with LD's loss Q w LD; G_T = P_load / (Vs^2 / 8 Rs)
+
+    gamma, alpha, delta and c are long-channel textbook values, so the NF is an estimate; the
+    noise bench gives the figure. None if the width's current density is off the table or LS
+    comes out negative.
+    """
     j = ID / width
     if not t["j"][0] <= j <= t["j"][-1]:
         return None
@@ -132,6 +122,7 @@ def main() -> int:
     if not ok:
         print(f"no width reaches the predicted {GAIN_MIN_DB} dB", file=sys.stderr)
         return 1
+    # least predicted NF with at least the predicted gain
     b = min(ok, key=lambda d: d["nf_db"])
     print("\nFirst cut (the netlist holds refine.py's values; see doc/notes/core-sizing.md):")
     print(f"  M1 W  = {b['width'] * 1e6:.0f} um at {ID * 1e3:.0f} mA: least predicted NF with S21 >= {GAIN_MIN_DB} dB")

@@ -1,7 +1,4 @@
-"""Shared helpers for the matchguard tests.
-
-ngspice is required: a test that needs it fails (never skips) when it is not on PATH.
-"""
+"""Shared helpers for the matchguard tests."""
 
 import os
 import shutil
@@ -20,7 +17,7 @@ if str(ROOT) not in sys.path:
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck (text) with ngspice in tmp_path; return tmp_path.  Fails if ngspice is absent."""
+    """Run a deck (text) with ngspice in tmp_path; return tmp_path.  Fails, not skips, without ngspice."""
     exe = shutil.which("ngspice")
     if exe is None:
         pytest.fail("ngspice is not on PATH: the tests that run it cannot run, so they fail")
@@ -57,7 +54,7 @@ def run_post(kind, signoff_dir):
                           capture_output=True, text=True, timeout=120)
 
 
-# ---- known two-ports built with scikit-rf (the reference), written by the tests themselves ----
+# known two-ports from scikit-rf, the reference
 
 def _freq():
     import skrf as rf

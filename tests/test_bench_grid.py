@@ -1,11 +1,4 @@
-"""The sp bench's sweeps hold the frequencies its rows name (second review, case on the S11 band;
-design-review F1).
-
-Reads the `sp lin|dec N FSTART FSTOP` lines of benches/sp.sp (the deck itself, not a copy) and
-checks: a linear band sweep from 5.7 to 5.9 GHz in steps of 10 MHz or less whose grid holds
-5.7, 5.8 and 5.9 GHz; a 0.5 to 3 GHz sweep in 2 MHz steps; a decade sweep of at least 100 points
-a decade from 0.1 GHz to 20 GHz or past it. A deck with no such line fails.
-"""
+"""The sweeps of benches/sp.sp (the deck itself, not a copy) hold the frequencies its rows name."""
 import math
 import re
 from pathlib import Path

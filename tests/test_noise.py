@@ -1,4 +1,4 @@
-"""NF from ngspice .noise: a matched resistive attenuator at 290 K has NF equal to its loss (F3)."""
+"""NF from ngspice .noise: a matched resistive attenuator at 290 K has NF equal to its loss."""
 
 import numpy as np
 import pytest
@@ -63,11 +63,11 @@ def test_attenuator_quiet_source(ngspice, loss_db):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "ngspice-45 on this machine gives a resistor with the instance parameter temp=16.85 the noise "
-    "of 317 K (temp + 273.15 + TNOM in C), not 290 K: the source's own noise reads 0.39 dB high "
-    "and this attenuator's NF 3.20 dB; reported to the lead (the noise bench uses temp=16.85 on its source)"))
+    "ngspice-45 gives a resistor with the instance parameter temp=16.85 the noise of 317 K "
+    "(temp + 273.15 + TNOM in C), not 290 K: the source's own noise reads 0.39 dB high and this "
+    "attenuator's NF 3.20 dB, so the noise bench's source is noisy=0 instead"))
 def test_attenuator_source_at_temp_16_85(ngspice):
-    """As the architecture writes the bench: source temp=16.85, load noisy=0 (attenuator at 290 K)."""
+    """Source temp=16.85, load noisy=0, attenuator at 290 K."""
     d = ngspice(deck(3.0, source="temp=16.85"))
     assert nf_db_at(d / "noise.txt", 5.8e9) == pytest.approx(3.0, abs=0.05)
 

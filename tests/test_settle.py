@@ -1,4 +1,4 @@
-"""Settle time (F7): a step of known time constant, a late glitch, an early-ended run, bad files."""
+"""Start-up settle time from matchguard.settle."""
 
 import numpy as np
 import pytest

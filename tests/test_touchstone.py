@@ -52,7 +52,7 @@ wrdata single.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 """
 
 
-# ---- good files ---------------------------------------------------------------------------
+# good files
 
 @pytest.mark.parametrize("form", ["ri", "ma", "db"])
 @pytest.mark.parametrize("net", built_two_ports() + shipped_two_ports(), ids=lambda n: n.name)
@@ -136,7 +136,7 @@ def test_wrdata_case_agrees_with_scikit_rf_touchstone(tmp_path):
     np.testing.assert_allclose(t.s, w.s, rtol=1e-12)
 
 
-# ---- ports swapped ------------------------------------------------------------------------
+# ports swapped
 
 def test_swapped_ports_give_reversed_answer(tmp_path):
     net = feedback_amp()
@@ -150,7 +150,7 @@ def test_swapped_ports_give_reversed_answer(tmp_path):
     np.testing.assert_allclose(fwd.swapped().s, rev.s)
 
 
-# ---- bad files ----------------------------------------------------------------------------
+# bad files
 
 GOOD2 = "# GHz S RI R 50\n1 0.1 0 0.9 0 0.2 0 0.3 0\n2 0.1 0 0.9 0 0.2 0 0.3 0\n"
 

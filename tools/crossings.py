@@ -1,9 +1,4 @@
-"""Table of the crossing runs (`make crossings`) against the specification's limits and the budgets.
-
-Reads the `signoff sim` outputs in build/crossings/BENCH.txt and prints a Markdown table with one
-row a figure and one column a crossing corner; a figure outside its limit is marked MISS. A bench
-output that is missing, or a figure not printed at some corner, is MISSING and the exit status 1.
-"""
+"""Markdown table of the crossing runs of `make crossings`, from build/crossings/BENCH.txt."""
 import re
 import sys
 from pathlib import Path
@@ -46,6 +41,7 @@ def read(bench):
 
 
 def main():
+    """A figure outside its limit is marked MISS; one not printed is MISSING and fails the run."""
     missing = 0
     print("| block | figure | limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))

@@ -1,10 +1,4 @@
-"""Print the figures of the last `make sim` runs (typical corner) beside their limits.
-
-A display for the designer, not a judge: the sign-off is `signoff run`. Reads each bench's
-build/signoff/matchguard.sim.BENCH/spec/values.csv (written by `signoff sim`) and the limits in
-signoff/matchguard.limits.toml, and prints row, figure, limit and margin (positive = inside).
-A bench folder or a row's value that is missing is printed as MISSING and the exit status is 1.
-"""
+"""The figures of the last `make sim` runs at tt beside their limits, for display only."""
 import csv
 import sys
 import tomllib
@@ -14,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main() -> int:
+    """Row, figure, limit and margin (positive inside); a missing value is MISSING and fails."""
     limits = tomllib.loads((ROOT / "signoff/matchguard.limits.toml").read_text())
     missing = 0
     print(f"{'row':<18} {'figure':<24} {'value':>10} {'limit':>10} {'margin':>9}  note")

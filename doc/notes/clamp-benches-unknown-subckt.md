@@ -6,7 +6,7 @@
 **Cause.** The benches instantiate the clamp cell alone, and signoff supplies only listed cells.
 Since the library lists `core` and `decap`, no netlist defines `clamp`.
 
-**Fix.** Both decks include `../circuit/clamp.sp`. They simulate the clamp's schematic, also once
-the core is drawn, and signoff marks the leakage row "met" rather than "met on the schematic",
-because the deck uses no listed cell. Whether these rows move to the drawn core is the lead's
-decision.
+**Fix.** Both decks included `../circuit/clamp.sp` and simulated the clamp's schematic. Since the
+core is drawn, they instantiate `core` with only its pad rail powered, so the rows follow the
+drawn core's extraction; signoff marks the leakage row "met" rather than "met on the schematic",
+because that deck uses no schematic cell.

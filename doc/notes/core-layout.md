@@ -105,7 +105,8 @@ kpex's resistance mode on the strap view agrees within a few percent: 50.1 mohm 
 D_T's pad pins, 36.7 mohm from the D_T's vdd pins to the clamp's drain buses and 43.4 mohm from
 the clamp's source buses to vss, 130.2 mohm in all (`kpex extract --pdk ihp-sg13g2 --gds
 build/gds/core_straps.gds --cell core_straps --2.5D --threads 1 --mode R`, 47 s, 12,300
-resistors; the figures are the network's resistance between the labels, solved once in /tmp).
+resistors; the figures are the network's resistance between the labels, solved once in a scratch
+folder).
 From the D_B's vss pins to vss it gives 50.2 mohm.
 
 ## Strap view
@@ -149,7 +150,7 @@ Of rfin's 225 fF, 112 fF is to vdd and 114 fF to vss. The extraction keeps all s
 (Cdc, Cout, Cg2, Cf, C1, C2, CF) as devices. On a cell holding one diodevdd_4kv,
 the kit's cell alone carries 22 fF on its pad pins, and the pad and vdd stacks and the bar of
 this layout add about 10 fF to that. Seven diode cells therefore hold about 150 fF before any
-strap, while the architecture leaves 450 - 347 = 103 fF for all of the pad net's metal.
+strap, while the pad net's 450 fF budget leaves 450 - 347 = 103 fF for all of its metal.
 
 Two trade-offs were taken towards the pad net. The bar is 6 um wide (each um costs about 1.6 fF
 and saves about 1.5 mohm), and Via2 to Via4 stay on the vdd comb's spine, since vias on its
@@ -166,8 +167,8 @@ The LVS match needs the cell's `ports` in signoff/core.toml to be the .subckt li
 circuit/core.sp, with x, y, r, k and f, or signoff stops at core/port_order.
 
 The row was also run on an extracted core: kpex's capacitance of the whole cell
-(`--blackbox True`) joined with kpex's resistance of the strap view by layout/pexmerge.py of
-main, in a copy under /tmp with `extracted` set (`signoff sim signoff/core.toml esd_ps --corner C
+(`--blackbox True`) joined with kpex's resistance of the strap view by layout/pexmerge.py, in a
+scratch copy of the project with `extracted` set (`signoff sim signoff/core.toml esd_ps --corner C
 --samples 0`). Two changes to the merge were needed there: MK, whose gate is gc, is left where it
 is instead of being taken for a clamp finger, and the strap network was reduced to its eight ends
 (exact for a network of resistors alone), which gave the same figures at tt in 1 min 9 s against

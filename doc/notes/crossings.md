@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow,
+Each block's shortest bench was run once at the crossings that the operating ranges allow,
 beyond the five locked corners: slow devices cold at the high supply (ss_cold_hv), fast devices
 hot at the low supply (ff_hot_lv), and MOS against passives at both temperature ends (ss with
 passives bcs at 1.08 V, ff with passives wcs at 1.32 V). The corners are in

@@ -14,8 +14,7 @@ something that has a row or a budget:
   gave 0.087 at tt but would drop 77 mV at 8.5 mA.
 - No bank and no damping branch on vdd (Rf 6.7 ohm, 24 cells on vddc) gave 0.081, but
   abs(Z(vdd)) then peaks at 6.6 ohm at 4.6 GHz, and 5.8 GHz supply noise reaches the pad
-  through D_T, which sets S23 (S13 is -38.6 dB at tt; S23 follows it through S21). The
-  architecture also asks for the bank and its damping branch on vdd.
+  through D_T, which sets S23 (S13 is -38.6 dB at tt; S23 follows it through S21).
 - A bigger core-rail bank helps slowly: 27 cells with Rf 5 ohm gave 0.109 at tt
   (a scratch ideal-element sweep, with LD at 2 nH, put 0.1 at about 0.2 mm^2 of cap_cmim).
 

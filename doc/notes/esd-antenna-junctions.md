@@ -11,8 +11,8 @@ direction of the diodes") and carry a series resistance of about 2.2e5 ohm·um²
 1.6e6 to 1.7e6 ohm·um (perimeter). A junction with the capacitance the match can absorb has
 hundreds of ohms in series, so 1.3 A gives hundreds of volts. The same resistance hides most of
 the junction's capacitance at 5.8 GHz: one 0.8 x 30 um dpantenna finger (16 to 22 fF of junction
-capacitance) showed about 1.1 fF at 5.8 GHz in a standalone ngspice AC run (tt, /tmp, not a
-bench), so the junction would add loss, and noise, at the pad rather than a clean capacitance.
+capacitance) showed about 1.1 fF at 5.8 GHz in a standalone ngspice AC run (tt, a scratch deck,
+not a bench), so the junction would add loss, and noise, at the pad rather than a clean capacitance.
 
 ## Measured (bench `esd_antenna_junction`)
 

@@ -26,8 +26,8 @@ the true figure near 2.05 dB). `noisy=0` is honoured (a 50 ohm load with it adds
 NF = 10 log10(1 + inoise^2 / 4 k T0 Rs): the amplifier's own noise over the source's at exactly
 290 K, whatever temperature ngspice gives the source. Tested: a 3 dB and a 10 dB pi at 290 K
 read their loss within 0.05 dB. The `noise` kind (source noisy at 290 K) stays, and its test
-with `temp=16.85` stays in as an expected failure until the bench no longer relies on it.
-Changing the noise bench itself is the bench owner's call.
+with `temp=16.85` stays in as an expected failure. The noise bench's source is now `noisy=0`,
+and the bench's post step is `noise_quiet`.
 
 Runs: standalone ngspice-45 decks in a scratch folder and `python -m pytest -q tests`,
 2026-12-22; resistors only (no kit devices).
