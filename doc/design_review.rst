@@ -1,135 +1,261 @@
-Design review: second round (cases from reading the plan)
-==========================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, entered here where they held for the plan.
-Each names what was run and where it stands. Figures: schematic with estimated wire loads,
-2026-12-22.
+matchguard was reviewed four times: the plan (F0 to F9), a second reading of the plan (C1 and
+C2), the first cut on the schematic (R1 to R9) and the plan for the drawn core (P1 to P5). The
+table below holds every finding, with the model's row and its planted fault added. Each finding
+names the case that fails, its severity, the fix or the reason there is none, the test or run
+that covers it, and where it stands. No locked limit was eased.
 
-1. The assembled core is never checked as one drawn cell
---------------------------------------------------------
+Severity is high where the failing case fails a locked row or overstresses a device, medium
+where a row reads a false figure or a case beyond the five corners or a block budget fails, and
+low where only the record or the reading of a figure is at fault.
 
-The plan gives each drawn leaf its own analog configuration and joins them in a hand-written
-top. A swapped vg1/vg2 between bias and cascode, or a resistive vdd strap between D_T and the
-clamp (0.6 ohm drops 0.8 V at 1.3 A, pushing the PS pad voltage to about 4.4 V), would pass every
-leaf and every deck.
-
-State: **not built yet.** There is no layout yet (step 2). The rule is written into the pending
-row ``core`` in signoff/pending: the core is drawn as one cell joining the four drawn leaves, with
-the coil and decap nodes as ports; it gets DRC, LVS and extraction with rail resistance, and the
-specification's rows run on that extracted core with the coils attached. The ESD benches then
-see the drawn vdd strap.
-
-2. The S-parameter grid can step over the edges of the S11 band
----------------------------------------------------------------
-
-A 100-points-a-decade grid puts only two points between 5.7 and 5.9 GHz and none at the edges or
-at 5.8 GHz, so a match tuned high could read -9.1 dB while S11 at 5.7 GHz is -8.2 dB.
-
-State: **fixed.** The sp bench adds a linear sweep from 5.7 to 5.9 GHz in 10 MHz steps (21
-points); S21 and the largest S11 come from it, and ``matchguard.post sp`` fails when 5.7, 5.8 or
-5.9 GHz is not a grid point (tests/test_post.py). The case is kept in the project's configuration
-as the fault ``sp_band_grid``: a patch that writes the sweep with 20 points (5.8 GHz off the grid)
-must fail tests/test_bench_grid.py, which reads the bench's sweeps. At tt S11 is at most
--20.1 dB over the band (-17.6 dB at ss_hot).
-
-Review of the first cut and of the drawn core
-=============================================
-
-Figures are from `signoff run signoff/matchguard.toml` and `signoff run signoff/core.toml` on
-2026-12-22, with the core simulated from its own extraction (kpex capacitance of the whole cell
-and kpex resistance of the straps, `make extract`) and the decap and coils as schematic and
-models, unless a row says schematic.
+Figures are from ``signoff run signoff/matchguard.toml`` and ``signoff run signoff/core.toml`` on
+2026-12-22, with the core simulated from its own extraction (``make extract``) and the decap and
+coils as schematic and models, unless a row says otherwise. The crossing corners are those of
+``make crossings``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 30 28 12
+   :widths: 5 25 7 23 24 16
 
    * - id
      - failing case
-     - fix
+     - severity
+     - fix, or why none
      - test or run
      - state
+   * - F0
+     - The named antenna junctions can't carry ESD current: sized to the pair's capacitance, 13
+       dpantenna fingers reach 538 V and 6 dantenna fingers 1407 V at 1.3 A (tt).
+     - high
+     - D_T is 5 x diodevdd_4kv and D_B 2 x diodevss_4kv, the kit's HBM-rated diodes (2.08 and
+       2.95 V at 1.3 A, tt).
+     - Stretch rows esd_dpantenna and esd_dantenna on bench ``esd_antenna_junction``; the four
+       ESD rows; doc/notes/esd-antenna-junctions.md.
+     - Met: the ESD rows read 1.82 to 3.08 V. The stretch rows print the departure in every run.
+   * - F1
+     - The bond wire and decap ring near 1.5 GHz, undamped, and D_T ties that rail to the pad:
+       abs(Z(vdd)) of hundreds of ohm and K under 1 at tt and ff_cold. A coarse sweep can step
+       over a dip 20 to 130 MHz wide.
+     - high
+     - A damping branch (8.25 ohm with 44 pF) and a 5.3 ohm rail filter with a 147 pF core-rail
+       bank; the sp bench sweeps 200 points a decade and 2 MHz steps from 0.5 to 3 GHz.
+     - Rows k and delta (the sp bench prints k_min_ghz); bench ``pdn``;
+       tests/test_bench_grid.py; doc/notes/decap-design.md.
+     - Met: K at least 1.28 (ff_cold, near 0.3 GHz), abs(Z(vdd)) at most 3.7 ohm at tt.
+       abs(v(vdd)/v(d)) and K at tt stay over their budgets, open in signoff/pending.
+   * - F2
+     - The supply port's 50 ohm carries the die's DC current: 0.3 to 0.4 V are lost at ss, M1
+       and M2 sit near triode and the rejection is taken at a false bias.
+     - medium
+     - A bench bias tee (10 uH feed, 10 nF) in benches/supply.sp; one 3-port run.
+     - Row supply_rejection; the supply bench prints vdd_die_v, which must equal the sp bench's
+       (1.1994 V at tt).
+     - Met: 36.0 dB at tt, 35.96 dB at worst.
+   * - F3
+     - The noise bench counts the load's noise and the source at the corner temperature: a true
+       4.0 dB reads 4.36 dB at ss_hot.
+     - medium
+     - Load and source are noisy=0, and NF = 10 log10(1 + inoise^2 / (4 k T0 Rs)) is taken by
+       ``matchguard.post noise_quiet``, because ngspice 45 gives a temp=16.85 resistor 317 K.
+     - tests/test_noise.py: 3 and 10 dB attenuators read their loss within 0.05 dB, and a
+       factor-of-2 error in the source noise falls outside; doc/notes/noise-source-temperature.md.
+     - Met. The temp=16.85 case stays as a strict xfail, listed in signoff/pending.
+   * - F4
+     - The clamp's width can't meet both its on-voltage and its leakage: 359 uA/um at ss_hot
+       needs 3600 um for 1.3 A, while 3.7 nA/um at ff, 85 C, 1.32 V allows 2700 um for 10 uA.
+     - high
+     - MC is 2400 um at L = 0.13 um, set by leakage; the clamp may drop 1.5 V, and the PS stack
+       is regained on D_T and the gate divider.
+     - Row clamp_leakage at every process; the ESD rows; doc/notes/clamp-design.md.
+     - Met: 7.07 uA at ff, 85 C, 1.32 V.
+   * - F5
+     - One RC and one inverter can't give the ESD on-time and stay off in a 1 us ramp: with a
+       120 ns on-time a 2400 um clamp carries tens of mA in the ramp, against 1 mA.
+     - high
+     - A 45 ns detector and a keeper armed by a power-up timer that runs only while the rail is
+       up (see R1).
+     - Row clamp_ramp; the ramp bench's step_gc_peak_v; the hbm benches.
+     - Met: 0.021 to 0.034 mA; step_gc_peak_v under 10 mV.
+   * - F6
+     - The PS budget was set on the pad voltage, not on M1's Vgs: RB of 2 to 20 kohm moves the
+       row by 2x, and the falling edge kicks the gate negative.
+     - high
+     - Cdc about 1.8 pF and RB 21 kohm: k about 0.86, RB (Cdc + Cgs) about 45 ns. The rows take
+       abs(Vgs) over 0 to 400 ns.
+     - The ESD rows; ``make sizing`` prints k and RB (Cdc + Cgg).
+     - Met: esd_ps 2.90 V at tt, 3.08 V at ss_hot.
+   * - F7
+     - The start-up bench breaks at low supply and after extraction: an ideal iref drives its
+       node to about 25 V while VDD is 0.3 V, device probes are renamed, and a final value from a
+       short run is wrong.
+     - medium
+     - The bench's iref comes from an sg13_lv_pmos mirror on the ramping supply, M1's current
+       from LS's sense source, and the final value is the mean of the last 1 us of a 12 us run
+       (matchguard/settle.py).
+     - Row startup; tests/test_settle.py: a known exponential, an early-ended run and a missing
+       file.
+     - Met: 1.10 us at tt, 1.12 us at ss_hot.
+   * - F8
+     - With Cout as a plain DC block S21 is about 1.07 fT,eff/f0: 11.5 dB at tt with LG = 2 nH,
+       under 11 dB at ss_hot.
+     - high
+     - Cout is the series arm of an L-section with LD, so the drain sees about 200 ohm;
+       ``make sizing`` prints S21 beside NF.
+     - Rows s21 and function.
+     - Met: 16.51 dB at tt, 15.45 dB at ff_hot.
+   * - F9
+     - rfmode = 1 adds a fixed 40 ohm to M1's gate that fingers don't divide, so NF is 3.6 dB or
+       more before channel noise.
+     - high
+     - rfmode = 0 on M1, M2 and the replica; the extraction keeps the fingers' own gate
+       resistance.
+     - Row nf.
+     - Met: 2.54 dB at tt, 3.00 dB at ss_hot.
+   * - C1
+     - The assembled core is never checked as one drawn cell: vg1 and vg2 swapped between bias
+       and cascode, or a 0.6 ohm vdd strap between D_T and the clamp (PS pad about 4.4 V),
+       pass every leaf and every deck.
+     - high
+     - The core is drawn as one cell (layout/core.py) with DRC, LVS and an extraction that
+       carries the straps' resistance, and the rows run on that extraction with the coils
+       attached.
+     - signoff/core.toml: DRC, LVS, row core_esd_ps, and the faults core_vg_swap (must fail
+       LVS) and core_narrow_strap (must fail core_esd_ps).
+     - Met: SIGNOFF PASS; the narrow strap reads 4.24 V at tt.
+   * - C2
+     - A 100-points-a-decade grid has two points from 5.7 to 5.9 GHz and none at the edges or at
+       5.8 GHz, so a match tuned high can read -9.1 dB while S11 at 5.7 GHz is -8.2 dB.
+     - medium
+     - A linear band sweep, 5.7 to 5.9 GHz in 10 MHz steps; ``matchguard.post sp`` refuses a
+       band without 5.7, 5.8 or 5.9 GHz.
+     - tests/test_bench_grid.py and tests/test_post.py; the fault sp_band_grid
+       (tests/faults/sp_band_grid.patch, 20 points) must fail tests/test_bench_grid.py.
+     - Met: S11 -17.34 dB at tt, -16.37 dB at ss_cold.
    * - R1
-     - a 2 kV HBM discharge outlasted the clamp's 250 ns hold (rail 3.9 V at tt, 4.86 V at ss with
-       passives bcs, -40 C)
-     - the keeper is armed by a power-up timer that only runs while the rail is up, so it holds
-       for the whole unpowered discharge and lets go within 3.2 us on a powered rail; a re-arm
-       (MS, CF, RF) for a second discharge
-     - bench ``hbm`` with rows hbm_rail and hbm_clamp_devices; ``hbm_repeat`` (hbm_repeat_rail);
+     - A 2 kV HBM discharge outlasted the clamp's 250 ns hold: the unpowered rail reached 3.9 V
+       at tt and 4.86 V at ss with passives bcs, -40 C (MN's Vgs 4.79 V).
+     - high
+     - The keeper is armed by a power-up timer that runs only while the rail is up, so it holds
+       for the whole unpowered discharge and lets go within 3.2 us on a powered rail; MS, CF and
+       RF re-arm it for a second discharge.
+     - Bench ``hbm`` (rows hbm_rail, hbm_clamp_devices), ``hbm_repeat`` (hbm_repeat_rail),
        ``hbm_powered`` (hbm_powered_release, hot_plug_release); signoff/crossings.toml at
-       ss_bcs_cold; doc/notes/clamp-design.md
-     - met: rail 1.14 to 1.44 V at the five corners and six crossings (schematic); rows pass on
-       the extracted core
+       ss_bcs_cold; doc/notes/clamp-design.md.
+     - Met: rail 1.31 V at tt, 1.49 V at ss_hot; 1.14 to 1.44 V on the schematic at the five
+       corners and six crossings.
    * - R2
-     - I(M1)/(N iref) spread 52.3 to 62.3 of 60 over 20 seeds (sigma 4.7%)
-     - replica of two of M1's fingers (N = 30, iref 200 uA), drawn in M1's row
-     - row mirror_sigma (20 seeds, sigma/mean at most 5%)
-     - met: 3.2% (extracted)
+     - I(M1)/iref spread from 52.3 to 62.3 (N = 60) over 20 seeds, sigma 4.7%.
+     - medium
+     - A replica of two of M1's fingers (N = 30, iref 200 uA), drawn in M1's row.
+     - Row mirror_sigma (20 seeds, sigma/mean at most 5%).
+     - Met: 3.2%.
    * - R3
-     - MR2 in triode at 1.32 V (ff_hot), ratio 3% over, comments claiming otherwise
-     - vg2 from a pMOS one Vsg above vg1 and an rppd to vddc; Rs1 under MR1's source matches
-       LS's drop under M1 (halved when LS was halved); comments rewritten
-     - row mirror_ratio at 1.08 and 1.32 V at every corner (0.97 to 1.03); doc/notes/bias-replica.md
-     - met (figures in the README)
+     - At 1.32 V the replica cascode MR2 is in triode (ff_hot, Vds 0.080 V against Vdsat
+       0.318 V), and the ratio is 3% over.
+     - medium
+     - vg2 from a pMOS one Vsg above vg1 with an rppd to vddc; Rs1 under MR1 matches LS's drop
+       under M1.
+     - Row mirror_ratio at 1.08 and 1.32 V at every corner; doc/notes/bias-replica.md.
+     - Met: 1.001 to 1.026.
    * - R4
-     - S11 of -8.51 dB with LG 20% low at ss_hot
-     - LG a parameter of the top (``lgscale``); the match re-solved three times, last on the
-       extracted pad capacitance (LG 2.67, LS 0.115, LD 2.28 nH, Cdc 34.5 um)
-     - row s11_lg_tolerance (LG at 0.85 and 1.15) on bench sp_lg; doc/notes/match-centring.md
-     - **unmet**, in signoff/pending: -7.54 dB at ss_cold with LG high (extracted); -10.34 dB on
-       the schematic with estimated loads
+     - S11 is -8.51 dB at ss_hot with LG 20% low.
+     - medium
+     - LG is a parameter of the top (lgscale), and the match was re-solved three times, last on
+       the extracted pad capacitance.
+     - Row s11_lg_tolerance (LG at 0.85 and 1.15) on bench ``sp_lg``;
+       doc/notes/match-centring.md.
+     - **Unmet**, in signoff/pending: -7.54 dB at ss_cold with LG high.
    * - R5
-     - about 1 V more on M1's PS peak for each ohm of vdd strap
-     - ESD path drawn at 128 mohm by hand (130 mohm from kpex's strap view), under the 150 mohm
-       budget
-     - core_esd_ps and the four ESD rows on the extracted core; the layout fault core_narrow_strap
-       (4.24 V at tt); doc/notes/core-layout.md
-     - met
+     - Each ohm of vdd strap adds about 1.04 V to M1's PS peak, so the PS stack leaves about
+       1.1 ohm for the strap (ss_cold).
+     - medium
+     - The ESD path is drawn at 128 mohm (130 mohm from kpex's strap view), within its
+       150 mohm budget.
+     - Row core_esd_ps and the four ESD rows on the extracted core; the fault core_narrow_strap;
+       doc/notes/core-layout.md.
+     - Met.
    * - R6
-     - the hold time came from a standalone deck
-     - folded into the ``hbm`` bench
-     - bench ``hbm`` (clamp_on_ns)
-     - met
+     - The clamp's hold time came from a deck outside the project.
+     - low
+     - Folded into the hbm bench.
+     - Bench ``hbm`` (clamp_on_ns).
+     - Met.
    * - R7
-     - the named antenna junctions' figure was never printed
-     - stretch rows esd_dpantenna and esd_dantenna
-     - signoff's table in every run: 538 V and 1407 V against 4.0 V
-     - printed, gates nothing
+     - The named antenna junctions' figure was never printed, because no row used its bench.
+     - low
+     - Stretch rows esd_dpantenna and esd_dantenna.
+     - signoff's table in every run.
+     - Printed, gates nothing.
    * - R8
-     - S21 peaked at 5.62 GHz (tt) and 5.50 GHz (ss_hot)
-     - output L-section retuned on the extracted core (LD 2.05 nH)
-     - sp rows; doc/notes/match-centring.md
-     - met within process: on the extracted core the peak lies at 5.82 GHz at tt and 5.75 to 5.96 GHz over the corners
+     - S21 peaked below the band, at 5.62 GHz (tt) and 5.50 GHz (ss_hot).
+     - low
+     - The output L-section was retuned on the extracted core (LD 2.05 nH).
+     - Rows s21; doc/notes/match-centring.md.
+     - Met: the peak lies at 5.82 GHz at tt and 5.75 to 5.96 GHz over the corners.
    * - R9
-     - the function bench resampled 10 ps steps onto a 4 ps grid and read 0.09 dB low
-     - the projection integrates over the simulator's own points (``integ``)
-     - function rows; doc/notes/function-bench-integration.md
-     - met
+     - The function bench resampled 10 ps steps onto a 4 ps grid and read the gain 0.09 dB low.
+     - low
+     - The projection integrates over the simulator's own points.
+     - Rows function and function_tt; doc/notes/function-bench-integration.md.
+     - Met.
    * - P1
-     - nothing checked the ESD path resistance
-     - the strap view's kpex resistance joined into the core's capacitance extraction
-       (layout/pexmerge.py, reduced exactly to the strap ends)
+     - Nothing checks the ESD path's resistance: a Metal1 vdd strap of about 1.3 ohm passes DRC
+       and LVS and lifts M1's PS peak to about 4.15 V, unseen.
+     - high
+     - The strap view's kpex resistance is joined into the core's capacitance extraction
+       (layout/pexmerge.py, reduced exactly to the strap ends).
      - tests/test_pexmerge.py; tests/test_extracted.py (rfin, vdd and vss carry resistors); the
-       fault core_narrow_strap fails core_esd_ps
-     - met
+       fault core_narrow_strap must fail core_esd_ps.
+     - Met.
    * - P2
-     - the kit's pre_layout=1 gate allowance would be counted twice after extraction
-     - pre_layout=0 on every MOS of the extracted netlist
-     - tests/test_extracted.py; `make m1-compare` on a cell holding M1 alone: kpex 15.2 fF of
-       wiring on the gate against Magic's 17.3 fF (doc/notes/core-extraction.md)
-     - met
+     - The kit's pre_layout=1 gate allowance would survive extraction and count the gate's
+       wiring twice; about 60 fF moves S11 at 5.8 GHz to about -7 or -3 dB.
+     - high
+     - pre_layout=0 on every MOS of the extracted netlist.
+     - tests/test_extracted.py; ``make m1-compare``: kpex 15.2 fF of wiring on M1's gate
+       against Magic's 17.3 fF (doc/notes/core-extraction.md).
+     - Met.
    * - P3
-     - probes into the core's subcircuits would not survive extraction
-     - every probed net (g1, gc, vg1, vg2, x, y, r, k, f) is a port of ``core``
-     - the ESD, hbm and mirror rows on the extracted core
-     - met
+     - The ESD benches' probes into the core's subcircuits would name no node once the core is
+       extracted, so the rows could not run.
+     - medium
+     - Every probed net (g1, gc, vg1, vg2, x, y, r, k, f) is a port of core.
+     - The ESD, hbm and mirror rows on the extracted core.
+     - Met.
    * - P4
-     - a 2% sigma budget on the replica cannot be met within the iref range
-     - 5% sigma budget, with the NF and S21 mismatch rows at every seed
-     - mirror_sigma; nf_mismatch and s21_mismatch
-     - met
+     - A 2% sigma budget on the replica can't be met within the iref range (4.0% estimated,
+       3.7% over 20 seeds).
+     - medium
+     - A 5% sigma budget, with the locked NF and S21 mismatch rows held at every seed.
+     - Rows mirror_sigma, nf_mismatch and s21_mismatch.
+     - Met.
    * - P5
-     - five or six D_T and a 400 fF pad budget don't fit
-     - five D_T kept (2.12 V at -40 C within 2.15 V); the match re-solved on the extracted pad
-     - the ESD rows; the s11 row; doc/notes/match-centring.md
-     - D_T met; the pad net holds about 572 fF against 450 fF (budget row in signoff/pending)
+     - Six D_T don't fit the 400 fF pad budget, and five give 2.12 V at -40 C.
+     - medium
+     - Five D_T kept (2.15 V allowed); the pad budgeted on the extracted net (450 fF), with LG,
+       LS and Cdc re-solved on it.
+     - The ESD rows and the s11 row; doc/notes/esd-pair-dt-cold.md and
+       doc/notes/match-centring.md.
+     - D_T met. The pad net holds about 572 fF against 450 fF, a budget open in signoff/pending.
+   * - model
+     - A model of gm, Cgs, coil loss and pad capacitance alone would miss the transistors' NF;
+       within the row it needs M1's channel and gate noise, RB and the cascode.
+     - low
+     - matchguard/model.py: every passive noisy at the corner's temperature, and the transistors
+       as admittances with correlated gate and drain noise from block simulations of the drawn
+       core (matchguard/characterise.py).
+     - Row model_nf (model against transistor NF, at most 0.4 dB) with the stretch rows iip3
+       and s11_model, on bench ``model``.
+     - Pending: the bench is not yet in signoff/matchguard.toml. Its one run at tt gave
+       0.019 dB (model 2.52 dB, transistors 2.54 dB).
+   * - model fault
+     - M2's gate bypass Cg2 entered ten times too small: M2's gate is no longer an AC ground at
+       5.8 GHz, while the model holds it at AC ground.
+     - medium
+     - None in the design: a planted fault that the model row must catch.
+     - Fault cascode_cg2_small (tests/faults/cascode_cg2_small.patch, with its build step
+       tests/faults/cascode_cg2_small.py for the extracted netlist) must fail model_nf.
+     - Pending, as fault_model in signoff/pending.
