@@ -1,66 +1,84 @@
-# matchguard: make sim (every bench at tt), make check (pytest, then signoff run), make plots.
-# ngspice and signoff come with the machine; .ci/run makes .venv from requirements.txt.
 SHELL := /bin/bash
-VENV ?= .venv
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-# kpex's own venv (Python 3.12), also for the faults that rebuild the extraction in a copy
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+# kpex also runs in the faults' copies, which rebuild the extraction
 export KPEX ?= $(CURDIR)/.venv-pex/bin/kpex
+PYTHON ?= python3
+# klayout-pex runs on Python 3.12 only
+PY312 ?= $(firstword $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12.1/bin/python /root/.pyenv/versions/3.12.1/bin/python))
+VENV := .venv/bin/python
+VENV_PEX := .venv-pex/bin/kpex
+
 CONFIG := signoff/matchguard.toml
-# every configuration in signoff/: the locked limits and the shared benches are included, not run
+# the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
 BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
+CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
 
-.PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
+.PHONY: help sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
 
-# Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
+help:
+	@echo "make sim         every bench at tt on the extracted core, then figure, limit and margin"
+	@echo "make check       pytest, then signoff run on every configuration in signoff/"
+	@echo "make test        pytest on the extracted core"
+	@echo "make layout      build/gds/core.gds and its strap view"
+	@echo "make extract     build/extract/core.spice"
+	@echo "make schematic   every bench on the core's schematic at every corner"
+	@echo "make results     the README's results table"
+	@echo "make crossings   each block's shortest bench at the six crossing corners"
+	@echo "make m1-compare  kpex's wiring capacitance of M1 against Magic's"
+	@echo "make plots       doc/img/rf_tt.png"
+	@echo "make sizing      device tables and the first-cut sizes"
+
+# python environments, made only when missing
+$(VENV):
+	$(PYTHON) -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt || { rm -rf .venv; exit 1; }
+
+$(VENV_PEX):
+	@[ -x "$(PY312)" ] || { echo "no Python 3.12 for klayout-pex: set PY312" >&2; exit 1; }
+	$(PY312) -m venv .venv-pex
+	.venv-pex/bin/python -m pip install -q --disable-pip-version-check -r requirements-pex.txt
+
 sim: extract
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 | head -n 1 || exit 1; done
 	python3 tools/simtable.py
 
-# the drawn core and its extracted netlist (build/gds, build/extract)
-layout:
+layout: $(VENV)
 	python3 layout/core.py
 
-extract: layout
+extract: layout $(VENV_PEX)
 	python3 layout/extract.py
 
-# kpex's wiring capacitance of M1 against Magic's, on a cell holding M1 alone (outside CI)
-m1-compare:
+m1-compare: $(VENV) $(VENV_PEX)
 	python3 layout/m1_compare.py
 
 test: extract
 	python3 -m pytest -q tests
 
-# every configuration in signoff/; the last line of each run is its verdict
+# the last line of each run is its verdict
 signoff: extract
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 
-# The datasheet's curves at tt (doc/img/*.png), from the sp and noise benches' netlists.
 plots: extract
 	signoff sim $(CONFIG) sp --corner tt --samples 0 | head -n 1
 	signoff sim $(CONFIG) noise --corner tt --samples 0 | head -n 1
 	python3 doc/plots/make_plots.py
 
-# every bench on the schematic (no extraction) at every corner, for the README
-schematic:
+schematic: $(VENV)
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 | head -n 1 || exit 1; done
 
-# the README's results table, from the last sign-off run and make schematic
-results:
+results: $(VENV)
 	python3 tools/results.py
 
-# Each block's shortest bench once at the six crossing corners, outside CI; the table goes to
-# doc/notes/crossings.md by hand.
-CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
-crossings:
+# the table goes into doc/notes/crossings.md by hand
+crossings: $(VENV)
 	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --samples 0 > build/crossings/$$b.txt 2>&1; head -n 6 build/crossings/$$b.txt; done
 	python3 tools/crossings.py
 
-# Device tables and the first-cut sizes of the core (sizing/README.md).
-sizing:
+sizing: $(VENV)
 	cd sizing && python3 size.py
 
 clean:

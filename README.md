@@ -22,15 +22,15 @@ The coils are lumped models with a Q of 10, outside the drawn core; the amplifie
 
 ## Results
 
-The core (ESD pair, cascode, bias and clamp) is drawn (`layout/core.py`) and every row below is
+The core (ESD pair, cascode, bias and clamp) is drawn (`layout/core.py`), and every row below is
 simulated with the core as its own extraction (`make extract`: kpex capacitance of the whole cell
 and kpex resistance of the ESD path and supply straps), the decap as a schematic and the coils as
 Q = 10 models. The "extracted" columns come from `signoff run signoff/matchguard.toml` on
 2026-12-22 (20 mismatch seeds on the mismatch rows); signoff's own table calls these rows "met on
 the schematic" because the decap is not drawn. The "schematic" columns come from `make schematic`
 (`signoff sim ... --schematic`, the core's schematic with no wire loads inside it) on the same
-day. Worst corner over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is written by
-`python3 tools/results.py`.
+day. The worst corner is taken over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is
+written by `python3 tools/results.py` (`make results`), which prints it to the terminal.
 
 | row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |
 |---|---|---|---|---|---|
@@ -67,68 +67,99 @@ day. Worst corner over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is wri
 | hot_plug_release | <= 1 uA | 0.0002717 | 0.0004502 (ss_cold) | 7.026e-05 | 0.0003831 (ff_cold) |
 | hbm_repeat_rail | <= 2.0 V | 1.313 | 1.488 (ss_hot) | 1.253 | 1.428 (ss_hot) |
 
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors in the
-kit's KLayout deck, an LVS match against `circuit/core.sp`, its extraction, the locked row
-`core_esd_ps` (the core with its coils and no decap) at every corner, and both layout faults. The
-crossing case kept from `make crossings` passes `signoff run signoff/crossings.toml`.
+The project is judged by `signoff`, the sign-off tool that comes with the machine. The last line
+of each `signoff run` is its verdict:
 
-| drawn core | value |
+| last line | meaning |
 |---|---|
-| cell | 157.2 x 272.5 um (42,838 um²) |
-| ESD path resistance (pad, D_T, vdd strap, clamp, vss return) | 128 mohm from the geometry, 130 mohm from kpex's strap view (budget 150 mohm) |
-| pad net capacitance (extracted) | 225 fF of wiring on about 347 fF of diode junction |
+| SIGNOFF PASS | every check passed, or had nothing to judge and says why; only this is signed off |
+| SIGNOFF OPEN | everything that failed stands in `signoff/pending`, so pending rows remain (exit 0) |
+| SIGNOFF PARTIAL | `--only` or `--early` left checks out (exit 0) |
+| SIGNOFF FAIL | a check failed that `signoff/pending` does not hold (exit 1) |
+| SIGNOFF ERROR | the configuration can't be read (exit 2) |
 
-![the drawn core](doc/img/core_layout.png)
+`make check` runs three configurations, with these verdicts on 2026-12-22:
 
-The layout picture is made by `doc/plots/layout_png.py`; `make plots` makes
-doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
-
-## Commands
-
-    make check      # the test command: layout, extraction, pytest, then signoff run on every configuration in signoff/
-    make sim        # every bench at tt on the extracted core, then a table of figure, limit and margin
-    make layout     # build/gds/core.gds and the strap view core_straps.gds
-    make extract    # build/extract/core.spice (kpex on one thread, about 3 minutes)
-    make schematic  # every bench on the core's schematic at every corner
-    make results    # the results table above, from the last sign-off run and make schematic
-    make crossings  # each block's shortest bench at the six crossing corners (doc/notes/crossings.md)
-    make m1-compare # kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md)
-    make plots      # doc/img/rf_tt.png
-    make sizing     # device tables and the first-cut sizes of the core (sizing/size.py)
-
-`.ci/run` makes the Python environments (`.venv` from requirements.txt: numpy, scipy,
-scikit-rf, pytest, matplotlib, gdstk; `.venv-pex` from requirements-pex.txt: klayout-pex, which
-runs on Python 3.12 only, from the machine's pyenv) and calls `make check`. ngspice 45, KLayout's
-Python module ($PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the
-machine.
-
-## Sign-off
-
-The project needs `signoff`, the sign-off tool that comes with the machine. It runs every bench
-at the five corners and the mismatch seeds, holds each figure to the specification's locked rows
-(`signoff/matchguard.limits.toml`, and `signoff/core.limits.toml` for the drawn core), runs DRC,
-LVS and the extraction check on the drawn core, and plants the faults in a copy. Its last line is
-its verdict, and only **SIGNOFF PASS** is signed off. `make check` runs three configurations:
-
-| configuration | what | verdict on 2026-12-22 |
+| configuration | what | verdict |
 |---|---|---|
 | signoff/core.toml | the drawn core alone: DRC, LVS, extraction, core_esd_ps, two layout faults | SIGNOFF PASS |
 | signoff/crossings.toml | the HBM case that failed at a crossing corner before the clamp's hold was redesigned | SIGNOFF PASS |
 | signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults | SIGNOFF OPEN |
 
-Everything that fails stands in `signoff/pending` with its reason, which CI prints:
+`signoff/matchguard.toml` is not signed off. Each item of `signoff/pending`, which CI prints,
+carries its reason:
 
 - the model and its row (model_nf, with the stretch rows iip3 and s11_model) and the model's
-  fault, which come in the next step;
+  fault, which are not built yet;
 - the project's row on S11 with LG 15% off nominal, unmet after three recorded attempts
   (doc/notes/match-centring.md);
-- three block budgets of the plan that no row holds (the pad net's capacitance,
-  abs(v(vdd)/v(d)) and K at tt);
+- three block budgets that no row holds (the pad net's capacitance, abs(v(vdd)/v(d)) and K at
+  tt);
 - one listed test miss (a strict xfail).
+
+The drawn core alone has zero DRC errors in the kit's KLayout deck, an LVS match against
+`circuit/core.sp`, its extraction, and the locked row `core_esd_ps` (the core with its coils and
+no decap) at every corner, and both layout faults are caught. The crossing case kept from
+`make crossings` passes. Every finding of the design reviews, with the test or run that covers
+it, is in doc/design_review.rst.
+
+| drawn core | value |
+|---|---|
+| cell | 157.2 x 272.5 um (42,838 um², signoff's area figure) |
+| ESD path resistance (pad, D_T, vdd strap, clamp, vss return) | 128 mohm from the geometry (`python3 layout/core.py --resistance`), 130 mohm from kpex's strap view (budget 150 mohm) |
+| pad net capacitance (extracted) | 225 fF of wiring on about 347 fF of diode junction |
+
+![the drawn core](doc/img/core_layout.png)
+
+The layout picture is drawn from build/gds/core.gds by `$PYTHON_EXE doc/plots/layout_png.py`.
+doc/img/rf_tt.png (S21, S11 and NF at tt, `make plots`, generator `doc/plots/make_plots.py`)
+predates the drawn core: it shows the first cut's schematic with estimated wire loads, as its
+title says.
+
+## Ports
+
+The top is the subcircuit `matchguard` in circuit/matchguard.sp.
+
+| port | what |
+|---|---|
+| rfin | RF input pad, 50 ohm, with the ESD diode pair on it |
+| rfout | RF output into 50 ohm, through Cout, with no DC on it |
+| vdd | supply, 1.08 to 1.32 V; the benches feed it through a 1 nH bond wire |
+| vss | ground |
+| iref | reference current into the IP, 200 uA; M1 carries 30 times it |
+| lg, lgscale | parameters: LG (2.67 nH) and the factor that moves it over its tolerance (1) |
+
+## Set-up and commands
+
+On a fresh machine two commands do the whole set-up. `make sim` runs every bench at tt on the
+extracted core and prints each figure beside its limit, and `make check` runs the tests and then
+`signoff run` on every configuration in signoff/. Each makes the Python environments it needs
+where they are missing: `.venv` from requirements.txt (numpy, scipy, scikit-rf, pytest,
+matplotlib, gdstk) with `python3`, and `.venv-pex` from requirements-pex.txt (klayout-pex, which
+runs on Python 3.12 only) with Python 3.12.1 from the machine's pyenv (`PY312=PATH` names
+another). ngspice 45, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under PDK_ROOT
+and `signoff` come with the machine. `.ci/run` installs make, ngspice and Python's venv with apt
+where they are missing, makes both environments, prints signoff/pending and runs `make check`.
+
+| command | what |
+|---|---|
+| `make check` | layout, extraction, pytest, then `signoff run` on every configuration in signoff/ |
+| `make sim` | every bench at tt on the extracted core, then a table of figure, limit and margin |
+| `make test` | layout, extraction and pytest |
+| `make layout` | build/gds/core.gds and the strap view core_straps.gds |
+| `make extract` | build/extract/core.spice (kpex on one thread, about 3 minutes) |
+| `make schematic` | every bench on the core's schematic at every corner |
+| `make results` | the results table above, from the last sign-off run and `make schematic` |
+| `make crossings` | each block's shortest bench at the six crossing corners (doc/notes/crossings.md) |
+| `make m1-compare` | kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md) |
+| `make plots` | doc/img/rf_tt.png |
+| `make sizing` | device tables and the first-cut sizes of the core (sizing/size.py) |
+
+`make` alone lists the commands.
 
 ## The co-design (sizing/)
 
-`sizing/nmos_sweep.sp` sweeps sg13_lv_nmos (rfmode = 0) for gm/ID and fT tables; `sizing/size.py`
+`sizing/nmos_sweep.sp` sweeps sg13_lv_nmos (rfmode = 0) for gm/ID and fT tables. `sizing/size.py`
 counts the pad capacitance Cp of the ESD pair in the source the core must match
 (R' = Rs/(1 + (w Cp Rs)^2), X' = w Cp Rs R'), sweeps M1's width at the budgeted current for the
 least predicted noise (Shaeffer and Lee's power-constrained match, with the Q = 10 coils' loss),
@@ -149,4 +180,4 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | signoff/ | the configurations, the locked limits (copies) and the pending list |
 | crossings/ | the six crossing corners for `make crossings` (outside CI) |
 | tools/ | the tables of `make sim`, `make crossings` and `make results` |
-| doc/ | the review tables (doc/review.md, doc/design_review.rst), design notes (doc/notes/), plots and their generators |
+| doc/ | the design review table (design_review.rst), design notes and failures met (notes/), pictures (img/) and their generators (plots/) |
