@@ -27,3 +27,8 @@ which brings the ratio to about 0.09 at tt.
 Runs: pdn in a scratch copy with the kit's corner libraries and the leaf cells as signoff writes
 them; sp and supply with `signoff sim`; tt, ff_cold, ss_hot; 2026-12-22; schematic with
 estimated wire loads.
+
+On the extracted core with the final LD (2.05 nH) the ratio is higher: 0.164 at 0.62 GHz at tt,
+0.143 (ss_hot), 0.140 (ss_cold), 0.189 (ff_cold) and 0.193 at 0.54 GHz (ff_hot), with
+abs(Z(vdd)) at most 3.78 ohm (`signoff sim signoff/matchguard.toml pdn`, 2026-12-22). The budget
+stays open in signoff/pending.
