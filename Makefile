@@ -10,7 +10,7 @@ CONFIG := signoff/matchguard.toml
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
 BENCHES := sp sp_lg noise supply esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 
-.PHONY: sim check test signoff plots sizing crossings layout extract schematic results m1-compare clean
+.PHONY: sim check test signoff plots sizing crossings linearity layout extract schematic results m1-compare clean
 
 # Every bench at the typical corner, no mismatch samples, then a table of figure, limit, margin.
 sim: extract
@@ -58,6 +58,14 @@ crossings:
 	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --samples 0 > build/crossings/$$b.txt 2>&1; head -n 6 build/crossings/$$b.txt; done
 	python3 tools/crossings.py
+
+# Two-tone IIP3 and P1dB on the transistors, extracted core and schematic, outside CI (about
+# 45 minutes at tt); the figures go to doc/notes/linearity.md by hand.
+LINEARITY_CORNERS ?= tt
+linearity: extract
+	@mkdir -p build/linearity
+	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity/extracted | tee build/linearity/extracted.txt
+	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --schematic --samples 0 -j 2 --out build/linearity/schematic | tee build/linearity/schematic.txt
 
 # Device tables and the first-cut sizes of the core (sizing/README.md).
 sizing:

@@ -92,6 +92,7 @@ doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
     make schematic  # every bench on the core's schematic at every corner
     make results    # the results table above, from the last sign-off run and make schematic
     make crossings  # each block's shortest bench at the six crossing corners (doc/notes/crossings.md)
+    make linearity  # two-tone IIP3 and P1dB on the transistors at tt, extracted and schematic (doc/notes/linearity.md)
     make m1-compare # kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md)
     make plots      # doc/img/rf_tt.png
     make sizing     # device tables and the first-cut sizes of the core (sizing/size.py)
@@ -143,10 +144,11 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp (the drawn core's leaves), core, decap, coil, and the top matchguard |
 | layout/ | core.py (the gdstk layout of core and its strap view, or M1 alone with --m1), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction), m1_compare.py with m1.sp and m1.toml (kpex against Magic on M1) |
 | benches/ | plain ngspice decks, one a bench; benches/parts/ holds the bond wire |
-| matchguard/ | the RF measurements (numpy, scipy): Touchstone reader, K and abs(delta), NF, rejection, settle time, and the benches' post step |
+| matchguard/ | the RF measurements (numpy, scipy): Touchstone reader, K and abs(delta), NF, rejection, settle time, IIP3 and P1dB from transients (linearity.py), and the benches' post step |
 | tests/ | pytest against scikit-rf on known two-ports, the extraction's merge and its output, ngspice cases in tests/cases/, the planted faults in tests/faults/ |
 | sizing/ | device tables and the sizing scripts |
 | signoff/ | the configurations, the locked limits (copies) and the pending list |
 | crossings/ | the six crossing corners for `make crossings` (outside CI) |
+| linearity/ | the configuration of `make linearity` (outside CI): the two-tone and compression benches at the five corners |
 | tools/ | the tables of `make sim`, `make crossings` and `make results` |
 | doc/ | the review tables (doc/review.md, doc/design_review.rst), design notes (doc/notes/), plots and their generators |
