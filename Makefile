@@ -60,7 +60,7 @@ crossings:
 	python3 tools/crossings.py
 
 # Two-tone IIP3 and P1dB on the transistors, extracted core and schematic, outside CI (about
-# 45 minutes at tt); the figures go to doc/notes/linearity.md by hand.
+# 15 minutes at tt); the figures go to doc/notes/linearity.md by hand.
 LINEARITY_CORNERS ?= tt
 linearity: extract
 	@mkdir -p build/linearity

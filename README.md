@@ -83,6 +83,11 @@ crossing case kept from `make crossings` passes `signoff run signoff/crossings.t
 The layout picture is made by `doc/plots/layout_png.py`; `make plots` makes
 doc/img/rf_tt.png (S21, S11 and NF at tt, generator `doc/plots/make_plots.py`).
 
+Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22): at tt the
+extracted core gives an IIP3 of −3.96 dBm (two tones at −38 dBm) and an input P1dB of
+−15.8 dBm. The model's IIP3 reads about 8 dB higher (doc/notes/linearity.md,
+doc/notes/model-iip3.md).
+
 ## Commands
 
     make check      # the test command: layout, extraction, pytest, then signoff run on every configuration in signoff/
