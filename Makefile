@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.
 BENCHES := sp sp_lg noise supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
 
-.PHONY: help sim check test signoff datasheet touchstone sizing crossings layout extract schematic results m1-compare clean
+.PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
 
 help:
 	@echo "make sim         every bench at tt on the extracted core, then figure, limit and margin"
@@ -24,6 +24,7 @@ help:
 	@echo "make extract     build/extract/core.spice"
 	@echo "make datasheet   a fresh sign-off run, then doc/datasheet.rst's tables and doc/img's curves"
 	@echo "make touchstone  build/touchstone/matchguard_CORNER.s2p with noise parameters"
+	@echo "make linearity   two-tone IIP3 and P1dB on the transistors at tt, extracted and schematic"
 	@echo "make schematic   every bench on the core's schematic at every corner"
 	@echo "make results     the README's results table"
 	@echo "make crossings   each block's shortest bench at the six crossing corners"
@@ -90,6 +91,13 @@ crossings: $(VENV)
 	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do signoff sim crossings/crossings.toml $$b --samples 0 > build/crossings/$$b.txt 2>&1; head -n 6 build/crossings/$$b.txt; done
 	python3 tools/crossings.py
+
+# outside CI, about 15 minutes at tt; the figures go into doc/notes/linearity.md by hand
+LINEARITY_CORNERS ?= tt
+linearity: extract
+	@mkdir -p build/linearity
+	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity/extracted | tee build/linearity/extracted.txt
+	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --schematic --samples 0 -j 2 --out build/linearity/schematic | tee build/linearity/schematic.txt
 
 sizing: $(VENV)
 	cd sizing && python3 size.py

@@ -117,6 +117,11 @@ the noise parameters and the main curves at the five corners. Its tables and PNG
 Touchstone file of the extracted IP at each corner with its noise parameters (Fmin, Rn and the
 optimum source reflection, referred to 290 K) for system designers; it is not committed.
 
+Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22): at tt the
+extracted core gives an IIP3 of −3.96 dBm (two tones at −38 dBm a tone) and an input P1dB of
+−15.8 dBm. The model's IIP3 reads about 8 dB higher, because it leaves out the drain-side terms
+of M1 and M2 (doc/notes/linearity.md, doc/notes/model-iip3.md).
+
 ## Ports
 
 The top is the subcircuit `matchguard` in circuit/matchguard.sp.
@@ -151,6 +156,7 @@ where they are missing, makes both environments, prints signoff/pending and runs
 | `make extract` | build/extract/core.spice (kpex on one thread, about 3 minutes) |
 | `make schematic` | every bench on the core's schematic at every corner |
 | `make results` | the results table above, from the last sign-off run and `make schematic` |
+| `make linearity` | two-tone IIP3 and P1dB on the transistors at tt, extracted and schematic (doc/notes/linearity.md) |
 | `make crossings` | each block's shortest bench at the six crossing corners (doc/notes/crossings.md) |
 | `make m1-compare` | kpex's wiring capacitance of M1 against Magic's (doc/notes/core-extraction.md) |
 | `make datasheet` | a fresh `signoff run`, the Touchstone files and the layout picture, then the datasheet's tables and PNGs |
@@ -176,10 +182,11 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp (the drawn core's leaves), core, decap, coil, and the top matchguard |
 | layout/ | core.py (the gdstk layout of core and its strap view, or M1 alone with --m1), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction), m1_compare.py with m1.sp and m1.toml (kpex against Magic on M1) |
 | benches/ | plain ngspice decks, one a bench; benches/parts/ holds the bond wire |
-| matchguard/ | the RF measurements (numpy, scipy): Touchstone reader and writer, K and abs(delta), NF, rejection, settle time, and the benches' post step; the model (model.py), its block simulations (characterise.py) and netlist reader (netlist.py) |
+| matchguard/ | the RF measurements (numpy, scipy): Touchstone reader and writer, K and abs(delta), NF, rejection, settle time, IIP3 and P1dB from transients (linearity.py), and the benches' post step; the model (model.py), its block simulations (characterise.py) and netlist reader (netlist.py) |
 | tests/ | pytest against scikit-rf on known two-ports, the extraction's merge and its output, ngspice cases in tests/cases/, the planted faults in tests/faults/ |
 | sizing/ | device tables and the sizing scripts |
 | signoff/ | the configurations, the locked limits (copies) and the pending list |
 | crossings/ | the six crossing corners for `make crossings` (outside CI) |
+| linearity/ | the configuration of `make linearity` (outside CI): the two-tone and compression benches at the five corners |
 | tools/ | the tables of `make sim`, `make crossings` and `make results`, the datasheet's generator and the Touchstone files |
 | doc/ | the datasheet (datasheet.rst), the design review table (design_review.rst), design notes and failures met (notes/), pictures (img/) and the layout picture's generator (plots/) |
