@@ -95,9 +95,11 @@ crossings: $(VENV)
 # outside CI, about 15 minutes at tt; the figures go into doc/notes/linearity.md by hand
 LINEARITY_CORNERS ?= tt
 linearity: extract
-	@mkdir -p build/linearity
-	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity/extracted | tee build/linearity/extracted.txt
-	set -o pipefail; signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --schematic --samples 0 -j 2 --out build/linearity/schematic | tee build/linearity/schematic.txt
+	@mkdir -p build/linearity; status=0; \
+	signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --samples 0 -j 2 --out build/linearity/extracted > build/linearity/extracted.txt 2>&1 || status=1; \
+	cat build/linearity/extracted.txt; \
+	signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --schematic --samples 0 -j 2 --out build/linearity/schematic > build/linearity/schematic.txt 2>&1 || status=1; \
+	cat build/linearity/schematic.txt; exit $$status
 
 sizing: $(VENV)
 	cd sizing && python3 size.py

@@ -250,7 +250,7 @@ coils as schematic and models, unless a row says otherwise. The crossing corners
      - Row model_nf (model against transistor NF, at most 0.4 dB) with the stretch rows iip3
        and s11_model, on bench ``model``.
      - Met at every corner: 0.015 to 0.024 dB (``signoff sim signoff/matchguard.toml model``,
-       extracted core). The stretch rows print IIP3 +3.6 to +4.4 dBm and S11 -15.5 to -21.8 dB.
+       extracted core). The stretch rows print IIP3 -4.35 to -1.92 dBm and S11 -15.5 to -21.8 dB.
    * - model fault
      - Cg2's bottom plate entered on x, M2's source, instead of vss: at 5.8 GHz M2's gate is tied
        to its source, while the model holds the gate at AC ground. Cg2 at a tenth or a

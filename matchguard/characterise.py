@@ -20,8 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuit" / "matchguard.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
 F0 = model.F0
-SWEEP_V = 0.05     # half-width of M1's gate sweep for gm2 and gm3
-SWEEP_STEP = 1e-3
+SWEEP_POINTS = 10     # a side, on each swept voltage
 NGSPICE_SECONDS = 600
 
 
@@ -212,20 +211,33 @@ def device_noise(workdir: Path, name: str, lines: list[str], bias: dict[str, flo
     return model.ca_to_cy(y, 10 ** (v["nfmin"].real / 10), v["rn"].real, yopt, temp_k)
 
 
-def power_series(workdir: Path, lines: list[str], bias: dict[str, float]) -> tuple[float, float, float]:
-    """gm1, gm2, gm3 of the drain current in vgs, the drain and source held at their bias."""
+def power_series(workdir: Path, name: str, lines: list[str], bias: dict[str, float],
+                 swept: tuple[tuple[str, float], tuple[str, float]]) -> list[list[float]]:
+    """Terms c_pq (p + q = 2, 3) of the drain current in two terminal voltages about the bias.
+
+    The other terminal is held. A DC sweep over a grid of +-half-width on each, fitted to fifth
+    order in both.
+    """
+    (u, half_u), (w, half_w) = swept
     body = [*lines, *(f"V{t} {t} 0 dc {bias[t]:.9g}" for t in "gds")]
-    low, high = bias["g"] - SWEEP_V, bias["g"] + SWEEP_V
-    control = [f"dc Vg {low:.9g} {high:.9g} {SWEEP_STEP:g}", "set wr_singlescale", "wrdata m1_dc.txt -i(Vd)"]
-    run(workdir, "m1_dc", deck("M1: drain current against gate voltage", body, control))
+    step_u, step_w = half_u / SWEEP_POINTS, half_w / SWEEP_POINTS
+    control = [f"dc V{u} {bias[u] - half_u:.9g} {bias[u] + half_u + step_u / 2:.9g} {step_u:.9g} "
+               f"V{w} {bias[w] - half_w:.9g} {bias[w] + half_w + step_w / 2:.9g} {step_w:.9g}",
+               "set wr_singlescale", f"wrdata {name}.txt -i(Vd) v({w})"]
+    run(workdir, name, deck(f"{name}: drain current against two terminal voltages", body, control))
     try:
-        data = np.loadtxt(workdir / "m1_dc.txt", ndmin=2)
+        data = np.loadtxt(workdir / f"{name}.txt", ndmin=2)
     except (OSError, ValueError) as exc:
-        raise BenchError(f"m1_dc.txt: {exc}") from exc
-    if data.shape[0] < 50 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise BenchError("m1_dc.txt: short or garbled sweep")
-    coef = np.polynomial.polynomial.polyfit(data[:, 0] - bias["g"], data[:, 1], 6)
-    return float(coef[1]), float(coef[2]), float(coef[3])
+        raise BenchError(f"{name}.txt: {exc}") from exc
+    points = (2 * SWEEP_POINTS + 1) ** 2
+    if data.shape != (points, 3) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{name}.txt: {data.shape[0]} points of {data.shape[1]} columns, expected {points} of 3")
+    x = (data[:, 0] - bias[u]) / half_u
+    y = (data[:, 2] - bias[w]) / half_w
+    terms = [(p, q) for p in range(6) for q in range(6 - p)]
+    basis = np.stack([x ** p * y ** q for p, q in terms], axis=1)
+    coef, *_ = np.linalg.lstsq(basis, data[:, 1], rcond=None)
+    return [[p, q, float(c / (half_u ** p * half_w ** q))] for (p, q), c in zip(terms, coef) if 2 <= p + q <= 3]
 
 
 def passives(workdir: Path, parts: dict[str, tuple[str, str]], include: list[str], params: list[str]) -> dict[str, complex]:
@@ -310,7 +322,9 @@ def characterise(workdir: Path) -> tuple[dict, float]:
         params[name] = {"f_hz": F0, "y": [[pairs(v) for v in row] for row in y],
                         "cy": [[pairs(v) for v in row] for row in cy],
                         "bias_v": bias}
-    params["m1"].update(zip(("g1", "g2", "g3"), power_series(workdir, m1_lines, m1_bias)))
+    # M1 in vgs and vds, M2 in its drain and source voltages (its gate is an AC ground)
+    params["m1"]["series"] = power_series(workdir, "m1_dc", m1_lines, m1_bias, (("g", 0.05), ("d", 0.05)))
+    params["m2"]["series"] = power_series(workdir, "m2_dc", m2_lines, m2_bias, (("d", 0.1), ("s", 0.05)))
 
     # the top's coils and estimated loads, the bond wire, and the core's and decap's passives
     top = read_subckts(TOP)["matchguard"]

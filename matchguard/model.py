@@ -1,25 +1,32 @@
 """Small-signal model of the matchguard LNA.
 
 Every two-terminal passive is r + j omega l (coils, bond wire), r + 1/(j omega c) (capacitors)
-or r (resistors), and is noisy at the corner's temperature with a current density of 4 k T Re(y).  A transistor is y = g + j omega c
-over its gate, drain and source with the bulk at ground, and its noise is the pair of
-short-circuit currents at gate and drain, returned at the source, with correlation matrix CY.
-M2's gate is an ideal AC ground (the ideal cascode).
+or r (resistors), and is noisy at the corner's temperature with a current density of
+4 k T Re(y).  A transistor is y = g + j omega c over its gate, drain and source with the bulk at
+ground; the gate row's conductance grows as f^2 from its value at the frequency it was taken at.
+Its noise is the pair of short-circuit currents at gate and drain, returned at the source, with
+correlation matrix CY.  M2's gate is an ideal AC ground (the ideal cascode).
 
     rfin --LG-- g --Cdc-- g1 --RB-- ac ground         pad: y_pad over (rfin, vdd)
     M1 (g1, x, s), s --LS-- 0, M2 (0, d, x)
     vddc --LD-- d --Cout-- rfout                       sup --bond wire-- vdd, decap over vdd, vddc
 
 F = 1 + N_amp / N_source, with the source at T0 = 290 K and the load noiseless, as the noise
-bench measures it.  IIP3 follows from M1's drain current i = g1 v + g2 v^2 + g3 v^3 in its
-gate-source voltage v: the second-order currents at 2 omega and at the tone spacing return to v
-through the network (T below), so the third-order coefficient becomes
+bench measures it.
 
-    eps = g3 + (2/3) g2^2 (2 T(delta omega) + T(2 omega)),
+IIP3 comes from the drain currents' power series about the operating point, M1's in its
+gate-source and drain-source voltages and M2's in its drain and source voltages (its gate is at
+AC ground):
 
-the IM3 current at the device is (3/4) eps a^3 for a gate-source amplitude a per tone, and IIP3
-is the available source power per tone at which the IM3 product reaches the fundamental at the
-output.
+    i = sum over p + q = 2, 3 of c_pq u^p w^q
+
+Each signal is a sum of half-amplitudes a_k exp(j k omega t) over mixing products
+k = (m, n), m f1 + n f2, with a_-k the conjugate of a_k.  The tones give the first-order node
+voltages; the quadratic terms give currents at f1 - f2 and 2 f1 (and their mirror for the
+upper product), which the linear network turns into second-order voltages; the cubic terms and
+the quadratic terms' products of first- and second-order voltages give the currents at
+2 f1 - f2 and 2 f2 - f1.  IIP3 is the available source power per tone at which the mean power of
+the two IM3 products at the output reaches the fundamentals'.
 """
 
 from __future__ import annotations
@@ -99,10 +106,17 @@ class Device:
     g: np.ndarray          # 3x3 conductance
     c: np.ndarray          # 3x3 capacitance
     cy: np.ndarray         # 2x2 short-circuit noise currents at g and d, A^2/Hz
-    series: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    f_hz: float            # where g was taken
+    series: dict[tuple[int, int], float] = field(default_factory=dict)   # (p, q) -> c_pq
 
     def y(self, f: float) -> np.ndarray:
-        return self.g + 2j * math.pi * f * self.c
+        # the gate's conductance is a charging loss, so it scales as f^2; the source row keeps
+        # the current balance
+        g = self.g.copy()
+        extra = g[0] * ((f / self.f_hz) ** 2 - 1)
+        g[0] += extra
+        g[2] -= extra
+        return g + 2j * math.pi * f * self.c
 
     @property
     def gm(self) -> float:
@@ -155,7 +169,23 @@ def _part(table, where, a=None, b=None) -> Part:
     return Part(str(a), str(b), **values)
 
 
-def _device(table, where, with_series: bool) -> Device:
+def _series(table, where) -> dict[tuple[int, int], float]:
+    rows = table.get("series")
+    if not isinstance(rows, list) or not rows:
+        raise ModelError(f"{where}: no series")
+    out = {}
+    for row in rows:
+        try:
+            p, q, c = int(row[0]), int(row[1]), float(row[2])
+        except (TypeError, ValueError, IndexError) as exc:
+            raise ModelError(f"{where}.series: not rows of (p, q, c): {row!r}") from exc
+        if p < 0 or q < 0 or not 2 <= p + q <= 3 or not math.isfinite(c):
+            raise ModelError(f"{where}.series: ({p}, {q}, {c}) is not a term of order 2 or 3")
+        out[(p, q)] = c
+    return out
+
+
+def _device(table, where) -> Device:
     if not isinstance(table, dict):
         raise ModelError(f"{where}: not a table")
     y = _complex_matrix(table.get("y"), (3, 3), f"{where}.y")
@@ -163,10 +193,7 @@ def _device(table, where, with_series: bool) -> Device:
     cy = _complex_matrix(table.get("cy"), (2, 2), f"{where}.cy")
     if cy[0, 0].real < 0 or cy[1, 1].real < 0:
         raise ModelError(f"{where}.cy: negative noise power")
-    series = (0.0, 0.0, 0.0)
-    if with_series:
-        series = tuple(_number(table, k, where) for k in ("g1", "g2", "g3"))
-    return Device(y.real.copy(), y.imag / (2 * math.pi * f), cy, series)
+    return Device(y.real.copy(), y.imag / (2 * math.pi * f), cy, f, _series(table, where))
 
 
 def load_params(path) -> Params:
@@ -197,8 +224,8 @@ def load_params(path) -> Params:
         temp_c=_number(table, "temp_c", "params"),
         parts=parts,
         pad=(pad_y.real.copy(), pad_y.imag / (2 * math.pi * pad_f)),
-        m1=_device(table.get("m1"), "m1", True),
-        m2=_device(table.get("m2"), "m2", False),
+        m1=_device(table.get("m1"), "m1"),
+        m2=_device(table.get("m2"), "m2"),
         decap=[_part(p, f"decap[{i}]") for i, p in enumerate(table.get("decap") or [])],
         wiring=[_part(p, f"wiring[{i}]") for i, p in enumerate(table.get("wiring") or [])],
     )
@@ -346,37 +373,96 @@ def nf_db(p: Params, f: float = F0) -> float:
     return float(10 * np.log10(1 + sum(power.values()) / source))
 
 
-def _m1_transfers(p: Params, f: float) -> tuple[complex, complex, complex, complex]:
-    """At f: vgs and V(rfout) per volt of source EMF, and per ampere of M1 drain current."""
-    net = build(p, f)
-    z = net.impedance()
-    g1, s, x, out = (net.index[n] for n in ("g1", "s", "x", "rfout"))
-    emf = np.zeros(len(net.index), dtype=complex)
-    emf[net.index["rfin"]] = 1 / Z0
-    v = z @ emf
-    inject = np.zeros(len(net.index), dtype=complex)
-    inject[x] -= 1
-    inject[s] += 1
-    w = z @ inject
-    return v[g1] - v[s], v[out], w[g1] - w[s], w[out]
+# the devices' nonlinear currents: the node pairs of (u, w), and where the current flows
+SERIES = {"m1": ((("g1", "s"), ("x", "s")), ("x", "s")),
+          "m2": ((("d", "0"), ("x", "0")), ("d", "x"))}
+
+
+def _mix(x: dict, y: dict) -> dict:
+    out: dict = {}
+    for (ox, kx), a in x.items():
+        for (oy, ky), b in y.items():
+            if ox + oy <= 3:
+                key = (ox + oy, (kx[0] + ky[0], kx[1] + ky[1]))
+                out[key] = out.get(key, 0) + a * b
+    return out
+
+
+class _Mixer:
+    """Node voltages of every order at the mixing products of two tones."""
+
+    def __init__(self, p: Params, tones: tuple[float, float]):
+        self.p = p
+        self.tones = tones
+        self.solved: dict[float, tuple[Network, np.ndarray]] = {}
+
+    def freq(self, k: tuple[int, int]) -> float:
+        return k[0] * self.tones[0] + k[1] * self.tones[1]
+
+    def network(self, f: float) -> tuple[Network, np.ndarray]:
+        if f not in self.solved:
+            net = build(self.p, f)
+            self.solved[f] = (net, net.impedance())
+        return self.solved[f]
+
+    def solve(self, k: tuple[int, int], currents: dict[str, complex]) -> dict[str, complex]:
+        """Half-amplitude node voltages at product k for injected currents (negative k: mirror)."""
+        f = self.freq(k)
+        net, z = self.network(abs(f))
+        i = np.zeros(len(net.index), dtype=complex)
+        for node, value in currents.items():
+            if node != "0":
+                i[net.index[node]] += value if f > 0 else np.conj(value)
+        v = z @ i
+        v = v if f > 0 else np.conj(v)
+        return {n: v[j] for n, j in net.index.items()}
+
+    @staticmethod
+    def control(volts: dict, pair: tuple[str, str]) -> dict:
+        a, b = pair
+        return {key: v.get(a, 0) - v.get(b, 0) for key, v in volts.items()}
+
+    def currents(self, volts: dict, order: int, keys) -> dict:
+        """The devices' currents of one order at the given products, as node injections."""
+        out: dict = {k: {} for k in keys}
+        for name, ((pair_u, pair_w), (drain, source)) in SERIES.items():
+            u = self.control(volts, pair_u)
+            w = self.control(volts, pair_w)
+            for (p, q), c in getattr(self.p, name).series.items():
+                term = {(0, (0, 0)): 1.0}
+                for factor in [u] * p + [w] * q:
+                    term = _mix(term, factor)
+                for k in keys:
+                    i = c * term.get((order, k), 0)
+                    out[k][drain] = out[k].get(drain, 0) - i
+                    out[k][source] = out[k].get(source, 0) + i
+        return out
 
 
 def iip3_dbm(p: Params, tones: tuple[float, float] = TONES) -> float:
-    f1, f2 = sorted(tones)
-    f_im3 = 2 * f1 - f2
-    g1, g2, g3 = p.m1.series
-    if g1 == 0:
-        raise ModelError("M1's gm1 is zero")
-    h_gate, h_out, _, _ = _m1_transfers(p, f1)
-    _, _, t_spacing, _ = _m1_transfers(p, f2 - f1)
-    _, _, t_double, _ = _m1_transfers(p, 2 * f1)
-    _, _, _, z_im3 = _m1_transfers(p, f_im3)
-    eps = g3 + (2 / 3) * g2 ** 2 * (2 * t_spacing + t_double)
-    if eps == 0:
-        raise ModelError("no third-order term")
-    emf_sq = abs(h_out) / (0.75 * abs(eps) * abs(z_im3) * abs(h_gate) ** 3)
-    watts = emf_sq / (8 * Z0)
-    return float(10 * np.log10(watts / 1e-3))
+    mixer = _Mixer(p, tuple(sorted(tones)))
+    volts: dict = {}
+    # first order: each tone's EMF at 1 V peak, a half-amplitude of 0.5
+    for k in ((1, 0), (0, 1)):
+        first = mixer.solve(k, {"rfin": 0.5 / Z0})
+        conj = {n: np.conj(v) for n, v in first.items()}
+        volts[(1, k)] = first
+        volts[(1, (-k[0], -k[1]))] = conj
+    fundamental = np.mean([abs(volts[(1, k)]["rfout"]) ** 2 for k in ((1, 0), (0, 1))])
+
+    second = [(1, -1), (2, 0), (-1, 1), (0, 2)]
+    injected = mixer.currents(volts, 2, second)
+    for k in second:
+        volts[(2, k)] = mixer.solve(k, injected[k])
+
+    products = [(2, -1), (-1, 2)]
+    injected = mixer.currents(volts, 3, products)
+    im3 = np.mean([abs(mixer.solve(k, injected[k])["rfout"]) ** 2 for k in products])
+    if im3 == 0 or not math.isfinite(im3):
+        raise ModelError("no third-order product at the output")
+    # the products grow as EMF^3 against EMF: they meet at EMF^2 = sqrt(fundamental / im3)
+    emf_sq = math.sqrt(fundamental / im3)
+    return float(10 * np.log10(emf_sq / (8 * Z0) / 1e-3))
 
 
 # noise parameters

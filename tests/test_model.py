@@ -48,8 +48,9 @@ def base_table(lg_r=0.0):
         },
         "pad": {"f_hz": F0, "y": pairs(np.zeros((2, 2)))},
         "m1": {"f_hz": F0, "y": pairs(device(GM, CGS)), "cy": pairs(np.zeros((2, 2))),
-               "g1": GM, "g2": 0.0, "g3": 0.0},
-        "m2": {"f_hz": F0, "y": pairs(device(1.0)), "cy": pairs(np.zeros((2, 2)))},
+               "series": [[3, 0, 0.0]]},
+        "m2": {"f_hz": F0, "y": pairs(device(1.0)), "cy": pairs(np.zeros((2, 2))),
+               "series": [[3, 0, 0.0]]},
     }
 
 
@@ -151,30 +152,62 @@ def test_nodal_noise_figure_matches_the_noise_parameters(ys):
 
 # IIP3
 
-def iip3_table(g2=0.0, ls=1e-15):
+def iip3_table(m1_series, ls=1e-15, gm2=1.0, m2_series=((3, 0, 0.0),), gds1=0.0):
     # gate open behind a short LG, no degeneration: vgs = EMF, and the drain current reaches
     # the load whole, so IIP3 is the classical A^2 = 4 g1 / (3 g3) at the gate
     table = base_table()
     table["parts"]["lg"] = {"l": 1e-15}
     table["parts"]["ls"] = {"l": ls}
-    table["m1"]["y"] = pairs(device(0.05))
-    table["m1"].update(g1=0.05, g2=g2, g3=0.05)
+    table["m1"]["y"] = pairs(device(0.05, gds=gds1))
+    table["m1"]["series"] = [list(t) for t in m1_series]
+    table["m2"]["y"] = pairs(device(gm2))
+    table["m2"]["series"] = [list(t) for t in m2_series]
     return table
 
 
+CUBIC = [(3, 0, 0.05)]
+
+
+def iip3(tmp_path, name, *args, **kwargs):
+    return model.iip3_dbm(load(iip3_table(*args, **kwargs), tmp_path, name))
+
+
 def test_iip3_of_a_memoryless_cubic(tmp_path):
-    p = load(iip3_table(), tmp_path)
-    amplitude_sq = 4 * 0.05 / (3 * 0.05)
-    expected = 10 * math.log10(amplitude_sq / (8 * Z0) / 1e-3)
-    assert model.iip3_dbm(p) == pytest.approx(expected, abs=0.01)
+    expected = 10 * math.log10(4 * 0.05 / (3 * 0.05) / (8 * Z0) / 1e-3)
+    assert iip3(tmp_path, "a.json", CUBIC) == pytest.approx(expected, abs=0.01)
 
 
 def test_iip3_second_order_returns_only_through_feedback(tmp_path):
-    plain = model.iip3_dbm(load(iip3_table(), tmp_path, "a.json"))
-    assert model.iip3_dbm(load(iip3_table(g2=0.2), tmp_path, "b.json")) == pytest.approx(plain, abs=1e-6)
-    degenerated = load(iip3_table(g2=0.2, ls=0.5e-9), tmp_path, "c.json")
-    reference = load(iip3_table(ls=0.5e-9), tmp_path, "d.json")
-    assert abs(model.iip3_dbm(degenerated) - model.iip3_dbm(reference)) > 0.5
+    plain = iip3(tmp_path, "a.json", CUBIC)
+    assert iip3(tmp_path, "b.json", CUBIC + [(2, 0, 0.2)]) == pytest.approx(plain, abs=1e-6)
+    degenerated = iip3(tmp_path, "c.json", CUBIC + [(2, 0, 0.2)], ls=0.5e-9)
+    reference = iip3(tmp_path, "d.json", CUBIC, ls=0.5e-9)
+    assert abs(degenerated - reference) > 0.5
+
+
+def test_iip3_drain_terms_show_only_where_the_drain_swings(tmp_path):
+    cross = CUBIC + [(2, 1, 0.5)]
+    held = iip3(tmp_path, "a.json", CUBIC)
+    assert iip3(tmp_path, "b.json", cross, gm2=1e6) == pytest.approx(held, abs=1e-3)
+    assert abs(iip3(tmp_path, "c.json", cross, gm2=0.02) - iip3(tmp_path, "d.json", CUBIC, gm2=0.02)) > 0.5
+
+
+def test_iip3_follows_the_cascode_device(tmp_path):
+    # M2's own IM3 current returns through M2 unless M1's drain offers it another path
+    m2 = [(3, 0, 0.05)]
+    assert iip3(tmp_path, "a.json", CUBIC, m2_series=m2) == pytest.approx(iip3(tmp_path, "b.json", CUBIC), abs=1e-6)
+    leaky = iip3(tmp_path, "c.json", CUBIC, gm2=0.05, gds1=0.05)
+    assert abs(iip3(tmp_path, "d.json", CUBIC, gm2=0.05, gds1=0.05, m2_series=m2) - leaky) > 0.1
+
+
+def test_gate_conductance_scales_with_frequency():
+    y = device(GM, CGS)
+    y[0] += [1e-4, 0, -1e-4]
+    y[2] -= [1e-4, 0, -1e-4]
+    d = model.Device(y.real.copy(), y.imag / W0, np.zeros((2, 2)), F0)
+    assert d.y(F0 / 10)[0, 0].real == pytest.approx(1e-6)
+    assert d.y(F0)[0, 0].real == pytest.approx(1e-4)
+    assert np.allclose(d.y(F0 / 10).sum(axis=0), 0)
 
 
 # parameter file
@@ -196,7 +229,9 @@ def test_garbled_file_fails(tmp_path):
     (lambda t: t["parts"]["lg"].update(l="two nH"), "not a number"),
     (lambda t: t["parts"]["ld"].update(l=-1e-9), "none negative"),
     (lambda t: t.pop("temp_c"), "no 'temp_c'"),
-    (lambda t: t["m1"].pop("g3"), "no 'g3'"),
+    (lambda t: t["m1"].pop("series"), "no series"),
+    (lambda t: t["m2"].update(series=[[1, 0, 0.05]]), "order 2 or 3"),
+    (lambda t: t["m2"].update(series=[[2, "x", 0.05]]), "not rows"),
     (lambda t: t["m1"].update(y=[[1, 2]]), "expected"),
     (lambda t: t.pop("pad"), "no pad"),
 ])
@@ -220,7 +255,7 @@ def test_main_reports_a_bad_file(tmp_path, capsys):
 def test_main_prints_every_figure(tmp_path, capsys):
     path = tmp_path / "params.json"
     table = base_table(lg_r=W0 * LG / 10)
-    table["m1"]["g3"] = 0.05
+    table["m1"]["series"] = [[3, 0, 0.05]]
     table["decap"] = [{"a": "vdd", "b": "vddc", "r": 2.0}]
     path.write_text(json.dumps(table))
     assert model.main([str(path)]) == 0

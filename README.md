@@ -119,8 +119,8 @@ optimum source reflection, referred to 290 K) for system designers; it is not co
 
 Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22): at tt the
 extracted core gives an IIP3 of −3.96 dBm (two tones at −38 dBm a tone) and an input P1dB of
-−15.8 dBm. The model's IIP3 reads about 8 dB higher, because it leaves out the drain-side terms
-of M1 and M2 (doc/notes/linearity.md, doc/notes/model-iip3.md).
+−15.8 dBm, and the model −3.36 dBm. The model reads 0.45 to 1.1 dB above the transistors at
+tt, ss_hot and ff_cold (doc/notes/linearity.md, doc/notes/model-iip3.md).
 
 ## Ports
 

@@ -48,27 +48,29 @@ Every run below is one call on 2026-12-22, with one ngspice thread:
 
     signoff sim linearity/linearity.toml BENCH --corner CORNER [--schematic] --samples 0 -j 1
 
-No configuration runs the model bench yet, so the
-model's IIP3 comes from its command (`python3 -m matchguard.characterise`) run by hand with
-SIGNOFF_NETLIST set to the run's cells.spice and SIGNOFF_HEADER to the corner's kit lines. A
-scratch configuration with the model bench as a command bench did not run: with `cell = "core"`
-its netlist held no decap, and with no cell it held no core.
+The two model columns come from the model bench (`signoff sim signoff/matchguard.toml model
+--corner CORNER [--schematic]`). The first model took M1's current in vgs alone and read 7.4 to
+8.4 dB high (doc/notes/model-iip3.md). The model now takes M1's current in vgs and vds and M2's
+in its drain and source voltages, and its gate conductance as a charging loss that grows as f².
+The first model's column was run by hand (`python3 -m matchguard.characterise` with the run's
+netlist), before the bench was in the configuration.
 
-| corner | netlist | IIP3 (dBm) | lower / upper | IIP3 at −33 dBm | IM3 slope | gain (dB) | model IIP3 (dBm) | wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt | extracted | −3.96 | −3.94 / −3.98 | −4.10 | 3.05 | 16.52 | +4.20 | 507 s |
-| ss_hot | extracted | −4.80 | −4.80 / −4.81 | −4.95 | 3.05 | 16.01 | +3.64 | 453 s |
-| ff_cold | extracted | −3.03 | −2.99 / −3.07 | −3.12 | 3.03 | 16.53 | +4.36 | 435 s |
-| tt | schematic | −4.29 | −4.25 / −4.33 | −4.41 | 3.04 | 16.63 | +3.54 | 201 s |
-| ss_hot | schematic | −5.47 | −5.46 / −5.49 | −5.61 | 3.05 | 16.46 | +2.64 | 211 s |
-| ff_cold | schematic | −3.13 | −3.08 / −3.19 | −3.20 | 3.02 | 16.18 | +4.22 | 201 s |
+| corner | netlist | IIP3 (dBm) | lower / upper | IIP3 at −33 dBm | IM3 slope | gain (dB) | first model (dBm) | model (dBm) | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | −3.96 | −3.94 / −3.98 | −4.10 | 3.05 | 16.52 | +4.20 | −3.36 | 507 s |
+| ss_hot | extracted | −4.80 | −4.80 / −4.81 | −4.95 | 3.05 | 16.01 | +3.64 | −4.35 | 453 s |
+| ff_cold | extracted | −3.03 | −2.99 / −3.07 | −3.12 | 3.03 | 16.53 | +4.36 | −1.92 | 435 s |
+| tt | schematic | −4.29 | −4.25 / −4.33 | −4.41 | 3.04 | 16.63 | +3.54 | −2.79 | 201 s |
+| ss_hot | schematic | −5.47 | −5.46 / −5.49 | −5.61 | 3.05 | 16.46 | +2.64 | −4.31 | 211 s |
+| ff_cold | schematic | −3.13 | −3.08 / −3.19 | −3.20 | 3.02 | 16.18 | +4.22 | −1.02 | 201 s |
 
 | corner | netlist | gain at −30 dBm (dB) | input P1dB (dBm) | output P1dB (dBm) | wall time |
 |---|---|---|---|---|---|
 | tt | extracted | 16.51 | −15.81 | −0.30 | 613 s |
 | tt | schematic | 16.62 | −15.44 | +0.19 | 266 s |
 
-The model reads 7.4 to 8.4 dB above the transistors. doc/notes/model-iip3.md gives the cause. The
+The model reads 0.45 to 1.1 dB above the transistors on the extracted core and 1.2 to 2.1 dB on
+the schematic; the first model read 7.4 to 8.4 dB high. doc/notes/model-iip3.md gives the cause. The
 issue that asked for these benches quoted −3.7 dBm at tt and ss_hot, −4.3 dBm at ff_cold and
 −16.6 dBm P1dB at tt, on the schematic with the same tones, window, step and reltol, from runs
 that were not kept. The runs above do not reproduce them, and the difference is not explained.

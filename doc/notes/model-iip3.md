@@ -1,4 +1,4 @@
-# Model IIP3 reads high against the two-tone transient
+# Model IIP3 against the two-tone transient
 
 The model's IIP3 follows from M1's drain-current power series (gm1, gm2, gm3 from a DC sweep of
 M1 alone at its in-place bias) and the network's transfers at the tone, at the tone spacing and
@@ -90,21 +90,36 @@ replay gives 5.0e-8 A, and M1's DC series in vgs and vds applied to the in-circu
 gives the replay's open-loop IM3 current within 1% (1.14e-7 A). M2's replay gives 2.6e-7 A of its
 own open-loop IM3 current, mostly from the vds2 terms and their cross terms with vgs2.
 
-## What the model should add
+## Fix
 
-1. M1's drain current as a power series in vgs and vds to third order, from a DC sweep of both at
-   the in-place bias (±50 mV), with vds taken from the network at node x in the second- and
-   third-order mixing.
-2. The same for M2 in vgs2 and vds2 (±100 mV on vds2), its current injected between d and x.
-3. Device conductances at each mixing frequency (the gate rows' real part scaled with f², or
-   the admittance of an AC run at 5 MHz and at 11.6 GHz), not the 5.8 GHz values.
+The model now carries the three items below, and reads 0.45 to 1.1 dB above the transistors on
+the extracted core (`signoff sim signoff/matchguard.toml model`, 2026-12-22):
 
-A third-order Volterra calculation in scratch on the model's own network and schematic parameters
-at tt, with items 1 and 2, reads −2.6 dBm (−2.5 dBm with item 3 as well), against −4.29 dBm from
-the transistors and −3.80 dBm from their quasi-static equivalent. The rest is M1's gate charge
-against vgs, which no DC sweep sees, and a swing at x that the model's network gives 1.3 dB low
-(vds/vgs 1.31 against 1.53). The model's eps takes the spacing transfer at f2 − f1, which belongs
-to the upper product (2 f2 − f1); the lower product reads 0.26 dB higher.
+1. M1's drain current as a power series in vgs and vds to third order, fitted to fifth order
+   over a 21 x 21 DC grid of ±50 mV about its in-place bias (source held), with vds taken from
+   node x in the mixing.
+2. The same for M2 in its drain (±100 mV) and source (±50 mV) voltages with its gate held, its
+   current injected between d and x. Its own IM3 current reaches the output only through the
+   other paths at x (M1's output conductance and the capacitance there).
+3. The gate row's conductance grows as f² from its value at 5.8 GHz, with the source row
+   keeping the current balance.
 
-Open: the model is not changed, and the experiments ran on the schematic at tt and ss_hot only.
+The mixing is a third-order Volterra calculation on the model's nodal network: the tones'
+first-order voltages, the quadratic terms' currents at f1 - f2 and 2 f1 (and their mirror) solved
+for the second-order voltages, then the cubic terms and the quadratic terms' first- by
+second-order products at both IM3 products, whose mean power sets IIP3.
+
+| corner | netlist | transistors (dBm) | first model (dBm) | model (dBm) |
+|---|---|---|---|---|
+| tt | extracted | −3.96 | +4.20 | −3.36 |
+| ss_hot | extracted | −4.80 | +3.64 | −4.35 |
+| ff_cold | extracted | −3.03 | +4.36 | −1.92 |
+| tt | schematic | −4.29 | +3.54 | −2.79 |
+| ss_hot | schematic | −5.47 | +2.64 | −4.31 |
+| ff_cold | schematic | −3.13 | +4.22 | −1.02 |
+
+The model's figures at ss_cold and ff_hot on the extracted core are −3.98 and −2.53 dBm; the
+two-tone bench was not run there. By the experiments above, what remains of the gap is M1's gate charge against vgs, which
+no DC sweep sees, and the swing at x that the model's network gives 1.3 dB low (above). NF and S21
+did not move with the change (2.52 dB and 17.17 dB at tt); the largest S11 moved by 0.003 dB.
 The iip3 row is a stretch row and is printed only.
