@@ -78,6 +78,14 @@ def deck(title: str, body: list[str], control: list[str]) -> str:
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
+def failures(log: str) -> list[str]:
+    """The lines of an ngspice log that say an analysis failed."""
+    # a singular matrix that gmin stepping gets past is only a warning; a failed analysis says so
+    return [ln for ln in log.splitlines()
+            if re.search(r"^\s*error|fatal|aborted|converge|timestep too small|no such vector", ln, re.I)
+            and "osdi" not in ln.lower()]
+
+
 def run(workdir: Path, name: str, text: str) -> str:
     path = workdir / f"{name}.sp"
     path.write_text(text)
@@ -90,8 +98,7 @@ def run(workdir: Path, name: str, text: str) -> str:
         raise BenchError(f"{name}: ngspice ran over {NGSPICE_SECONDS} s") from exc
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)
-    fatal = [ln for ln in log.splitlines() if re.search(r"^\s*error|fatal|singular|timestep too small|no such vector", ln, re.I)
-             and "osdi" not in ln.lower()]
+    fatal = failures(log)
     if done.returncode != 0 or fatal:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(fatal[:3])}")
     return log

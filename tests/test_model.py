@@ -7,6 +7,7 @@ import pytest
 
 from matchguard import model
 from matchguard.model import F0, T0, Z0, ModelError
+from matchguard.characterise import failures
 from matchguard.netlist import NetlistError, flatten, read_subckts, spice_number
 
 OPEN = {"r": 1e15}
@@ -305,3 +306,21 @@ def test_spice_number(text, value):
 def test_spice_number_rejects_words():
     with pytest.raises(NetlistError):
         spice_number("{w}")
+
+
+# block simulations
+
+def test_gmin_stepping_is_not_a_failure():
+    log = ("Warning: singular matrix:  check node xdut.g1\n\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 1\n")
+    assert failures(log) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector nfmin",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node",
+    "op simulation(s) aborted",
+    "Warning: Dynamic gmin stepping failed\nError: dc operating point did not converge",
+])
+def test_failed_analyses_are_found(line):
+    assert failures("Circuit: x\n" + line + "\n")
