@@ -52,9 +52,9 @@ written by `python3 tools/results.py` (`make results`), which prints it to the t
 | function | >= 11 dB | 16.48 | 15.48 (ff_hot) | 16.69 | 15.29 (ff_hot) |
 | nf_mismatch | <= 4.3 dB | 2.514 to 2.576 (20 seeds) |  | not run |  |
 | s21_mismatch | >= 11 dB | 16.27 to 16.74 (20 seeds) |  | not run |  |
-| model_nf | <= 0.4 dB | not run |  | not run |  |
-| iip3 | >= -10 dBm (stretch) | not run |  | not run |  |
-| s11_model | <= -12 dB (stretch) | not run |  | not run |  |
+| model_nf | <= 0.4 dB | 0.0187 | 0.0237 (ff_hot) | 0.0131 | 0.0172 (ff_hot) |
+| iip3 | >= -10 dBm (stretch) | -3.359 | -4.353 (ss_hot) | -2.792 | -4.307 (ss_hot) |
+| s11_model | <= -12 dB (stretch) | -19.33 | -15.47 (ff_hot) | -11.13 | -9.977 (ff_hot) |
 | bias_loop_overshoot | <= 10 % | 9.928e-09 | 2.079e-08 (ss_cold) | 7.052e-09 | 1.145e-08 (ff_cold) |
 | esd_dpantenna | <= 4.0 V (stretch) | 537.7 | 537.7 (tt) | 537.7 | 537.7 (tt) |
 | esd_dantenna | <= 4.0 V (stretch) | 1407 | 1407 (ss_cold) | 1407 | 1407 (ss_cold) |
@@ -84,7 +84,7 @@ of each `signoff run` is its verdict:
 |---|---|---|
 | signoff/core.toml | the drawn core alone: DRC, LVS, extraction, core_esd_ps, two layout faults | SIGNOFF PASS |
 | signoff/crossings.toml | the HBM case that failed at a crossing corner before the clamp's hold was redesigned | SIGNOFF PASS |
-| signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults | SIGNOFF OPEN |
+| signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults (the clamp's detector, Cg2 on M2's source) and the band-grid fault | SIGNOFF OPEN |
 
 `signoff/matchguard.toml` is not signed off. Each item of `signoff/pending`, which CI prints,
 carries its reason:
