@@ -1,15 +1,6 @@
 hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
-* Mode PS, as esd_ps, with the tester's network in place of the ideal pulse: 100 pF charged to
-* 2 kV, 1.5 kohm and 7.5 uH into the pad (about 1.3 A peak, 10 ns rise, 150 ns decay). The
-* charged capacitor is an uncharged one behind a 2 kV step, so the run starts from a clean
-* operating point. vdd 1 Gohm to ground; rfout and iref open; no bond wire. Run to 2 us.
-* Figures (magnitudes, 0 to 2 us):
-*   rail_peak_v      : max |v(vddn)|, the floating rail
-*   vgs_peak_v       : max |v(g1) - v(s)|, M1's gate to its source port
-*   clamp_dev_peak_v : largest voltage between two terminals of any clamp device (MC, MP, MN,
-*                      MK, MR, MT, MPR, MNR, MPF, MS), from the clamp's ports on core
-*   clamp_on_ns      : time gc is above half of the rail while the rail is above 0.5 V
-*   rail_end_v       : v(vddn) at 2 us, what the discharge left on the decap after the clamp let go
+* tester: 100 pF at 2 kV, 1.5 kohm, 7.5 uH (about 1.3 A peak); the charged capacitor is an
+* uncharged one behind a 2 kV step, so the run starts from a clean operating point
 .include ../circuit/matchguard.sp
 
 Xdut pad rfout vddn vssn iref matchguard
@@ -27,11 +18,11 @@ Riref iref 0 1G
 .control
 set num_threads=1
 tran 0.2n 2u 0 1n
-* a failed transient leaves no vectors: the lets and echoes below then error and void the run
+* A failed transient leaves no vectors, so the lets below error and void the run.
 let vgs_peak = vecmax(abs(v(xdut.g1) - v(xdut.s)))
 let rail_peak = vecmax(abs(v(vddn)))
 
-* terminal pairs of the clamp's devices, elementwise maximum
+* largest voltage across two terminals of any clamp device, from the clamp's ports on core
 let vd = v(vddn)
 let vs = v(vssn)
 let g = v(xdut.gc)
@@ -83,6 +74,7 @@ echo "rail_peak_v = $&rail_peak"
 echo "vgs_peak_v = $&vgs_peak"
 echo "clamp_dev_peak_v = $&dev_peak"
 echo "clamp_on_ns = $&clamp_on"
+* what the discharge left on the decap after the clamp let go
 let rail_end = vd[length(vd)-1]
 echo "rail_end_v = $&rail_end"
 

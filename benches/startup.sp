@@ -21,6 +21,5 @@ save v(vdd) i(v.xdut.xls.vsense)
 tran 2n 12u 0 5n
 let ils = i(v.xdut.xls.vsense)
 wrdata startup.txt ils
-let ifin = mean(ils)
 .endc
 .end
