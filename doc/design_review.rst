@@ -167,7 +167,9 @@ coils as schematic and models, unless a row says otherwise. The crossing corners
        the extracted pad capacitance.
      - Row s11_lg_tolerance (LG at 0.85 and 1.15) on bench ``sp_lg``;
        doc/notes/match-centring.md.
-     - **Unmet**, in signoff/pending: -7.54 dB at ss_cold with LG high.
+     - **Unmet**, in signoff/pending: -7.54 dB at ss_cold with LG high. A fourth attempt on a
+       scratch netlist met it (-9.29 dB) with Cdc at about 8 pF and RB at about 12 kohm, which
+       the drawn floor plan does not hold.
    * - R5
      - Each ohm of vdd strap adds about 1.04 V to M1's PS peak, so the PS stack leaves about
        1.1 ohm for the strap (ss_cold).

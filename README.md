@@ -89,7 +89,7 @@ of each `signoff run` is its verdict:
 `signoff/matchguard.toml` is not signed off. Each item of `signoff/pending`, which CI prints,
 carries its reason:
 
-- the project's row on S11 with LG 15% off nominal, unmet after three recorded attempts
+- the project's row on S11 with LG 15% off nominal, unmet after four recorded attempts
   (doc/notes/match-centring.md);
 - three block budgets that no row holds (the pad net's capacitance, abs(v(vdd)/v(d)) and K at
   tt);

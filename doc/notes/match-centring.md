@@ -37,3 +37,34 @@ with the kit's cells) or a lower-Q match with its noise cost.
 With attempt 2's values and the extracted loads at the five corners (LD 2.28 nH, schematic): S21 16.7 to 17.8 dB, NF 1.86
 to 2.95 dB, nominal S11 −16.4 dB or less, esd_ps Vgs 2.59 to 2.93 V, rejection 39.4 dB or more.
 The figures on the extracted core are in the README.
+
+## Attempt 4: a larger Cdc, on the netlist only
+
+With the model in place the input network was searched again on its own network (scipy's
+Nelder-Mead on matchguard.model with the five corners' parameter files of the sign-off run, LG at
+0.85 and 1.15). With LG and LS alone the model's best was -8.17 dB. With Cdc free as well it
+found -9.35 dB at LG 2.42 nH, LS 0.19 nH and Cdc 8.1 pF, four and a half times the drawn 1.79 pF:
+a larger Cdc leaves less of the gate's reactance for LG to cancel, so the same 15% of LG moves
+S11 less.
+
+The transistors were then run on a scratch copy whose extracted netlist and schematic had Cdc at
+73.3 um square (about 8.1 pF) and LS at 0.191 nH, with LG re-centred (`signoff sim
+signoff/matchguard.toml sp_lg` and `signoff run signoff/matchguard.toml --only spec -j 3`,
+2026-12-22). The capacitor was not redrawn, so its own wiring is missing from these figures.
+
+| LG (nH) | worst S11, LG at 0.85 | worst S11, LG at 1.15 |
+|---|---|---|
+| 2.416 | -10.99 dB (ff_hot) | -7.98 dB (ff_cold) |
+| 2.33 | -9.53 dB (ff_hot) | -9.29 dB (tt) |
+| 2.28 | -8.80 dB (ff_hot) | -10.19 dB (tt) |
+
+At LG 2.33 nH the row reads -9.29 dB and every other row holds except startup: 2.03 us at
+ss_cold against 2 us, because RB (Cdc + Cgs) grows with Cdc. With RB shortened from 40 to 24 um
+(about 12 kohm) startup is 1.53 us, NF 2.88 dB at worst (3.00 dB drawn) and the row -9.29 dB.
+The same copy gave S21 14.6 dB at worst (15.4 dB drawn), esd_ps 3.51 V at worst (3.08 V drawn,
+the divider Cdc/(Cdc + Cgs) rising from 0.86 to about 0.96) and K at least 1.68 (1.28 drawn).
+
+So the row can be met with the kit's devices, but only with Cdc redrawn at about 8 pF and RB
+at about 12 kohm. 8 pF of cap_cmim (about 5400 um2) does not fit where Cdc is drawn, beside Cf
+and the bias; the core's floor plan must change for it, and the row stays pending until the core
+is redrawn and the whole sign-off run passes on its extraction.
