@@ -17,8 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-R0 = 50.0
-TONES = (5.7975e9, 5.8025e9)
+from .model import TONES, Z0
+
+R0 = Z0
 # two-tone levels: (start, stop) of each window, the lower level first (benches/linearity.sp)
 TWO_TONE_WINDOWS = ((3.2e-6, 3.6e-6), (3.8e-6, 4.2e-6))
 # compression staircase (benches/compression.sp)

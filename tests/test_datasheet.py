@@ -131,7 +131,7 @@ def test_missing_values_named(tmp_path, monkeypatch):
         ds.read_report()
 
 
-# ---- the committed datasheet ----------------------------------------------------------------
+# the committed datasheet
 
 def test_committed_datasheet_has_its_regions():
     text = (ROOT / "doc/datasheet.rst").read_text()

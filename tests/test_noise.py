@@ -103,7 +103,7 @@ def test_non_positive_noise_fails(tmp_path):
         nf_db(-1e-9)
 
 
-# ---- sp's noise parameters, referred from the circuit's temperature to T0 -----------------------
+# sp's noise parameters, referred from the circuit's temperature to T0
 
 TWO_PORT = """R1 in a 30
 C1 a 0 2p

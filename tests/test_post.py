@@ -147,7 +147,7 @@ def test_bad_kind_fails():
     assert r.returncode == 1 and "=" not in r.stdout
 
 
-# ---- touchstone: S-parameters and noise parameters from sp's noise flag -------------------------
+# touchstone: S-parameters and noise parameters from sp's noise flag
 
 def touchstone_case(tmp_path):
     """Run tests/cases/spnoise.sp in tmp_path; its stdout is the run's log, as signoff keeps it."""

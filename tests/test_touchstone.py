@@ -277,7 +277,7 @@ def test_wrdata_bad(tmp_path):
         read_wrdata_sparams(_w(tmp_path, "\n", "empty.txt"), 3)
 
 
-# ---- noise block --------------------------------------------------------------------------
+# noise block
 
 def noisy_amp():
     """feedback_amp with noise parameters that vary over frequency."""

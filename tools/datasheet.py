@@ -20,7 +20,6 @@ import math
 import re
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -31,7 +30,7 @@ from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from matchguard import rf  # noqa: E402
+from matchguard import configuration, rf  # noqa: E402
 from matchguard.noise import nf_db_quiet_source, read_noise  # noqa: E402
 from matchguard.touchstone import TouchstoneError, read_columns, read_touchstone  # noqa: E402
 
@@ -59,18 +58,11 @@ def need(path: Path) -> Path:
     return path
 
 
-# ---- inputs
+# inputs
 
 def load_config(name: str) -> dict[str, list]:
-    data = tomllib.loads(need(ROOT / name).read_text())
-    merged = {"spec": [], "corner": [], "bench": []}
-    includes = data.get("include", [])
-    for inc in [includes] if isinstance(includes, str) else includes:
-        for key, rows in load_config(inc).items():
-            merged[key] += rows
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
+    need(ROOT / name)
+    return configuration.load(name)
 
 
 def read_values() -> dict[str, list[tuple[str, float]]]:
@@ -121,7 +113,7 @@ def bench_source(bench: str) -> str:
     return kinds.pop()
 
 
-# ---- rows
+# rows
 
 def margin(row: dict, v: float) -> float:
     m = []
@@ -240,7 +232,7 @@ def list_table(header: list[str], rows: list[list[str]], widths: list[int]) -> l
     return out
 
 
-# ---- regions
+# regions
 
 def paragraph(text: str) -> list[str]:
     return textwrap.wrap(text, width=98, break_on_hyphens=False)
@@ -333,7 +325,7 @@ def layout_region() -> list[str]:
                      "box of build/gds/core.gds.")
 
 
-# ---- curves
+# curves
 
 def png(fig) -> bytes:
     raw = io.BytesIO()
@@ -457,7 +449,7 @@ def layout_picture() -> bytes:
     return out.getvalue()
 
 
-# ---- the document
+# the document
 
 def replace_regions(text: str, regions: dict[str, list[str]]) -> str:
     for name, body in regions.items():

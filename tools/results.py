@@ -12,19 +12,15 @@ A row with no figure in either is printed as such; nothing is filled in.
 """
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from matchguard import configuration  # noqa: E402
 
 
 def rows(config):
-    data = tomllib.loads((ROOT / config).read_text())
-    includes = data.get("include", [])
-    out = []
-    for inc in [includes] if isinstance(includes, str) else includes:
-        out += rows(inc)
-    return out + data.get("spec", [])
+    return configuration.load(config, ("spec",))["spec"]
 
 
 def read(path):
