@@ -41,14 +41,15 @@ $(VENV_PEX):
 	$(PY312) -m venv .venv-pex
 	.venv-pex/bin/python -m pip install -q --disable-pip-version-check -r requirements-pex.txt || { rm -rf .venv-pex; exit 1; }
 
-# signoff sim exits 1 on a missed row and 2 on an error. Its output goes to a file, because a
-# pipe into head would report head's status. Every bench runs, and one that failed is shown in
-# full and fails the target at the end.
+# make sim JOBS=N runs N benches side by side (one ngspice thread each). signoff sim exits 1 on a
+# missed row or a failed run and 2 on an error; its output goes to a file, not a pipe, so its
+# status is kept. simtable then judges each row against signoff/pending, as signoff run does.
+JOBS ?= 3
 sim: extract
-	@mkdir -p build/sim; status=0; for b in $(BENCHES); do \
-	  if signoff sim $(CONFIG) $$b --corner tt --samples 0 > build/sim/$$b.txt 2>&1; then head -n 1 build/sim/$$b.txt; \
-	  else status=1; cat build/sim/$$b.txt; fi; done; \
-	python3 tools/simtable.py || status=1; exit $$status
+	@rm -rf build/sim; mkdir -p build; status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim > build/sim.txt 2>&1 || status=$$?; \
+	grep -v '^row ' build/sim.txt; \
+	python3 tools/simtable.py build/sim/spec/values.csv build/sim.txt $(CONFIG) && [ $$status -le 1 ]
 
 layout: $(VENV)
 	python3 layout/core.py

@@ -150,7 +150,7 @@ where they are missing, makes both environments, prints signoff/pending and runs
 | command | what |
 |---|---|
 | `make check` | layout, extraction, pytest, then `signoff run` on every configuration in signoff/ |
-| `make sim` | every bench at tt on the extracted core, then a table of figure, limit and margin |
+| `make sim` | every bench at tt on the extracted core, three side by side (`JOBS=N`), then each row's value, limit and margin; fails on a miss that signoff/pending does not list or a missing value |
 | `make test` | layout, extraction and pytest |
 | `make layout` | build/gds/core.gds and the strap view core_straps.gds |
 | `make extract` | build/extract/core.spice (kpex on one thread, about 3 minutes) |
