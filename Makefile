@@ -11,7 +11,7 @@ VENV_PEX := .venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
+BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
 
 .PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
@@ -79,10 +79,11 @@ datasheet: extract
 touchstone: extract
 	python3 tools/touchstone.py
 
+# the same JOBS; its values go to build/schematic/spec/values.csv for make results
 schematic: $(VENV)
-	@mkdir -p build/schematic; status=0; for b in $(BENCHES); do \
-	  if signoff sim $(CONFIG) $$b --schematic --samples 0 > build/schematic/$$b.txt 2>&1; then head -n 1 build/schematic/$$b.txt; \
-	  else status=1; cat build/schematic/$$b.txt; fi; done; exit $$status
+	@mkdir -p build; status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 -j $(JOBS) --out build/schematic > build/schematic.txt 2>&1 || status=$$?; \
+	grep -v '^row ' build/schematic.txt; [ $$status -le 1 ]
 
 results: $(VENV)
 	python3 tools/results.py

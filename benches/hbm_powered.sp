@@ -20,16 +20,17 @@ Lhbm h2 pad 7.5u
 
 .control
 set num_threads=1
-save i(Vsup) i(Vhbm) i(v.xdut.xld.vsense) v(vdd) v(xdut.gc)
+save i(Vsup) i(Vhbm) i(v.xdut.xld.vsense) i(v.xdut.xlg.vsense) v(vdd) v(xdut.gc)
 
 * The clamp's current is the pad rail's current less LD's, taken against a reference run without
-* a discharge: the cascode takes some 20 us to recover, and the difference cancels it.
+* a discharge: the cascode takes some 20 us to recover, and the difference cancels it. The HBM
+* capacitor's tail that leaves the pad through LG and Rpd never reaches the rail, so it is taken off.
 
 * discharge during the armed hold
 tran 0.5n 12u 0 2n
 let n = length(time)
 let k = vecmax((time lt 11e-6) * vector(n))
-let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense))
+let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense) - i(v.xdut.xlg.vsense))
 let irail = (q[n-1] - q[k]) / (time[n-1] - time[k])
 let on = integ(v(xdut.gc) gt 0.5*v(vdd))
 let hold = 1e6*on[n-1]
@@ -44,7 +45,7 @@ reset
 tran 0.5n 12u 0 2n
 let n = length(time)
 let k = vecmax((time lt 11e-6) * vector(n))
-let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense))
+let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense) - i(v.xdut.xlg.vsense))
 let irail = (q[n-1] - q[k]) / (time[n-1] - time[k])
 let on = integ(v(xdut.gc) gt 0.5*v(vdd))
 let hold = 1e6*on[n-1]
@@ -57,7 +58,7 @@ reset
 tran 0.5n 12u 0 2n
 let n = length(time)
 let k = vecmax((time lt 11e-6) * vector(n))
-let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense))
+let q = integ(-i(Vsup) - i(Vhbm) - i(v.xdut.xld.vsense) - i(v.xdut.xlg.vsense))
 let irail = (q[n-1] - q[k]) / (time[n-1] - time[k])
 
 * change of the clamp's current over 11 to 12 us, and time gc is over half the rail

@@ -19,8 +19,10 @@ Xdut rfin rfout vdd 0 iref matchguard lgscale={lgscale}
 set num_threads=1
 op
 let vdie = v(vdd)
-* kept in a shell variable, since the sweeps open new plots
+let vpad = v(rfin)
+* kept in shell variables, since the sweeps open new plots
 set vdie_s = "$&vdie"
+set vpad_s = "$&vpad"
 * K band, one point past 20 GHz
 sp dec 200 1e8 2.03e10
 wrs2p sp_dec.s2p
@@ -34,5 +36,7 @@ wrs2p sp_band.s2p
 let s21chk = S_2_1[10]
 * die vdd, equal to the supply bench's
 echo "vdd_die_v = $vdie_s"
+* the pad's DC, held by Rpd through LG
+echo "pad_dc_v = $vpad_s"
 .endc
 .end

@@ -1,9 +1,9 @@
 .subckt bias iref vg1 vg2 vddc vss
 * replica, N = 30
-* two of M1's fingers, a separate instance so that it mismatches M1 as drawn
-XMR1 xr vg1 sr vss sg13_lv_nmos w=7.32u l=0.13u ng=2 rfmode=0
-* one of M2's fingers, 40 uA/um against M2's 37.5
-XMR2 iref vg2 xr vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=0
+* four of M1's fingers, a separate instance so that it mismatches M1 as drawn
+XMR1 xr vg1 sr vss sg13_lv_nmos w=7.32u l=0.13u ng=4 rfmode=0
+* two of M2's fingers, 40 uA/um against M2's 37.5
+XMR2 iref vg2 xr vss sg13_lv_nmos w=5u l=0.13u ng=2 rfmode=0
 * about 6.7 ohm, half of 30 x LS's series loss; follows LS
 XRs1 sr vss vss rppd w=30u l=0.5u b=0
 * no DC current; with MR1's Cgs it filters iref's noise

@@ -1,9 +1,10 @@
 Design review
 =============
 
-matchguard was reviewed four times: the plan (F0 to F9), a second reading of the plan (C1 and
-C2), the first cut on the schematic (R1 to R9) and the plan for the drawn core (P1 to P5). The
-table below holds every finding, with the model's row and its planted fault added. Each finding
+matchguard was reviewed five times: the plan (F0 to F9), a second reading of the plan (C1 and
+C2), the first cut on the schematic (R1 to R9), the plan for the drawn core (P1 to P5) and the
+drawn and extracted core (L1 to L7, with three lesser points). The table below holds every
+finding, with the model's row and its planted fault added. Each finding
 names the case that fails, its severity, the fix or the reason there is none, the test or run
 that covers it, and where it stands. No locked limit was eased.
 
@@ -13,7 +14,9 @@ low where only the record or the reading of a figure is at fault.
 
 Figures are from ``signoff run signoff/matchguard.toml`` and ``signoff run signoff/core.toml`` on
 2026-12-22, with the core simulated from its own extraction (``make extract``) and the decap and
-coils as schematic and models, unless a row says otherwise. The crossing corners are those of
+coils as schematic and models, unless a row says otherwise. Rows F0 to P5 and the model's keep
+the figures of the run in which they were closed, on the core before its input stage was
+redrawn; rows L1 to L7 and the lesser points carry the figures of the run after the redraw. The crossing corners are those of
 ``make crossings``.
 
 .. list-table::
@@ -264,3 +267,92 @@ coils as schematic and models, unless a row says otherwise. The crossing corners
        tests/faults/cascode_cg2_source.py for the extracted netlist) must fail model_nf.
      - Caught: model_nf reads 2.37 to 3.62 dB over the five corners (``signoff run
        signoff/matchguard.toml --only faults``).
+   * - L1
+     - M1's gate path was neither drawn low nor extracted: 60 gates on a Metal1 bar fed from one
+       end through one via stack, about 15 ohm by hand. With 15.5 ohm between g1 and the gates NF
+       is 4.05 dB at tt and 4.63 dB at ss_hot.
+     - high
+     - M1 redrawn as 120 fingers of 1.83 um, each gate contacted at both ends, a via stack beside
+       every second finger up to a Metal5 plate, TopMetal1 over it into Cdc's top plate
+       (layout/input_stage.py, ``rf_mos`` in layout/draw.py). A resistance view of the input pair
+       is extracted with kpex and merged (layout/pexmerge.py).
+     - tests/test_extracted.py fails if g, g1, s, the cascode node, d, vg2 or Cdc's g end holds
+       no resistor; the nf and s21 rows on that extraction; doc/notes/input-stage-layout.md.
+     - Met: r_g 0.73 ohm (power-equivalent, extracted; 0.63 ohm to the gates tied together), NF
+       2.40 dB at tt and 2.93 dB at ss_hot. The wiring that the gate needs holds 104 fF on g1,
+       which keeps NF over the 2.2 dB aimed at, open in signoff/pending.
+   * - L2
+     - The drawn pad moved the noise optimum away from 50 ohm, and LG, LS and Cdc were solved for
+       S11 alone: NF 2.54 against NFmin 1.61 dB at tt, and S11 with LG 15% off read -7.54 dB.
+     - medium
+     - The network searched on the extraction for S11 with LG at ±15%, NF and S21 together
+       (sizing/match.py): LG 1.81 nH, LS 0.1 nH, LD 2.13 nH, Cdc 10.8 pF in two cells, RB
+       8.8 kohm; TopMetal1 taken off the pad bar.
+     - Rows s11_lg_tolerance and nf_gap (NF - NFmin at tt, at most 0.35 dB, on the touchstone
+       bench); doc/notes/match-centring.md and doc/notes/match-search.md.
+     - s11_lg_tolerance met: -9.47 dB at worst (ff_cold, LG x 1.15). nf_gap unmet at 0.455 dB
+       after three attempts: the pad's shunt capacitance leaves the source too little real part
+       for M1's optimum, open in signoff/pending.
+   * - L3
+     - ESD into the powered IP from a supply that can't absorb it: the clamp never fires in
+       hbm_powered, whose ideal supply swallows the discharge.
+     - high
+     - Not done yet: the clamp's hold from a powered state, with the supply behind 1 to 20 ohm in
+       the bench.
+     - None yet; listed in signoff/pending.
+     - Open.
+   * - L4
+     - A fast supply edge latches the clamp across a powered rail for 2 to 17 us.
+     - high
+     - Not done yet: a hold that lets go within 1 us on a powered rail.
+     - None yet; listed in signoff/pending.
+     - Open.
+   * - L5
+     - M1's source bus (2.3 ohm end to end) and the port access were neither drawn nor
+       extracted; 0.6 ohm in M1's source puts the mirror ratio at 0.964 at ss_cold.
+     - medium
+     - Sources on Metal2 to a bus strapped on Metal2 to Metal5, fed at its middle by a 20 um
+       tab to the s pad at the cell's edge; g, d, rfout and iref brought to pads at the cell's
+       edges on both top metals.
+     - Row mirror_ratio on the extraction with the source's resistance.
+     - Met: the source extracts at 0.42 ohm; mirror_ratio 0.979 to 1.005 at 1.08 and 1.32 V.
+   * - L6
+     - The pad's DC floated on the diodes' leakage (0.01 to 0.86 V over the corners) and NF
+       followed it by up to 0.15 dB.
+     - medium
+     - Rpd, 21 kohm of rppd from g to vss, holds the pad at 0 V through LG; its noise is in every
+       noise figure.
+     - The sp bench prints pad_dc_v at every corner.
+     - Met: the pad sits at about 0.1 uV at tt. hbm_powered counted Rpd's current as the clamp's
+       until the bench took LG's current off (doc/notes/hbm-powered-pad-path.md).
+   * - L7
+     - Merging M1's fingers with m gave 29 fingers one draw of the kit's dl, so the mismatch rows
+       were too optimistic.
+     - medium
+     - The replica's four fingers are four instances and M1's go four to an instance, its
+       extraction's only grouping; against 120 draws that overstates the mirror's spread by
+       about 5%. Every row runs on this one netlist (doc/notes/core-extraction.md).
+     - Rows mirror_sigma, nf_mismatch and s21_mismatch; tests/test_extracted.py checks the
+       grouping.
+     - Met: mirror_sigma 3.57%, nf_mismatch 2.36 to 2.44 dB, s21_mismatch 14.36 to 14.82 dB.
+   * - L, M2's gate
+     - M2's gate wiring was not extracted either (8 ohm by hand: +0.07 dB NF).
+     - low
+     - M2 drawn as M1, 64 fingers of 2.5 um contacted at both ends.
+     - The extracted vg2 resistance and the nf row.
+     - Extracted at 2.75 ohm, through Cg2's feed on Metal3; not lower.
+   * - L, pad bar
+     - kpex joined the labels of the pad bar, so about 0.15 ohm of the D_B path was missing in ND
+       and NS.
+     - low
+     - D_T and D_B take the bar at labels of their own (rfin_dt, rfin_db), joined through the
+       extracted bar.
+     - Rows esd_nd and esd_ns; tests/test_pexmerge.py.
+     - Met: esd_nd 3.31 V and esd_ns 3.31 V at worst.
+   * - L, Cdc's plate
+     - Cdc's Metal5 plate put 19 fF of M1's gate over the substrate, unshielded.
+     - low
+     - Cdc's top plate is now g1 and its Metal5 plate g, on the coil's side, where 68 fF to the
+       substrate is part of the input network the search solves; no shield was drawn.
+     - The s11 and nf rows.
+     - Met as stated.

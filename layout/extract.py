@@ -11,6 +11,7 @@ from pexmerge import merge, schematic_ports  # noqa: E402
 
 GDS = ROOT / "build/gds/core.gds"
 STRAPS = ROOT / "build/gds/core_straps.gds"
+INPUTS = ROOT / "build/gds/core_input.gds"
 SCHEMATIC = ROOT / "circuit/core.sp"
 OUT = ROOT / "build/extract"
 
@@ -41,15 +42,17 @@ def kpex_exe():
 
 
 def main():
-    for path in (GDS, STRAPS):
+    for path in (GDS, STRAPS, INPUTS):
         if not path.exists():
             sys.exit(f"extract: {path} is missing; run make layout")
     exe = kpex_exe()
     # kpex's RC mode does not finish on the clamp's 480 fingers, so the capacitance of the whole
-    # cell and the resistance of the strap view are extracted apart and merged
+    # cell and the resistance of two views (the esd straps, the input pair) are extracted apart
+    # and merged
     caps = kpex(exe, GDS, "core", OUT / "c", ["--schematic", str(SCHEMATIC), "--blackbox", "True"])
     straps = kpex(exe, STRAPS, "core_straps", OUT / "r", ["--mode", "R"])
-    text = merge(caps.read_text(), straps.read_text(), schematic_ports(SCHEMATIC, "core"))
+    inputs = kpex(exe, INPUTS, "core_input", OUT / "i", ["--mode", "R"])
+    text = merge(caps.read_text(), straps.read_text(), schematic_ports(SCHEMATIC, "core"), inputs.read_text())
     (OUT / "core.spice").write_text(text)
     print(f"extract: wrote {OUT / 'core.spice'}")
 

@@ -17,12 +17,21 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # the strap ends: which device terminals move from a port net to a node of the strap network.
 # ESD cells take pins (VDD PAD VSS); MOS lines are (d g s b).
-ESD_PINS = {"diodevdd_4kv": ("vdd_esd", "rfin_esd", "vss_esd"),
-            "diodevss_4kv": ("vdd_esd", "rfin_esd", "vss_esd")}
-PORT_OF_END = {"vdd_esd": "vdd", "rfin_esd": "rfin", "vss_esd": "vss",
+# D_T and D_B take the pad bar at their own labels, so the bar between them is counted.
+ESD_PINS = {"diodevdd_4kv": ("vdd_esd", "rfin_dt", "vss_esd"),
+            "diodevss_4kv": ("vdd_esd", "rfin_db", "vss_esd")}
+PORT_OF_END = {"vdd_esd": "vdd", "rfin_dt": "rfin", "rfin_db": "rfin", "vss_esd": "vss",
                "vdd_clamp": "vdd", "vss_clamp": "vss"}
+# the input view's ends: ports of core, the cascode node and Cdc's end of the g strap
+INPUT_ENDS = ("g1", "s", "d", "vg2", "g", "xc", "g_cdc")
+# One instance with m gets one draw of the kit's dl for all its fingers. The replica keeps one
+# instance a finger; M1's fingers go four to an instance, as many as the replica has, which
+# overstates the mirror's spread against 120 draws by about 5% (sigma^2 (1/4 + 1/30) against
+# sigma^2 (1/4 + 1/120)) and runs the benches five times faster than one instance a finger.
+UNMERGED_GATES = ("vg1",)
+GROUP_LIMIT = {"g1_f": 4}
 CLAMP_GATE = "gc"
-USAGE = "python3 layout/pexmerge.py CAP.spice STRAPS.spice SCHEMATIC.sp OUT.spice"
+USAGE = "python3 layout/pexmerge.py CAP.spice STRAPS.spice INPUT.spice SCHEMATIC.sp OUT.spice"
 
 
 class MergeError(ValueError):
@@ -145,17 +154,18 @@ def merge_parallel(lines: list[str]) -> list[str]:
     """kpex writes a MOS a finger: fingers with the same nets and sizes become one instance with m,
     which simulates the same and loads the matrix once, not once a finger."""
     groups: dict[tuple, list[str]] = {}
-    order: list[tuple] = []
     out: list[str | tuple] = []
     for line in lines:
         if line[0] not in "Xx":
             out.append(line)
             continue
         name, nodes, model, params = element(line)
-        if model not in MOS or any(p.lower().startswith("m=") for p in params):
+        if model not in MOS or nodes[1] in UNMERGED_GATES or any(p.lower().startswith("m=") for p in params):
             out.append(line)
             continue
-        key = (tuple(nodes), model, tuple(params))
+        key = (tuple(nodes), model, tuple(params), 0)
+        while key in groups and len(groups[key]) >= GROUP_LIMIT.get(nodes[1], len(lines)):
+            key = key[:3] + (key[3] + 1,)
         if key not in groups:
             groups[key] = []
             out.append(key)
@@ -165,7 +175,7 @@ def merge_parallel(lines: list[str]) -> list[str]:
         if isinstance(item, str):
             merged.append(item)
             continue
-        nodes, model, params = item
+        nodes, model, params, _ = item
         names = groups[item]
         count = [f"m={len(names)}"] if len(names) > 1 else []
         merged.append(" ".join([names[0], *nodes, model, *params, *count]))
@@ -197,17 +207,182 @@ def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
     return [f"Rstrap_{a}_{b} {a} {b} {r:.6g}" for a, b, r in reduced]
 
 
-def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") -> str:
-    """The core's capacitance netlist with the straps' resistor network added.
+def eliminate(resistors: list[tuple[str, str, float]], keep: set[str]) -> list[tuple[str, str, float]]:
+    """The same network with every inner node of three neighbours or fewer removed by star-mesh
+    (exact for resistors, and it never adds a branch); islands that reach no kept node drop."""
+    graph: dict[str, dict[str, float]] = {}
+    for a, b, r in resistors:
+        if r <= 0:
+            raise MergeError(f"resistor of {r} ohm between {a} and {b}")
+        if a == b:
+            continue
+        graph.setdefault(a, {})
+        graph.setdefault(b, {})
+        graph[a][b] = graph[a].get(b, 0.0) + 1.0 / r
+        graph[b][a] = graph[b].get(a, 0.0) + 1.0 / r
+    _, part = connected_components(_adjacency(graph), directed=False)
+    names = list(graph)
+    live = {part[i] for i, n in enumerate(names) if n in keep}
+    for i, n in enumerate(names):
+        if part[i] not in live:
+            for other in graph.pop(n):
+                graph.get(other, {}).pop(n, None)
+    queue = [n for n in graph if n not in keep]
+    while queue:
+        node = queue.pop()
+        if node not in graph or len(graph[node]) > 3:
+            continue
+        neighbours = graph.pop(node)
+        total = sum(neighbours.values())
+        for a in neighbours:
+            graph[a].pop(node)
+        pairs = list(neighbours.items())
+        for i, (a, ga) in enumerate(pairs):
+            for b, gb in pairs[i + 1:]:
+                g = ga * gb / total
+                graph[a][b] = graph[a].get(b, 0.0) + g
+                graph[b][a] = graph[b].get(a, 0.0) + g
+        queue += [a for a in neighbours if a not in keep]
+    out = []
+    for a in graph:
+        for b, g in graph[a].items():
+            if a < b:
+                out.append((a, b, 1.0 / g))
+    return out
+
+
+def _adjacency(graph: dict[str, dict[str, float]]):
+    index = {n: i for i, n in enumerate(graph)}
+    rows = [index[a] for a in graph for b in graph[a]]
+    cols = [index[b] for a in graph for b in graph[a]]
+    return coo_matrix(([1] * len(rows), (rows, cols)), shape=(len(index), len(index))).tocsr()
+
+
+def lump(resistors: list[tuple[str, str, float]], terminals: set[str],
+         ends: tuple[str, ...]) -> tuple[list[tuple[str, str, float]], dict[str, str]]:
+    """Each end's network as one resistor from the end to a node that all its device terminals
+    share: the mean drop from the end to the terminals per ampere when every terminal draws an
+    equal share (the power-equivalent resistance of an evenly loaded network, R/3 for a line fed
+    at one end). A network between two ends and no terminal is reduced to one resistor."""
+    names = sorted({n for a, b, _ in resistors for n in (a, b)} | terminals)
+    index = {n: i for i, n in enumerate(names)}
+    rows, cols, vals = [], [], []
+    for a, b, r in resistors:
+        i, j, g = index[a], index[b], 1.0 / r
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        vals += [g, g, -g, -g]
+    full = coo_matrix((vals, (rows, cols)), shape=(len(names), len(names))).tocsr()
+    _, part = connected_components(full != 0, directed=False)
+    out, shared = [], {}
+    for component in sorted({part[index[e]] for e in ends if e in index}):
+        members = [i for i in range(len(names)) if part[i] == component]
+        own_ends = [names[i] for i in members if names[i] in ends]
+        own_terminals = [names[i] for i in members if names[i] in terminals]
+        if len(own_ends) == 2 and not own_terminals:
+            (a, b, r), = reduce_to_ports([(names[i], names[j], -1.0 / full[i, j]) for i in members
+                                          for j in members if i < j and full[i, j] != 0], own_ends)
+            out.append((a, b, r))
+            continue
+        if len(own_ends) != 1 or not own_terminals:
+            raise MergeError(f"input view: a network joins ends {own_ends} and {len(own_terminals)} terminals")
+        end = own_ends[0]
+        inner = [i for i in members if names[i] != end]
+        current = np.zeros(len(inner))
+        position = {i: k for k, i in enumerate(inner)}
+        for n in own_terminals:
+            current[position[index[n]]] -= 1.0 / len(own_terminals)
+        volts = splu(full[inner][:, inner].tocsc()).solve(current)
+        drop = -np.mean([volts[position[index[n]]] for n in own_terminals])
+        out.append((end, f"{end}_f", float(drop)))
+        shared.update({n: f"{end}_f" for n in own_terminals})
+    stray = sorted(terminals - set(shared))
+    if stray:
+        raise MergeError(f"input view terminals on no end's network: {stray[:5]}")
+    return out, shared
+
+
+def input_network(text: str) -> tuple[list[str], list[str]]:
+    """The input view's MOS lines and resistors, its inner nodes renamed (kpex writes them with
+    '$', '|' and '.'), the substrate on vss."""
+    lines = logical_lines(text)
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
+    if len(names) != 1:
+        raise MergeError(f"input view holds {len(names)} subcircuits, not one")
+    ports, body = subckt(lines, names[0])
+    missing = [end for end in INPUT_ENDS if end not in ports]
+    if missing:
+        raise MergeError(f"input view lacks the ends {missing}")
+    devices, resistors = [], []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Rr" and len(words) == 4:
+            try:
+                resistors.append((words[1], words[2], float(words[3])))
+            except ValueError:
+                raise MergeError(f"cannot read resistor: {line}") from None
+        elif words[0][0] in "Xx" and element(line)[2] in MOS:
+            devices.append(element(line))
+        else:
+            raise MergeError(f"input view holds more than MOS and resistors: {line}")
+    if not devices:
+        raise MergeError("input view has no MOS")
+    terminals = {n for _, nodes, _, _ in devices for n in nodes[:3]}
+    network, shared = lump(eliminate(resistors, terminals | set(INPUT_ENDS)), terminals, INPUT_ENDS)
+    mos = [" ".join([name, *[shared[n] for n in nodes[:3]], "vss", model, *params])
+           for name, nodes, model, params in devices]
+    mos = [re.sub(r"^X\$", "Xin", line) for line in mos]
+    res = [f"Rin_{a}_{b} {a} {b} {r:.6g}" for a, b, r in network]
+    return mos, res
+
+
+def replace_input_pair(body: list[str], mos: list[str]) -> list[str]:
+    """The capacitance netlist without M1's and M2's fingers, its cascode net renamed xc and Cdc's
+    g end moved to g_cdc; the fingers removed must be as many as the input view holds."""
+    pair, kept = [], []
+    for line in body:
+        if line[0] in "Xx":
+            _, nodes, model, _ = element(line)
+            if model in MOS and (nodes[1] == "g1" or (nodes[1] == "vg2" and "d" in (nodes[0], nodes[2]))):
+                pair.append(nodes)
+                continue
+        kept.append(line)
+    if len(pair) != len(mos):
+        raise MergeError(f"input pair: {len(pair)} fingers in the capacitance netlist, {len(mos)} in the input view")
+    inner = {n for nodes in pair for n in (nodes[0], nodes[2])} - {"s", "d"}
+    if len(inner) != 1:
+        raise MergeError(f"input pair: cascode node not found (nets {sorted(inner)})")
+    cascode = inner.pop()
+    out = []
+    for line in kept:
+        words = line.split()
+        if line[0] in "XxCcRr":
+            words = [("xc" if w == cascode else w) for w in words]
+            if line[0] in "Xx" and words[-1 - sum("=" in w for w in words)] == "cap_cmim" \
+                    and set(words[1:3]) == {"g1", "g"}:
+                words = [("g_cdc" if w == "g" else w) for w in words]
+        out.append(" ".join(words))
+    return out
+
+
+def merge(cap_text: str, strap_text: str, ports: list[str], input_text: str | None = None, cell: str = "core") -> str:
+    """The core's capacitance netlist with the straps' resistor network added, and the input pair
+    taken from the input view.
 
     Every strap end carries its own label in the strap view, and kpex gives a resistor network
     between them. The device terminals that sit on a strap end are moved from the port net to that
-    end, so the pad, vdd and vss nets carry the straps' resistance.
+    end, so the pad, vdd and vss nets carry the straps' resistance. The input view holds M1 and M2
+    with their gate, source and drain wiring, and its fingers replace theirs, each on its own
+    node of that network; the capacitance of those nets stays at their ends.
     """
     cap = logical_lines(cap_text)
     cap_ports, body = subckt(cap, cell)
     if sorted(cap_ports) != sorted(ports):
         raise MergeError(f"ports differ: extracted {sorted(cap_ports)}, schematic {sorted(ports)}")
+    pair, pair_resistors = [], []
+    if input_text is not None:
+        pair, pair_resistors = input_network(input_text)
+        body = replace_input_pair(body, pair) + pair
     network = strap_network(logical_lines(strap_text), ports)
     ends = {n for line in network for n in line.split()[1:3] if n in PORT_OF_END}
     moved = merge_parallel([mend_mos(move_terminals(line)) for line in body])
@@ -216,18 +391,19 @@ def merge(cap_text: str, strap_text: str, ports: list[str], cell: str = "core") 
     if missing:
         raise MergeError(f"device terminals on strap ends that the strap view lacks: {missing}")
     out = ["* core: kpex capacitance of the whole cell with kpex resistance of the straps",
+           "* with kpex resistance of the input pair's wiring",
            "* generated by layout/pexmerge.py from build/extract; do not edit",
            f".subckt {cell} " + " ".join(ports)]
-    out += moved + network + [f".ends {cell}"]
+    out += moved + network + pair_resistors + [f".ends {cell}"]
     return "\n".join(out) + "\n"
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(USAGE, file=sys.stderr)
         return 2
-    cap, straps, schematic, target = map(Path, argv[1:])
-    text = merge(cap.read_text(), straps.read_text(), schematic_ports(schematic, "core"))
+    cap, straps, inputs, schematic, target = map(Path, argv[1:])
+    text = merge(cap.read_text(), straps.read_text(), schematic_ports(schematic, "core"), inputs.read_text())
     target.write_text(text)
     return 0
 

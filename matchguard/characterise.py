@@ -307,20 +307,29 @@ def characterise(workdir: Path) -> tuple[dict, float]:
 
     op, nf_transistor = operating_point(workdir, cells)
 
-    m1 = mos(core, "g1", "s")
-    m2 = mos(core, "vg2", "d")
-    m1_drain = {other_terminal(e, "s") for e in m1}
-    if len(m1_drain) != 1 or m1_drain != {other_terminal(e, "d") for e in m2}:
+    # The extraction hangs each net's fingers on a shared node (g1_f, s_f, ...) behind that net's
+    # resistance, so each device block takes the fingers with their gate and source (M1) or gate
+    # and drain (M2) resistors; the cascode node's 0.3 ohm is left out of both.
+    m1 = mos(core, "g1_f", "s_f")
+    m2 = mos(core, "vg2_f", "d_f")
+    m1_drain = {other_terminal(e, "s_f") for e in m1}
+    if len(m1_drain) != 1 or m1_drain != {other_terminal(e, "d_f") for e in m2}:
         raise BenchError(f"M1's drain and M2's source are not one net: {m1_drain}")
     x = m1_drain.pop()
 
-    def device_lines(devices, rename):
-        return [e.line([rename.get(n, n) for n in e.nodes], "x") for e in devices]
+    def device_lines(devices, rename, ends):
+        lines = [e.line([rename.get(n, n) for n in e.nodes], "x") for e in devices]
+        for a, b in ends:
+            r = find(core, lambda e: e.kind == "r" and set(e.nodes[:2]) == {a, b}, f"resistor between {a} and {b}")[0]
+            lines.append(f"R{r.name.replace('.', '_')} {rename[a]} {rename[b]} {r.model}")
+        return lines
 
     m1_bias = {t: voltage(op, n, core_ports) for t, n in (("g", "g1"), ("d", x), ("s", "s"))}
     m2_bias = {t: voltage(op, n, core_ports) for t, n in (("g", "vg2"), ("d", "d"), ("s", x))}
-    m1_lines = device_lines(m1, {"g1": "g", x: "d", "s": "s"})
-    m2_lines = device_lines(m2, {"vg2": "g", "d": "d", x: "s"})
+    m1_lines = device_lines(m1, {"g1": "g", "g1_f": "gi", x: "d", "s": "s", "s_f": "si"},
+                            (("g1", "g1_f"), ("s", "s_f")))
+    m2_lines = device_lines(m2, {"vg2": "g", "vg2_f": "gi", "d": "d", "d_f": "di", x: "s"},
+                            (("vg2", "vg2_f"), ("d", "d_f")))
     temp_k = temp_c + model.KELVIN
     params: dict = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp_c}
     for name, lines, bias in (("m1", m1_lines, m1_bias), ("m2", m2_lines, m2_bias)):
@@ -344,10 +353,16 @@ def characterise(workdir: Path) -> tuple[dict, float]:
         e = top_parts[key]
         parts[name] = (f"{e.model} {e.params}", False)
     parts["bond_wire"] = ("bondwire", False)
-    for name, model_name, a, b in (("cdc", "cap_cmim", "g", "g1"), ("cout", "cap_cmim", "d", "rfout"),
-                                   ("rb", "rppd", "g1", "vg1")):
+    for name, model_name, a, b in (("cout", "cap_cmim", "d", "rfout"), ("rb", "rppd", "g1", "vg1")):
         e = two_terminal(core, model_name, a, b)
         parts[name] = (f"{e.model} {e.params}", model_name == "rppd")
+    # Cdc is drawn as alike kit cells in parallel, at g_cdc behind a few mohm of strap
+    cdc = find(core, lambda e: e.model.lower() == "cap_cmim" and set(e.nodes[:2]) == {"g1", "g_cdc"},
+               "cap_cmim between g1 and g_cdc", many=True)
+    sizes = {re.sub(r"\bm=\S+", "", e.params).strip() for e in cdc}
+    if len(sizes) != 1:
+        raise BenchError(f"Cdc's cells differ in size: {sorted(sizes)}")
+    parts["cdc"] = (f"cap_cmim {sizes.pop()} m={len(cdc)}", False)
     decap_keys = []
     for k, e in enumerate(decap):
         if e.model.lower() not in ("cap_cmim", "rppd"):
@@ -369,7 +384,7 @@ def characterise(workdir: Path) -> tuple[dict, float]:
     params["pad"] = {"f_hz": F0, "y": [[pairs(v) for v in row]
                                        for row in pad_block(workdir, core_ports, op, forced)]}
 
-    nodes = {"g": "g", "g1": "g1", "s": "s", x: "x", "d": "d", "rfout": "rfout", "vddc": "vddc"}
+    nodes = {"g": "g", "g1": "g1", "s": "s", x: "x", "xc": "x", "d": "d", "rfout": "rfout", "vddc": "vddc"}
     params["wiring"] = []
     for e in core:
         if e.kind != "c":

@@ -126,6 +126,7 @@ def figures_touchstone(d: Path) -> dict[str, float]:
     g = noise.gamma_opt[i]
     return {"nfmin_db": float(nfmin[i]), "rn_ohm": float(rn[i]), "gopt_mag": float(abs(g)),
             "gopt_deg": float(np.degrees(np.angle(g))), "nf50_db": float(noise.nf_db(0.0, 50.0)[i]),
+            "nf_gap_db": float(noise.nf_db(0.0, 50.0)[i] - nfmin[i]),
             "s21_db": float(rf.db(s[i, 1, 0])), "temp_k": temp_k}
 
 
@@ -141,8 +142,8 @@ supply       supply_s.txt (wrdata, 3 ports)          rejection_db
 noise        noise.txt, source noisy at 290 K        nf_db
 noise_quiet  noise.txt, source noisy=0               nf_db
 startup      startup.txt (wrdata time, current)      settle_us
-touchstone   touchstone.txt and run.log              nfmin_db, rn_ohm, gopt_mag, gopt_deg, nf50_db, s21_db,
-                                                     temp_k; writes matchguard.s2p, noise at 290 K"""
+touchstone   touchstone.txt and run.log              nfmin_db, rn_ohm, gopt_mag, gopt_deg, nf50_db, nf_gap_db,
+                                                     s21_db, temp_k; writes matchguard.s2p, noise at 290 K"""
 
 
 def main(argv: list[str] | None = None) -> int:

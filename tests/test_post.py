@@ -169,7 +169,7 @@ def test_touchstone(tmp_path):
     r = run_post("touchstone", d)
     assert r.returncode == 0, r.stderr
     got = figures(r)
-    assert list(got) == ["nfmin_db", "rn_ohm", "gopt_mag", "gopt_deg", "nf50_db", "s21_db", "temp_k"]
+    assert list(got) == ["nfmin_db", "rn_ohm", "gopt_mag", "gopt_deg", "nf50_db", "nf_gap_db", "s21_db", "temp_k"]
     assert got["temp_k"] == pytest.approx(358.15)
     raw = np.loadtxt(d / "touchstone.txt", skiprows=1)
     nf_raw = np.loadtxt(d / "nf.txt", skiprows=1)[:, 1]
@@ -181,6 +181,9 @@ def test_touchstone(tmp_path):
     i = int(np.argmin(abs(net.f - 5.8e9)))
     assert got["nf50_db"] == pytest.approx(10 * np.log10(net.nf(50.0)[i]), abs=1e-4)
     assert got["s21_db"] == pytest.approx(net.s_db[i, 1, 0], abs=1e-4)
+    # the gap from scikit-rf's NF at 50 ohm and its NFmin
+    assert got["nf_gap_db"] == pytest.approx(10 * np.log10(net.nf(50.0)[i] / net.nfmin[i]), abs=1e-4)
+    assert got["nf_gap_db"] > 0
     # ngspice's own NF for the 50 ohm port, referred to T0 in the same way
     assert got["nf50_db"] == pytest.approx(float(refer_to_t0(nf_raw[2], 0.0, 358.15)[0]), abs=1e-4)
     assert got["nf50_db"] - nf_raw[2] > 0.3  # unreferred, 85 C reads low

@@ -7,7 +7,7 @@ Extracted figures come from the sign-off run's values.csv (default
 build/signoff/matchguard/spec/values.csv), in which the core is its own extraction and the decap
 and coils are schematic and models (signoff's own table calls such rows "on the schematic",
 because decap is not drawn); schematic ones come from `make schematic`
-(build/signoff/matchguard.sim.BENCH/spec/values.csv, written by `signoff sim --schematic`).
+(build/schematic/spec/values.csv, written by `signoff sim --schematic`).
 A row with no figure in either is printed as such; nothing is filled in.
 """
 import csv
@@ -55,9 +55,8 @@ def main():
     extracted = read(run)
     print("| row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |")
     print("|---|---|---|---|---|---|")
+    schematic = read(ROOT / "build/schematic/spec/values.csv")
     for row in rows("signoff/matchguard.toml"):
-        bench = row["figure"].split(".")[0]
-        schematic = read(ROOT / f"build/signoff/matchguard.sim.{bench}/spec/values.csv")
         limit = " and ".join(f"{'>=' if k == 'min' else '<='} {row[k]}" for k in ("min", "max") if k in row)
         limit += f" {row.get('unit', '')}".rstrip() + (" (stretch)" if row.get("stretch") else "")
         e_tt, e_worst = cell(row, extracted.get(row["name"]))

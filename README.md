@@ -6,9 +6,12 @@ ESD network is part of its input match. The pad's diode pair (the kit's diodevdd
 diodevss_4kv) and the RC-triggered power clamp are counted in the input network from the first
 sizing step, and their capacitance is absorbed by LG, LS and the DC block rather than retuned
 around afterwards (ESD co-design). The DC block and the bias resistor also divide an ESD step
-before it reaches M1's gate. A replica-mirror bias sets the core current from a reference current,
-and a damped decoupling bank with a filtered core rail keeps the shared supply off the output.
-The coils are lumped models with a Q of 10, outside the drawn core; the amplifier has no trim.
+before it reaches M1's gate, and a 21 kohm rppd from g to vss holds the pad at 0 V through LG. A
+replica-mirror bias sets the core current from a reference current, and a damped decoupling bank
+with a filtered core rail keeps the shared supply off the output. M1 and M2 are drawn with their
+gates contacted at both ends of every finger, and the extracted netlist carries the resistance of
+their gate, source and drain wiring. The coils are lumped models with a Q of 10, outside the
+drawn core; the amplifier has no trim.
 
 ```
  supply ──bond wire 1 nH──┬─ vdd (pad rail) ──────┬─────────┬──────────[decap: damped bank]
@@ -17,7 +20,8 @@ The coils are lumped models with a Q of 10, outside the drawn core; the amplifie
  rfin (pad) ──┬───────────┘                      │         │                   iref vg1 vg2            │ d
               │   D_B (to vss)                   │         │                          │   │   M2 drain ┘
               └── LG ── g ─[Cdc]─┬─ M1 gate ─ RB ─ vg1     │   M2 gate ─ vg2          │   │      │
-               (coil)            │  M1 source s ── LS (coil) ── vss                   d ─[Cout]─ rfout
+               (coil)  │         │  M1 source s ── LS (coil) ── vss                   d ─[Cout]─ rfout
+                       └─ Rpd ── vss
 ```
 
 ## Results
@@ -128,12 +132,12 @@ The top is the subcircuit `matchguard` in circuit/matchguard.sp.
 
 | port | what |
 |---|---|
-| rfin | RF input pad, 50 ohm, with the ESD diode pair on it |
+| rfin | RF input pad, 50 ohm, with the ESD diode pair on it; held at 0 V DC by Rpd through LG |
 | rfout | RF output into 50 ohm, through Cout, with no DC on it |
 | vdd | supply, 1.08 to 1.32 V; the benches feed it through a 1 nH bond wire |
 | vss | ground |
 | iref | reference current into the IP, 200 uA; M1 carries 30 times it |
-| lg, lgscale | parameters: LG (2.67 nH) and the factor that moves it over its tolerance (1) |
+| lg, lgscale | parameters: LG (1.81 nH) and the factor that moves it over its tolerance (1) |
 
 ## Set-up and commands
 
@@ -152,8 +156,8 @@ where they are missing, makes both environments, prints signoff/pending and runs
 | `make check` | layout, extraction, pytest, then `signoff run` on every configuration in signoff/ |
 | `make sim` | every bench at tt on the extracted core, three side by side (`JOBS=N`), then each row's value, limit and margin; fails on a miss that signoff/pending does not list or a missing value |
 | `make test` | layout, extraction and pytest |
-| `make layout` | build/gds/core.gds and the strap view core_straps.gds |
-| `make extract` | build/extract/core.spice (kpex on one thread, about 3 minutes) |
+| `make layout` | build/gds/core.gds and its two resistance views, core_straps.gds and core_input.gds |
+| `make extract` | build/extract/core.spice (kpex on one thread, about 3.5 minutes) |
 | `make schematic` | every bench on the core's schematic at every corner |
 | `make results` | the results table above, from the last sign-off run and `make schematic` |
 | `make linearity` | two-tone IIP3 and P1dB on the transistors at tt, extracted and schematic (doc/notes/linearity.md) |
@@ -162,6 +166,7 @@ where they are missing, makes both environments, prints signoff/pending and runs
 | `make datasheet` | a fresh `signoff run`, the Touchstone files and the layout picture, then the datasheet's tables and PNGs |
 | `make touchstone` | build/touchstone/matchguard_CORNER.s2p, the extracted IP with its noise parameters |
 | `make sizing` | device tables and the first-cut sizes of the core (sizing/size.py) |
+| `python3 sizing/match.py` | the input network (LG, LS, LD, Cout, Cdc, RB) searched on the extraction for S11 with LG at ±15%, NF and S21 together (doc/notes/match-search.md) |
 
 `make` alone lists the commands.
 
@@ -180,7 +185,7 @@ The netlist copies the values by hand (doc/notes/core-sizing.md).
 | path | what |
 |---|---|
 | circuit/ | one subcircuit a file: esd_pair, cascode, bias, clamp (the drawn core's leaves), core, decap, coil, and the top matchguard |
-| layout/ | core.py (the gdstk layout of core and its strap view, or M1 alone with --m1), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction), m1_compare.py with m1.sp and m1.toml (kpex against Magic on M1) |
+| layout/ | core.py (the gdstk layout of core: the ESD column, the clamp and its driver, the ports; or M1 alone with --m1), input_stage.py (M1, M2, the replica bias and their capacitors), draw.py (drawing primitives, the kit's device cells and the transistor routines), kit_cells.py (the kit's PCells), extract.py and pexmerge.py (the extraction), m1_compare.py with m1.sp and m1.toml (kpex against Magic on M1) |
 | benches/ | plain ngspice decks, one a bench; benches/parts/ holds the bond wire |
 | matchguard/ | the RF measurements (numpy, scipy): Touchstone reader and writer, K and abs(delta), NF, rejection, settle time, IIP3 and P1dB from transients (linearity.py), and the benches' post step; the model (model.py), its block simulations (characterise.py) and netlist reader (netlist.py) |
 | tests/ | pytest against scikit-rf on known two-ports, the extraction's merge and its output, ngspice cases in tests/cases/, the planted faults in tests/faults/ |

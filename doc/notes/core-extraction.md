@@ -8,11 +8,41 @@ one thread).
 | step | what | time |
 |---|---|---|
 | capacitance | kpex `--2.5D --blackbox True` on build/gds/core.gds, with circuit/core.sp for LVS: one node a net, coupling capacitors between nets, MIMs kept as cap_cmim | about 2.5 min |
-| resistance | kpex `--2.5D --mode R` on build/gds/core_straps.gds, the ESD path and supply straps alone with a label at every strap end | about 5 s |
-| merge | layout/pexmerge.py: ESD cell pins and the clamp's fingers moved onto their strap ends, the strap network reduced exactly to those ends, pre_layout=0 on every MOS, parallel fingers joined with m | under 1 s |
+| resistance, straps | kpex `--2.5D --mode R` on build/gds/core_straps.gds, the ESD path and supply straps alone with a label at every strap end | about 5 s |
+| resistance, input pair | kpex `--2.5D --mode R` on build/gds/core_input.gds: M1 and M2 with the wiring of g1, s, the cascode node, d, vg2 and g, one MOS a finger on its own poly and diffusion nodes | about 20 s |
+| merge | layout/pexmerge.py: ESD cell pins and the clamp's fingers moved onto their strap ends, the strap network reduced exactly to those ends; M1's and M2's fingers replaced by the input view's, each net's network reduced to one resistor; pre_layout=0 on every MOS; parallel fingers joined with m | under 1 s |
 
-The merged netlist holds 7 strap resistors. From the pad to vss through D_T and the clamp they
-add about 0.13 ohm (pad to rfin_esd 50 mohm, the vdd strap about 35 mohm with its parallel
+## The input pair's resistance
+
+The input view's network (about 10,000 resistors) is first reduced exactly by removing every
+inner node with three neighbours or fewer. Each net is then one resistor from its port to a node
+that all its fingers share: the mean drop from the port to the fingers per ampere when every
+finger draws an equal share, which is the power-equivalent resistance of an evenly loaded
+network (R/3 for a line fed at one end). With every finger on its own node of the exact network
+a bench took 4.8 times as long (function, startup and hbm at tt: 625 s against 130 s) for the
+same figures to the printed digits.
+
+| net | resistance (ohm) | from |
+|---|---|---|
+| g1, Cdc's top plate to M1's 120 gates | 0.73 | the gate plate, the via stacks and the poly, contacted at both ends |
+| s, the LS pad to M1's sources | 0.42 | |
+| d, the LD pad to M2's drains | 0.79 | the 110 um route to the cell's edge |
+| vg2 to M2's 64 gates | 2.75 | |
+| the cascode node | 0.28 | |
+| g to Cdc's bottom plates | 0.05 | |
+
+Every figure is from `make extract` on 2026-12-22. From the port to all of a net's fingers tied
+together, g1 reads 0.63 ohm. One instance with m gets one draw of the kit's dl, so the replica's
+four fingers stay one instance each and M1's fingers go four to an instance (32 instances for
+120 fingers). Against 120 draws that overstates the mirror's spread by about 5%, since the
+replica's four draws dominate it (sigma² (1/4 + 1/30) against sigma² (1/4 + 1/120)). Every row,
+the mismatch rows included, runs on this one netlist. tests/test_extracted.py fails if any of g,
+g1, s, the cascode node, d, vg2 or Cdc's g end holds no resistor, or if M1 or the replica is
+grouped further.
+
+The merged netlist holds 9 strap resistors. D_T and D_B take the pad bar at labels of their own
+(rfin_dt, rfin_db), so the bar between them is counted in the ND and NS modes. From the pad to vss
+through D_T and the clamp they add about 0.13 ohm (pad to the D_T 50 mohm, the vdd strap about 35 mohm with its parallel
 route, the clamp's vss return 45 mohm), against 128 mohm from the geometry (doc/notes/core-layout.md).
 tests/test_pexmerge.py checks the merge on small netlists written for it, and
 tests/test_extracted.py checks the built netlist (resistors on rfin, vdd and vss; pre_layout=0;
@@ -20,10 +50,10 @@ seven cap_cmim).
 
 ## kpex against Magic on M1 alone
 
-`make m1-compare` draws M1 alone as the core wires it (`python3 layout/core.py --m1`: 60 fingers,
-gate bar and pad, source and drain buses, a line of taps for the bulk), extracts it with Magic
-(`signoff extract layout/m1.toml m1`) and with kpex, and sums the wiring capacitance on each net.
-Run on 2026-12-22:
+`make m1-compare` draws M1 alone as the core wires it (`python3 layout/core.py --m1`), extracts
+it with Magic (`signoff extract layout/m1.toml m1`) and with kpex, and sums the wiring capacitance
+on each net. The table is from the previous M1 (60 fingers of 3.66 um with a Metal1 gate bar at
+one end), run on 2026-12-22; the comparison was not rerun on the present M1.
 
 | net | Magic (fF) | kpex (fF) | kpex / Magic |
 |---|---|---|---|

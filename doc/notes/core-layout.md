@@ -1,15 +1,18 @@
 # Drawn core: layout and ESD path resistance
 
-`layout/core.py` draws the cell `core` of `circuit/core.sp` and writes `build/gds/core.gds`.
+`layout/core.py` draws the cell `core` of `circuit/core.sp` and writes `build/gds/core.gds`; it
+draws the ESD column, the clamp and its driver and places the ports, `layout/input_stage.py`
+draws M1, M2, the replica bias and their capacitors (doc/notes/input-stage-layout.md), and
+`layout/draw.py` holds the drawing primitives, the kit's device cells and the transistor routines.
 Every device is the kit's: the MOS, rppd, cap_cmim, ptap1 and ntap1 PCells are made one a call by
 `layout/kit_cells.py` (run under a Python that has klayout, `$PYTHON_EXE` by default), and
 diodevdd_4kv and diodevss_4kv are the fixed cells of `sg13g2_pr.gds`. The script places them and
 joins them with rectangles and via arrays of its own. The size and count of every device are in
-the table `DEVICES` at the top of the script, so a resized device is one edit there.
+the table `DEVICES` in layout/draw.py, so a resized device is one edit there.
 
 From the project's root, with the venv on PATH and PDK_ROOT set:
 
-    python3 layout/core.py                 # build/gds/core.gds and core_straps.gds, about 1.5 s from scratch
+    python3 layout/core.py                 # build/gds/core.gds, core_straps.gds and core_input.gds, about 1.5 s
     python3 layout/core.py --resistance    # the same, and the ESD path resistance below
     $PYTHON_EXE doc/plots/layout_png.py    # build/datasheet/core_layout.png; make datasheet puts it in doc/img
 
@@ -17,29 +20,31 @@ From the project's root, with the venv on PATH and PDK_ROOT set:
 
 ## Floorplan
 
-The cell is 157.2 um wide and 272.5 um high (x from -2.2 to 155.0 um, y from 0 to 272.5 um;
-signoff's area figure is 42,838 um²). The pad edge is on the left.
+The cell is 269.2 um wide and 272.5 um high (x from -2.2 to 267.0 um, y from 0 to 272.5 um;
+73,358 um² from its bounding box). The pad edge is on the left.
 
 | block | place (um) | contents |
 |---|---|---|
-| pad bar | x -2.2 to 3.8, y 7.7 to 263.6 | rfin on TopMetal1 and TopMetal2, 6 um wide, over the pad stacks of all seven diodes |
+| pad bar | x -2.2 to 3.8, y 7.7 to 263.6 | rfin on TopMetal2, 6 um wide, over the pad stacks of all seven diodes |
 | ESD column | x 2.5 to 16.8 | D_B (2 x diodevss_4kv) at y 0 to 76, D_T (5 x diodevdd_4kv) at y 78 to 271, 2 um apart |
 | clamp MC | x 22 to 40, y 82 to 264.5 | 32 groups of 15 fingers in two columns and 16 rows, mirrored in pairs so that rows share 5 um drain and source buses; ptap ring around it |
 | vdd straps | x 14.4 to 20.2 | TopMetal1 spine over the D_T's vdd stacks, with a TopMetal1 stripe over every drain bus; a rail at y 266.5 to 272.5 and a drop at x 50 to 55 feed the clamp's driver |
 | vss straps | x 14.4 to 54 | TopMetal1 stripe over every source bus to a spine at x 41.7 to 47.7; two strips on each top metal from the clamp down over the D_B, slotted along the return current and bridged every 40 um; a rail at y 92 to 96 |
-| cascode | x 56 to 98, y 6 to 31 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus; Rs1 under M1's row |
-| beside the pair | | RB under the ring, Rv1 left of it, Cdc right of it, Cout over M2's drain, Cg2 and Cf above on one vss plate |
+| cascode | x 57 to 129, y 2 to 22 | ptap ring around M1's row (dummy gate, MR1, dummy gate, M1, dummy gate) and M2's row (MR2, M2) on M1's drain bus; the s pad under M1's middle at the cell's lower edge |
+| beside the pair | | Rs1 (30 um wide) under the vss plate left of the ring, RB and Rv1 beside the ring's left side, Rpd right of it, Cg2 and Cf above on one vss plate |
+| Cdc | x 134 to 255, y 1.5 to 61 | two 59.5 um cap_cmim side by side, top plates (g1) joined on TopMetal1 and fed from M1's gate plate, bottom plates (g) joined on Metal5 and out to the g pad at the right edge |
+| output | x 104 to 267, y 65 to 84 | M2's drain up on TopMetal1 and 2 and along to the d pad at the right edge; Cout there, its bottom plate out to the rfout pad |
 | bias pMOS | x 40 to 48, y 38 to 66 | MB (the bias cell's MP) with its own ntap on vg2, Rp beside it, under the vss plate |
 | clamp driver | y 97 to 108, x 58 to 90 | MP with its ntap, MN, MK, MR and a ptap |
 | timer row | y 97 to 108, x 97 to 151 | MS, MNR, a ptap, then MT, an ntap, MPR and MPF in one n-well |
 | above the driver | x 57 to 96, y 112 to 185 | R1 (x 57.5), C1 and CF side by side at y 114, R3 and RF above C1 |
 | hold timer | x 97 to 154, y 136 to 193 | C2; a TopMetal2 strip at x 146 to 154 brings vdd down from the rail to the timer's pMOS |
 
-MR1 is two of M1's fingers, with M1's finger width and orientation, and a dummy gate on each side
-at the distance that M1's end fingers see. MR2 is one of M2's 5 um fingers. The dummy gates are
+MR1 is four of M1's 1.83 um fingers, with M1's finger width and orientation, and a dummy gate on
+each side at the distance that M1's end fingers see. MR2 is two of M2's 2.5 um fingers. The dummy gates are
 0.54 um from the end gates instead of the 0.51 um pitch, because Gat.d keeps poly 0.07 um off the
-active edge, and they are tied to the ring left of MR1, whose source bus is sr. Rs1 (30 um wide)
-lies between the ring's bottom side and M1's source bus, from MR1's source to the ring. The clamp's 480
+active edge, and they are tied to the ring left of MR1 by poly under the source buses. Rs1 runs
+from MR1's source bus (sr) to the vss plate. The clamp's 480
 fingers are 32 groups with their own buses up to Metal5; the TopMetal1 stripes join them.
 
 The long-channel devices (MT, MPR, MNR, MPF) are the kit's single-finger PCells with the
@@ -58,16 +63,16 @@ resistor network.
 | rfin | TopMetal1 | pad bar over the middle D_T's pad stack |
 | vdd | TopMetal1 | vdd spine over the middle D_T's vdd stack |
 | vss | TopMetal2 | over the upper D_B's vss stack |
-| g | TopMetal1 | Cdc's top plate |
-| s | Metal1 | M1's source bus |
-| d | Metal2 | M2's drain bus |
-| rfout | Metal5 | tab on Cout's bottom plate |
+| g | TopMetal1 | pad at the right edge, on Cdc's bottom plates |
+| s | TopMetal1 | pad at the lower edge under M1's middle |
+| d | TopMetal1 | end of the drain route at the right edge |
+| rfout | TopMetal1 | pad at the right edge, on Cout's bottom plate |
 | vddc | Metal2 | Rp's top end |
-| iref | Metal2 | column from Rv1 to MR2's drain |
-| g1 | Metal5 | strap from M1's gate to Cdc |
+| iref | TopMetal1 | pad at the lower edge left of the ring, from MR2's drain down on Metal5 |
+| g1 | TopMetal1 | where M1's gate strap meets Cdc's top plate |
 | gc | Metal2 | the clamp's gate line below the array |
-| vg1 | Metal2 | column from MR1's gate to RB and Rv1 |
-| vg2 | Metal3 | column from the MR2 and M2 gates to Cg2 |
+| vg1 | Metal2 | column from MR1's gate to RB, Rv1 and the bias pMOS |
+| vg2 | Metal3 | stack from the MR2 and M2 gates up to Cg2's top plate |
 | x | Metal3 | line from MP's gate to MK's drain |
 | y | Metal4 | line over the timer row |
 | r | Metal3 | line from MR's gate to MPF's gate |
@@ -85,7 +90,7 @@ clamp's buses and the label are, and its resistance is the one that dissipates t
 
 | part | mohm |
 |---|---|
-| pad bar from the rfin label to the five D_T | 17.8 |
+| pad bar from the rfin label to the five D_T | 28.6 |
 | D_T pad stacks, Via2 to TopVia1 | 23.0 |
 | D_T vdd stacks, Via2 to TopVia1 | 16.8 |
 | vdd spine along the D_T | 2.6 |
@@ -95,13 +100,16 @@ clamp's buses and the label are, and its resistance is the one that dissipates t
 | clamp source stacks, Via1 to TopVia1 | 17.6 |
 | source stripes to TopMetal2 | 8.6 |
 | vss return to the label at D_B | 21.1 |
-| in all | 127.9 |
+| in all | 138.7 |
 
 The metal inside the kit's cells and the clamp's fingers belongs to the devices and is not
-counted. The pad bar's part assumes the pad current enters at the rfin label; a pad that abuts the
+counted. The same command prints the input pair's gate, source and drain paths from the drawn
+geometry (doc/notes/input-stage-layout.md); their extracted values are in
+doc/notes/core-extraction.md. The pad bar's part assumes the pad current enters at the rfin label; a pad that abuts the
 bar along the column feeds each D_T directly.
 
-kpex's resistance mode on the strap view agrees within a few percent: 50.1 mohm from rfin to the
+On the previous layout, with the pad bar on both top metals (127.9 mohm by this sum), kpex's
+resistance mode on the strap view agreed within a few percent: 50.1 mohm from rfin to the
 D_T's pad pins, 36.7 mohm from the D_T's vdd pins to the clamp's drain buses and 43.4 mohm from
 the clamp's source buses to vss, 130.2 mohm in all (`kpex extract --pdk ihp-sg13g2 --gds
 build/gds/core_straps.gds --cell core_straps --2.5D --threads 1 --mode R`, 47 s, 12,300
@@ -119,7 +127,7 @@ expects.
 | label | layer | place |
 |---|---|---|
 | rfin, vdd, vss | TopMetal1, TopMetal1, TopMetal2 | where core has its port |
-| rfin_esd | Metal2 | every finger of every diode's pad comb, on the pad spine |
+| rfin_dt, rfin_db | Metal2 | every finger of every D_T's and every D_B's pad comb, on the pad spine, so that the bar between D_B and the rfin label is counted |
 | vdd_esd | Metal2 | every finger of every D_T's vdd comb, on its spine |
 | vss_esd | Metal2 | every finger of every D_B's vss comb, on its spine |
 | vdd_clamp | Metal2 | each of the clamp's 16 drain buses |
@@ -137,23 +145,24 @@ build/gds/core.gds --schematic circuit/core.sp --cell core --2.5D --threads 1 --
 
 | net | fF | estimate in circuit/matchguard.sp |
 |---|---|---|
-| rfin | 225.2 | 40 (with the bond pad, which is not in core) |
-| g | 5.5 | 10 |
-| g1 | 29.3 | none (mostly Cdc's bottom plate to the substrate) |
-| s | 25.9 | 15 |
-| d | 23.5 | 15 |
-| rfout | 4.3 | 40 (with the output pad) |
-| vg2 | 34.0 | none |
-| gc | 355.5 | none |
+| rfin | 215.6 | 40 (with the bond pad, which is not in core) |
+| g | 83.1 | 10 (68 fF of it Cdc's bottom plates to the substrate) |
+| g1 | 104.1 | none (doc/notes/input-stage-layout.md) |
+| s | 60.5 | 15 |
+| the cascode node | 74.3 | none |
+| d | 76.2 | 15 (the route to the cell's edge) |
+| rfout | 7.4 | 40 (with the output pad) |
+| vg2 | 68.3 | none |
 
-Of rfin's 225 fF, 112 fF is to vdd and 114 fF to vss. The extraction keeps all seven cap_cmim
+Of rfin's 216 fF, 109 fF is to vdd and 107 fF to vss; the TopMetal1 that the pad bar had under
+its TopMetal2 held about 10 fF of it. These figures are from `make extract` on 2026-12-22. The extraction keeps all seven cap_cmim
 (Cdc, Cout, Cg2, Cf, C1, C2, CF) as devices. On a cell holding one diodevdd_4kv,
 the kit's cell alone carries 22 fF on its pad pins, and the pad and vdd stacks and the bar of
 this layout add about 10 fF to that. Seven diode cells therefore hold about 150 fF before any
 strap, while the pad net's 450 fF budget leaves 450 - 347 = 103 fF for all of its metal.
 
-Two trade-offs were taken towards the pad net. The bar is 6 um wide (each um costs about 1.6 fF
-and saves about 1.5 mohm), and Via2 to Via4 stay on the vdd comb's spine, since vias on its
+Two trade-offs were taken towards the pad net. The bar is 6 um wide on TopMetal2 alone, and Via2
+to Via4 stay on the vdd comb's spine, since vias on its
 fingers saved 6 mohm for 18 fF. `RFIN_BAR_W` sets the bar.
 
 ## Sign-off
@@ -166,32 +175,20 @@ gives vgs_peak_v = 2.69 V at tt (`signoff sim signoff/core.toml esd_ps --corner 
 The LVS match needs the cell's `ports` in signoff/core.toml to be the .subckt line of
 circuit/core.sp, with x, y, r, k and f, or signoff stops at core/port_order.
 
-The row was also run on an extracted core: kpex's capacitance of the whole cell
-(`--blackbox True`) joined with kpex's resistance of the strap view by layout/pexmerge.py, in a
-scratch copy of the project with `extracted` set (`signoff sim signoff/core.toml esd_ps --corner C
---samples 0`). Two changes to the merge were needed there: MK, whose gate is gc, is left where it
-is instead of being taken for a clamp finger, and the strap network was reduced to its eight ends
-(exact for a network of resistors alone), which gave the same figures at tt in 1 min 9 s against
-13 min 46 s with kpex's 12,300 resistors.
+The row runs on `build/extract/core.spice` from `make extract` (`signoff run signoff/core.toml`,
+2026-12-22). With Cdc at 10.8 pF the gate divider Cdc/(Cdc + Cgs) rises from 0.86 to about 0.97,
+so M1 sees more of the pad's step than with the first Cdc of 1.8 pF (2.75 V at tt then).
 
-On the present layout the row was run on `build/extract/core.spice` from `python3
-layout/extract.py`, with a copy of signoff/core.toml under build/ whose `ports`, `extracted` and
-bench carry the five clamp ports (x, y, r, k, f), because `benches/core_esd_ps.sp` still
-instantiates core with 13 ports (`signoff sim build/core_ports.toml esd_ps --corner C --samples 0`,
-1 min 15 s a corner).
+| corner | vgs_peak_v |
+|---|---|
+| tt | 3.42 |
+| ss_hot | 3.58 |
+| ss_cold | 3.56 |
+| ff_cold | 3.33 |
+| ff_hot | 3.30 |
 
-| corner | vgs_peak_v | pad_peak_v | rail_peak_v |
-|---|---|---|---|
-| tt | 2.75 | 3.52 | 1.36 |
-| ss_hot | 2.94 | 3.66 | 1.54 |
-| ss_cold | 2.92 | 3.65 | 1.44 |
-| ff_cold | 2.61 | 3.45 | 1.24 |
-| ff_hot | 2.59 | 3.41 | 1.29 |
-
-On the schematic the row reads 2.69 V at tt.
-
-Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` exchanges vg1 and vg2
-where the bias meets the cascode and fails LVS (the [[fault]] core_vg_swap).
+Two layout faults are kept as patches. `tests/faults/core_vg_swap.patch` draws RB's bias end to
+vg2 instead of vg1, where the bias meets the cascode, and fails LVS (the [[fault]] core_vg_swap).
 `tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
 wide and 60 um long, and passes DRC and LVS. The strap is drawn into the strap view as well: the
 sum above then reads 2.25 ohm, of which the strap is 1.32 ohm, and kpex gives 2.35 ohm from the

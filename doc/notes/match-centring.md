@@ -68,3 +68,27 @@ So the row can be met with the kit's devices, but only with Cdc redrawn at about
 at about 12 kohm. 8 pF of cap_cmim (about 5400 um2) does not fit where Cdc is drawn, beside Cf
 and the bias; the core's floor plan must change for it, and the row stays pending until the core
 is redrawn and the whole sign-off run passes on its extraction.
+
+## The redrawn input stage: the row met, the noise match short
+
+With M1 and M2 redrawn for low gate resistance and extracted with it (doc/notes/input-stage-layout.md),
+Rpd on g and Cdc free, the network was searched again with `python3 sizing/match.py` for S11
+with LG at 0.85 and 1.15, NF and S21 together (doc/notes/match-search.md), each point on
+ngspice at the five corners. The project row nf_gap (NF − NFmin at tt, at most 0.35 dB) was
+added with this work; its attempts are the last three lines.
+
+| attempt | netlist | LG, LS, LD (nH) | Cdc (pF), RB (kohm) | worst S11, LG ±15% | NF tt, worst (dB) | NF − NFmin (dB) | S21 tt (dB) |
+|---|---|---|---|---|---|---|---|
+| 5 | previous extraction, no gate resistance | 2.057, 0.125, 2.949 | 10.2, 9.5 | −9.67 | 2.33, 2.85 | 0.83 | 17.0 |
+| 6 | first draw of the new stage (Metal3 gate plate, 136 fF on g1) | 1.824, 0.130, 2.706 | 10.6, 9.9 | −10.57 | 2.41, 2.95 | 0.54 | 13.8 |
+| 7 | the present stage, Cdc drawn as two 59.5 um cells | 1.81, 0.10, 2.13 | 10.8, 8.8 | −9.47 (ff_cold, LG × 1.15) | 2.40, 2.93 | 0.455 | 14.58 |
+
+Attempt 7's figures are those of `signoff run signoff/matchguard.toml` on 2026-12-22; 5 and 6
+are the search's own. The LG tolerance row is met, so it left signoff/pending. nf_gap stays there.
+The optimum source at tt is 28.7 + j23.8 ohm at the pad (Γopt 0.40 at 117°), and the pad's
+560 fF in shunt leaves the 50 ohm source about 22 ohm of real part where M1's noise optimum,
+seen past the pad, wants about 68 ohm. LG, LS and Cdc sit in series with the source and move
+only its reactance, so no setting of the network closes the gap. The search's side study on the
+previous extraction (doc/notes/match-search.md) reached 0.29 dB with M1 at twice its width, at
+11 mA, with S21 under 15.5 dB at ss_hot and M1's Vds at 0.20 V at ss_cold. Less pad capacitance or
+a wider M1 with a new cascode bias are the ways left.
