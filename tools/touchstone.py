@@ -35,10 +35,13 @@ def simulate(corner: str) -> Path:
     with log.open("w") as f:
         done = subprocess.run(["signoff", "sim", CONFIG, "touchstone", "--corner", corner, "--samples", "0"],
                               cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, timeout=1800)
-    if done.returncode != 0:
+    # Exit 1 is also a missed row, such as nf_gap on this bench; a failed run leaves no file, since
+    # signoff sim empties the folder first.
+    src = RUN / corner / "matchguard.s2p"
+    if done.returncode not in (0, 1) or not src.exists():
         sys.exit(f"touchstone: signoff sim failed at {corner} (exit {done.returncode}); see {log}")
     dst = OUT / f"matchguard_{corner}.s2p"
-    shutil.copyfile(RUN / corner / "matchguard.s2p", dst)
+    shutil.copyfile(src, dst)
     return dst
 
 

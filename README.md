@@ -26,50 +26,54 @@ drawn core; the amplifier has no trim.
 
 ## Results
 
-The core (ESD pair, cascode, bias and clamp) is drawn (`layout/core.py`), and every row below is
-simulated with the core as its own extraction (`make extract`: kpex capacitance of the whole cell
-and kpex resistance of the ESD path and supply straps), the decap as a schematic and the coils as
-Q = 10 models. The "extracted" columns come from `signoff run signoff/matchguard.toml` on
-2026-12-22 (20 mismatch seeds on the mismatch rows); signoff's own table calls these rows "met on
-the schematic" because the decap is not drawn. The "schematic" columns come from `make schematic`
-(`signoff sim ... --schematic`, the core's schematic with no wire loads inside it) on the same
-day. The worst corner is taken over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is
+The core (ESD pair, cascode, bias and clamp) is drawn (`layout/core.py`, `layout/input_stage.py`),
+and every row below is simulated with the core as its own extraction (`make extract`: kpex
+capacitance of the whole cell, and kpex resistance of the ESD path, the supply straps and every
+net of M1 and M2), the decap as a schematic and the coils as Q = 10 models. The mismatch rows
+run on the same netlist, with the replica's fingers one instance each and M1's four to an
+instance (doc/notes/core-extraction.md). The "extracted" columns come from `signoff run
+signoff/matchguard.toml` on 2026-12-22 (20 mismatch seeds on the mismatch rows); signoff's own
+table calls these rows "met on the schematic" because the decap is not drawn. The "schematic"
+columns come from `make schematic` (`signoff sim ... --schematic`, the core's schematic with no
+wire loads inside it) on the same day. The input network is solved on the extraction, so the
+schematic's S11 and S21 are off centre and say little. The worst corner is taken over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is
 written by `python3 tools/results.py` (`make results`), which prints it to the terminal.
 
 | row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |
 |---|---|---|---|---|---|
-| s21 | >= 11 dB | 16.51 | 15.45 (ff_hot) | 16.62 | 15.15 (ff_hot) |
-| nf | <= 4.3 dB | 2.542 | 3 (ss_hot) | 1.962 | 2.384 (ss_hot) |
-| s11 | <= -9 dB | -17.34 | -16.37 (ss_cold) | -11.7 | -10.29 (ff_hot) |
-| supply_rejection | >= 25 dB | 36.02 | 35.96 (ff_cold) | 39.32 | 39.32 (tt) |
-| k | >= 1 | 1.489 | 1.276 (ff_cold) | 2.294 | 2.294 (tt) |
-| delta | <= 1 | 0.9975 | 0.9976 (ff_cold) | 0.9971 | 0.9971 (ss_cold) |
-| esd_pd | <= 4.0 V | 1.823 | 1.894 (ss_cold) | 1.742 | 1.814 (ss_cold) |
-| esd_ps | <= 4.0 V | 2.901 | 3.078 (ss_hot) | 2.797 | 2.978 (ss_hot) |
-| esd_nd | <= 4.0 V | 2.474 | 2.572 (ss_cold) | 2.405 | 2.5 (ss_cold) |
-| esd_ns | <= 4.0 V | 2.479 | 2.576 (ss_cold) | 2.406 | 2.501 (ss_cold) |
+| s21 | >= 11 dB | 14.58 | 13.75 (ss_hot) | 16.86 | 15.54 (ff_hot) |
+| nf | <= 4.3 dB | 2.402 | 2.934 (ss_hot) | 1.869 | 2.352 (ss_hot) |
+| s11 | <= -9 dB | -17.2 | -13.64 (ff_cold) | -5.843 | -5.344 (ff_hot) |
+| supply_rejection | >= 25 dB | 37.25 | 36.84 (ff_hot) | 40.35 | 39.91 (ff_hot) |
+| k | >= 1 | 1.587 | 1.569 (ff_cold) | 1.952 | 1.952 (tt) |
+| delta | <= 1 | 0.9859 | 0.987 (ss_hot) | 0.9856 | 0.9868 (ss_hot) |
+| esd_pd | <= 4.0 V | 2.145 | 2.197 (ss_cold) | 2.004 | 2.055 (ss_cold) |
+| esd_ps | <= 4.0 V | 3.418 | 3.568 (ss_hot) | 3.253 | 3.403 (ss_hot) |
+| esd_nd | <= 4.0 V | 3.249 | 3.308 (ss_cold) | 2.805 | 2.858 (ss_cold) |
+| esd_ns | <= 4.0 V | 3.253 | 3.311 (ss_cold) | 2.805 | 2.859 (ss_cold) |
 | clamp_leakage | <= 10 uA | 1.557 | 7.072 (ff_cold temp=85 vdd=1.32) | 1.559 | 7.08 (ff_cold temp=85 vdd=1.32) |
 | clamp_ramp | <= 1 mA | 0.02124 | 0.0339 (ff_cold) | 0.02193 | 0.03498 (ff_cold) |
-| power | <= 15 mW | 7.529 | 7.529 (tt) | 7.529 | 7.529 (tt) |
-| startup | <= 2 us | 1.098 | 1.123 (ss_hot) | 1.095 | 1.121 (ss_hot) |
-| function_tt | >= 11 dB | 16.48 | 16.48 (tt) | 16.69 | 16.69 (tt) |
-| function | >= 11 dB | 16.48 | 15.48 (ff_hot) | 16.69 | 15.29 (ff_hot) |
-| nf_mismatch | <= 4.3 dB | 2.514 to 2.576 (20 seeds) |  | not run |  |
-| s21_mismatch | >= 11 dB | 16.27 to 16.74 (20 seeds) |  | not run |  |
-| model_nf | <= 0.4 dB | 0.0187 | 0.0237 (ff_hot) | 0.0131 | 0.0172 (ff_hot) |
-| iip3 | >= -10 dBm (stretch) | -3.359 | -4.353 (ss_hot) | -2.792 | -4.307 (ss_hot) |
-| s11_model | <= -12 dB (stretch) | -19.33 | -15.47 (ff_hot) | -11.13 | -9.977 (ff_hot) |
-| bias_loop_overshoot | <= 10 % | 9.928e-09 | 2.079e-08 (ss_cold) | 7.052e-09 | 1.145e-08 (ff_cold) |
+| power | <= 15 mW | 7.333 | 7.333 (tt) | 7.514 | 7.514 (tt) |
+| startup | <= 2 us | 1.343 | 1.524 (ss_cold) | 1.34 | 1.518 (ss_cold) |
+| function_tt | >= 11 dB | 14.41 | 14.41 (tt) | 16.91 | 16.91 (tt) |
+| function | >= 11 dB | 14.41 | 13.59 (ss_hot) | 16.91 | 15.67 (ff_hot) |
+| nf_mismatch | <= 4.3 dB | 2.362 to 2.443 (20 seeds) |  | not run |  |
+| s21_mismatch | >= 11 dB | 14.36 to 14.82 (20 seeds) |  | not run |  |
+| model_nf | <= 0.4 dB | 0.0399 | 0.0478 (ff_hot) | not run |  |
+| iip3 | >= -10 dBm (stretch) | -1.511 | -2.16 (ss_hot) | not run |  |
+| s11_model | <= -12 dB (stretch) | -15.18 | -12.78 (ff_cold) | not run |  |
+| bias_loop_overshoot | <= 10 % | 6.389e-09 | 1.129e-08 (ff_hot) | 7.031e-09 | 7.612e-09 (ss_hot) |
 | esd_dpantenna | <= 4.0 V (stretch) | 537.7 | 537.7 (tt) | 537.7 | 537.7 (tt) |
 | esd_dantenna | <= 4.0 V (stretch) | 1407 | 1407 (ss_cold) | 1407 | 1407 (ss_cold) |
-| mirror_ratio | >= 0.97 and <= 1.03 | 1.007 to 1.013 | 1.001 to 1.026 | 1.007 to 1.013 | 1.001 to 1.026 |
-| mirror_sigma | <= 0.05 | 0.03217 (sigma/mean, 20 seeds) |  | not run |  |
-| s11_lg_tolerance | <= -9 dB | -9.038 to -7.59 | -7.538 (ss_cold lgscale=1.15) | -12.61 to -6.792 | -6.035 (ff_hot lgscale=0.85) |
+| mirror_ratio | >= 0.97 and <= 1.03 | 0.9856 to 0.9912 | 0.979 to 1.005 | 1.011 to 1.017 | 1.005 to 1.03 |
+| mirror_sigma | <= 0.05 | 0.03568 (sigma/mean, 20 seeds) |  | not run |  |
+| s11_lg_tolerance | <= -9 dB | -11.16 to -10.34 | -9.471 (ff_cold lgscale=1.15) | -8.362 to -4.122 | -3.752 (ff_hot lgscale=0.85) |
+| nf_gap | <= 0.35 dB | 0.4555 | 0.4555 (tt) | 0.5488 | 0.5488 (tt) |
 | hbm_rail | <= 2.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
 | hbm_clamp_devices | <= 4.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
-| hbm_powered_release | <= 1 uA | 0.006272 | 0.00906 (ss_hot) | 0.00507 | 0.008268 (ss_hot) |
-| hot_plug_release | <= 1 uA | 0.0002717 | 0.0004502 (ss_cold) | 7.026e-05 | 0.0003831 (ff_cold) |
-| hbm_repeat_rail | <= 2.0 V | 1.313 | 1.488 (ss_hot) | 1.253 | 1.428 (ss_hot) |
+| hbm_powered_release | <= 1 uA | 0.01494 | 0.04978 (ss_cold) | 0.01861 | 0.04632 (ss_cold) |
+| hot_plug_release | <= 1 uA | 6.075e-05 | 0.0006351 (ss_hot) | 0.0003931 | 0.0003931 (tt) |
+| hbm_repeat_rail | <= 2.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
 
 The project is judged by `signoff`, the sign-off tool that comes with the machine. The last line
 of each `signoff run` is its verdict:
@@ -93,11 +97,14 @@ of each `signoff run` is its verdict:
 `signoff/matchguard.toml` is not signed off. Each item of `signoff/pending`, which CI prints,
 carries its reason:
 
-- the project's row on S11 with LG 15% off nominal, unmet after four recorded attempts
-  (doc/notes/match-centring.md);
-- three block budgets that no row holds (the pad net's capacitance, abs(v(vdd)/v(d)) and K at
-  tt);
-- one listed test miss (a strict xfail).
+- the project's row nf_gap (NF within 0.35 dB of NFmin at tt), unmet at 0.455 dB after three
+  recorded attempts (doc/notes/match-centring.md);
+- the input-stage work's aims for NF (2.2 dB at tt, 2.7 dB at worst) and S21 (16.5 and 15.5 dB),
+  which no row holds: 2.40 and 2.93 dB, 14.58 and 13.75 dB;
+- two block budgets that no row holds (the pad net's capacitance and abs(v(vdd)/v(d)));
+- one listed test miss (a strict xfail);
+- two parts not built: the clamp's hold from a powered state with its rows (design review L3
+  and L4), and the specification's later work, the direct SCR path.
 
 The drawn core alone has zero DRC errors in the kit's KLayout deck, an LVS match against
 `circuit/core.sp`, its extraction, and the locked row `core_esd_ps` (the core with its coils and
@@ -107,9 +114,13 @@ it, is in doc/design_review.rst.
 
 | drawn core | value |
 |---|---|
-| cell | 157.2 x 272.5 um (42,838 um², signoff's area figure) |
-| ESD path resistance (pad, D_T, vdd strap, clamp, vss return) | 128 mohm from the geometry (`python3 layout/core.py --resistance`), 130 mohm from kpex's strap view (budget 150 mohm) |
-| pad net capacitance (extracted) | 225 fF of wiring on about 347 fF of diode junction |
+| cell | 269.2 x 272.5 um (73,358 um², signoff's area figure) |
+| ESD path resistance (pad, D_T, vdd strap, clamp, vss return) | 139 mohm from the geometry (`python3 layout/core.py --resistance`; budget 150 mohm) |
+| pad net capacitance (extracted) | 216 fF of wiring on about 347 fF of diode junction |
+| M1's gate, g1 to its 120 gates (extracted) | 0.73 ohm, power-equivalent (0.63 ohm to the gates tied together); 0.36 ohm by hand |
+| M1's source, s to its sources (extracted) | 0.42 ohm |
+| M2's drain, d to its drains; M2's gate, vg2 to its gates (extracted) | 0.79 ohm; 2.75 ohm |
+| g1's wiring capacitance (extracted) | 104 fF |
 
 ![the drawn core](doc/img/core_layout.png)
 
@@ -121,8 +132,9 @@ the noise parameters and the main curves at the five corners. Its tables and PNG
 Touchstone file of the extracted IP at each corner with its noise parameters (Fmin, Rn and the
 optimum source reflection, referred to 290 K) for system designers; it is not committed.
 
-Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22): at tt the
-extracted core gives an IIP3 of −3.96 dBm (two tones at −38 dBm a tone) and an input P1dB of
+Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22), on the core
+before its input stage was redrawn; it was not rerun on the present core. There the extracted
+core gave an IIP3 of −3.96 dBm at tt (two tones at −38 dBm a tone) and an input P1dB of
 −15.8 dBm, and the model −3.36 dBm. The model reads 0.45 to 1.1 dB above the transistors at
 tt, ss_hot and ff_cold (doc/notes/linearity.md, doc/notes/model-iip3.md).
 

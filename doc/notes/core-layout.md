@@ -192,8 +192,9 @@ vg2 instead of vg1, where the bias meets the cascode, and fails LVS (the [[fault
 `tests/faults/core_narrow_strap.patch` joins the D_T to the clamp through one Metal1 strap, 5 um
 wide and 60 um long, and passes DRC and LVS. The strap is drawn into the strap view as well: the
 sum above then reads 2.25 ohm, of which the strap is 1.32 ohm, and kpex gives 2.35 ohm from the
-D_T's vdd pins to the clamp. Extracted the same way, the faulted core reads vgs_peak_v = 4.24 V at
-tt, so core_esd_ps fails as it must.
+D_T's vdd pins to the clamp. On the present core the faulted extraction reads vgs_peak_v = 5.24
+to 5.31 V over the five corners (`signoff run signoff/core.toml`, 2026-12-22), so core_esd_ps
+fails as it must.
 
 ## Failures and fixes
 

@@ -3,7 +3,11 @@
 `sizing/match.py` searches LG, LS, LD, Cout, Cdc and RB on the extracted core for the LG
 tolerance row and the noise figure at once. The earlier attempts (match-centring.md) were solved
 for S11 alone, and the extracted core then gave an NF of 2.54 dB at tt against an NFmin of
-1.61 dB.
+1.61 dB. The figures of this note are from the core before its input stage was redrawn; the
+search on the present extraction, and the values drawn, are attempt 7 of match-centring.md
+(`python3 sizing/match.py --start lg=1.87,ls=0.095,ld=2.19,cout=0.211,cdc=11.16,rb=16`, about
+1.5 s an evaluation on six cores). On the present extraction Cdc is two cells and M1's fingers
+hang on g1_f, and the tool edits those lines.
 
 ## Decks
 
