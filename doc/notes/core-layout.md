@@ -60,7 +60,7 @@ resistor network.
 
 | port | layer | place |
 |---|---|---|
-| rfin | TopMetal1 | pad bar over the middle D_T's pad stack |
+| rfin | TopMetal1 | pad bar over the middle D_T's pad stack, where the bond pad lands |
 | vdd | TopMetal1 | vdd spine over the middle D_T's vdd stack |
 | vss | TopMetal2 | over the upper D_B's vss stack |
 | g | TopMetal1 | pad at the right edge, on Cdc's bottom plates |
@@ -78,6 +78,10 @@ resistor network.
 | r | Metal3 | line from MR's gate to MPF's gate |
 | k | Metal3 | line from MK's source to MR's drain |
 | f | Metal5 | drop from CF's bottom plate to MS's gate |
+
+The bond pad is not part of core. It lands on the pad bar's TopMetal2 over the middle D_T, at
+the rfin label, and its capacitance is the 40 fF estimate that circuit/matchguard.sp puts on
+rfin.
 
 ## ESD path resistance
 
