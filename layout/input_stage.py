@@ -111,7 +111,7 @@ def draw():
         ports["g"] = g_pad
         ports["g_cdc"] = (cdc_bottom[2] - 0.3, g_pad[1], cdc_bottom[2] + 0.5, g_pad[3])
 
-    # cascode gate: the two Metal3 plates joined, up to Cg2's top plate beside the replica
+    # cascode gate: M2's plate, the replica's islands and Cg2's top plate
     cg2_top, cg2_bottom = capacitor("Cg2", XK + 2.0, YK + RING_H + 2.5)
     with input_view():
         # over the replica's islands, then on Metal5 to M2's plate

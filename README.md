@@ -132,11 +132,13 @@ the noise parameters and the main curves at the five corners. Its tables and PNG
 Touchstone file of the extracted IP at each corner with its noise parameters (Fmin, Rn and the
 optimum source reflection, referred to 290 K) for system designers; it is not committed.
 
-Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22), on the core
-before its input stage was redrawn; it was not rerun on the present core. There the extracted
-core gave an IIP3 of −3.96 dBm at tt (two tones at −38 dBm a tone) and an input P1dB of
-−15.8 dBm, and the model −3.36 dBm. The model reads 0.45 to 1.1 dB above the transistors at
-tt, ss_hot and ff_cold (doc/notes/linearity.md, doc/notes/model-iip3.md).
+Linearity is measured on the transistors outside CI (`make linearity`, 2026-12-22). On the
+present extracted core the input P1dB at tt is −13.9 dBm. The two-tone bench could not give a
+transistor IIP3 on this core: its IM3 products at −38 dBm a tone lie within 20 dB of the run's
+numerical floor, and its post refuses such a figure. The model reads −1.51 dBm. On the core
+before its input stage was redrawn the transistors gave −3.96 dBm and the model −3.36 dBm, and
+the model read 0.45 to 1.1 dB above the transistors at tt, ss_hot and ff_cold
+(doc/notes/linearity.md, doc/notes/model-iip3.md).
 
 ## Ports
 

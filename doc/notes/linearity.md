@@ -75,6 +75,16 @@ issue that asked for these benches quoted −3.7 dBm at tt and ss_hot, −4.3 dB
 −16.6 dBm P1dB at tt, on the schematic with the same tones, window, step and reltol, from runs
 that were not kept. The runs above do not reproduce them, and the difference is not explained.
 
+## On the redrawn input stage
+
+The tables above are from the core before its input stage was redrawn (M1 as 60 fingers of
+3.66 um, Cdc 1.8 pF). `make linearity` at tt on the present extracted core (2026-12-22) gave an
+input P1dB of −13.9 dBm and an output P1dB of −0.41 dBm, with 14.52 dB of gain at −30 dBm. The
+two-tone post refused its figure: at −38 dBm a tone the IM3 products (−97.0 dBm) lie within
+20 dB of the run's numerical floor (−106.5 dBm), since the stage's gain and IM3 both fell. The
+bench needs higher tones or a lower floor before it gives a transistor IIP3 on this core; it was
+not rerun. The model reads −1.51 dBm at tt on the same netlist (model bench of the sign-off run).
+
 ## Rejected and check runs
 
 All at tt on the schematic, 2026-12-22. The first run with the signoff command above used the
