@@ -102,6 +102,8 @@ carries its reason:
 - the input-stage work's aims for NF (2.2 dB at tt, 2.7 dB at worst) and S21 (16.5 and 15.5 dB),
   which no row holds: 2.40 and 2.93 dB, 14.58 and 13.75 dB;
 - two block budgets that no row holds (the pad net's capacitance and abs(v(vdd)/v(d)));
+- M1's fingers four to an instance in the extraction that the mismatch rows run on, which
+  overstates the mirror's spread by about 5% against one instance a finger;
 - one listed test miss (a strict xfail);
 - two parts not built: the clamp's hold from a powered state with its rows (design review L3
   and L4), and the specification's later work, the direct SCR path.
