@@ -355,11 +355,6 @@ def rf_mos(name, x, y, source_bus=1.4, drain_bus=1.4, cell=None, upper=True, bot
             "gate_vias": gate_vias, "strip_vias": strip_vias}
 
 
-def dummy_poly(x, y, wf):
-    """a dummy gate beside a row, 0.07 um off its active edge"""
-    rect(GATPOLY, x, y - 0.18, x + L_GATE, y + wf + 0.18)
-
-
 def taps(x, y, length, horizontal=False, cell="tap_unit"):
     """a line of 1 x 5 um kit taps with one Metal1 strap over them; returns the line's box"""
     n = max(1, int(round(length / 5.0)))

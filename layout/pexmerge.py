@@ -207,57 +207,6 @@ def strap_network(lines: list[str], top_ports: list[str]) -> list[str]:
     return [f"Rstrap_{a}_{b} {a} {b} {r:.6g}" for a, b, r in reduced]
 
 
-def eliminate(resistors: list[tuple[str, str, float]], keep: set[str]) -> list[tuple[str, str, float]]:
-    """The same network with every inner node of three neighbours or fewer removed by star-mesh
-    (exact for resistors, and it never adds a branch); islands that reach no kept node drop."""
-    graph: dict[str, dict[str, float]] = {}
-    for a, b, r in resistors:
-        if r <= 0:
-            raise MergeError(f"resistor of {r} ohm between {a} and {b}")
-        if a == b:
-            continue
-        graph.setdefault(a, {})
-        graph.setdefault(b, {})
-        graph[a][b] = graph[a].get(b, 0.0) + 1.0 / r
-        graph[b][a] = graph[b].get(a, 0.0) + 1.0 / r
-    _, part = connected_components(_adjacency(graph), directed=False)
-    names = list(graph)
-    live = {part[i] for i, n in enumerate(names) if n in keep}
-    for i, n in enumerate(names):
-        if part[i] not in live:
-            for other in graph.pop(n):
-                graph.get(other, {}).pop(n, None)
-    queue = [n for n in graph if n not in keep]
-    while queue:
-        node = queue.pop()
-        if node not in graph or len(graph[node]) > 3:
-            continue
-        neighbours = graph.pop(node)
-        total = sum(neighbours.values())
-        for a in neighbours:
-            graph[a].pop(node)
-        pairs = list(neighbours.items())
-        for i, (a, ga) in enumerate(pairs):
-            for b, gb in pairs[i + 1:]:
-                g = ga * gb / total
-                graph[a][b] = graph[a].get(b, 0.0) + g
-                graph[b][a] = graph[b].get(a, 0.0) + g
-        queue += [a for a in neighbours if a not in keep]
-    out = []
-    for a in graph:
-        for b, g in graph[a].items():
-            if a < b:
-                out.append((a, b, 1.0 / g))
-    return out
-
-
-def _adjacency(graph: dict[str, dict[str, float]]):
-    index = {n: i for i, n in enumerate(graph)}
-    rows = [index[a] for a in graph for b in graph[a]]
-    cols = [index[b] for a in graph for b in graph[a]]
-    return coo_matrix(([1] * len(rows), (rows, cols)), shape=(len(index), len(index))).tocsr()
-
-
 def lump(resistors: list[tuple[str, str, float]], terminals: set[str],
          ends: tuple[str, ...]) -> tuple[list[tuple[str, str, float]], dict[str, str]]:
     """Each end's network as one resistor from the end to a node that all its device terminals
@@ -268,6 +217,8 @@ def lump(resistors: list[tuple[str, str, float]], terminals: set[str],
     index = {n: i for i, n in enumerate(names)}
     rows, cols, vals = [], [], []
     for a, b, r in resistors:
+        if r <= 0:
+            raise MergeError(f"resistor of {r} ohm between {a} and {b}")
         i, j, g = index[a], index[b], 1.0 / r
         rows += [i, j, i, j]
         cols += [i, j, j, i]
@@ -280,9 +231,7 @@ def lump(resistors: list[tuple[str, str, float]], terminals: set[str],
         own_ends = [names[i] for i in members if names[i] in ends]
         own_terminals = [names[i] for i in members if names[i] in terminals]
         if len(own_ends) == 2 and not own_terminals:
-            (a, b, r), = reduce_to_ports([(names[i], names[j], -1.0 / full[i, j]) for i in members
-                                          for j in members if i < j and full[i, j] != 0], own_ends)
-            out.append((a, b, r))
+            out += reduce_to_ports([r for r in resistors if part[index[r[0]]] == component], own_ends)
             continue
         if len(own_ends) != 1 or not own_terminals:
             raise MergeError(f"input view: a network joins ends {own_ends} and {len(own_terminals)} terminals")
@@ -328,7 +277,7 @@ def input_network(text: str) -> tuple[list[str], list[str]]:
     if not devices:
         raise MergeError("input view has no MOS")
     terminals = {n for _, nodes, _, _ in devices for n in nodes[:3]}
-    network, shared = lump(eliminate(resistors, terminals | set(INPUT_ENDS)), terminals, INPUT_ENDS)
+    network, shared = lump(resistors, terminals, INPUT_ENDS)
     mos = [" ".join([name, *[shared[n] for n in nodes[:3]], "vss", model, *params])
            for name, nodes, model, params in devices]
     mos = [re.sub(r"^X\$", "Xin", line) for line in mos]
@@ -372,8 +321,8 @@ def merge(cap_text: str, strap_text: str, ports: list[str], input_text: str | No
     Every strap end carries its own label in the strap view, and kpex gives a resistor network
     between them. The device terminals that sit on a strap end are moved from the port net to that
     end, so the pad, vdd and vss nets carry the straps' resistance. The input view holds M1 and M2
-    with their gate, source and drain wiring, and its fingers replace theirs, each on its own
-    node of that network; the capacitance of those nets stays at their ends.
+    with their gate, source and drain wiring, and its fingers replace theirs, behind each net's
+    power-equivalent resistance (lump); the capacitance of those nets stays at their ends.
     """
     cap = logical_lines(cap_text)
     cap_ports, body = subckt(cap, cell)

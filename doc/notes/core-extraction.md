@@ -14,9 +14,8 @@ one thread).
 
 ## The input pair's resistance
 
-The input view's network (about 10,000 resistors) is first reduced exactly by removing every
-inner node with three neighbours or fewer. Each net is then one resistor from its port to a node
-that all its fingers share: the mean drop from the port to the fingers per ampere when every
+The input view's network (about 10,000 resistors) is solved once for each net, with scipy's
+sparse LU, and each net becomes one resistor from its port to a node that all its fingers share: the mean drop from the port to the fingers per ampere when every
 finger draws an equal share, which is the power-equivalent resistance of an evenly loaded
 network (R/3 for a line fed at one end). With every finger on its own node of the exact network
 a bench took 4.8 times as long (function, startup and hbm at tt: 625 s against 130 s) for the
