@@ -217,3 +217,10 @@ fails as it must.
 | V1.b1 to V4.b1 on the 1.7 x 1.9 um stacks at R3 and RF | a box too narrow for the array spacing took the plain 0.22 um spacing, which then fitted four vias each way | such an array is cut to three in its narrower direction |
 | TV1.a and TV1.b under C1's and C2's vss tabs | the tabs' TopVia1 arrays overlapped those of MN's and MNR's source stacks and merged | the tabs reach the vss rail through those stacks and have no TopVia1 of their own |
 | LU.a on MT | the timer's ntap at the well's far end was 24 um from MT's left end | the ntap sits between MT and MPR |
+| MIM.e and TM1.b at Cg2 (redrawn input stage) | Cg2 was placed against the vss plate's TopMetal1 edge | Cg2 and Cf moved 2 um right |
+| Cnt.d at the dummy gates' tie | the contact sat 0.06 um from the tie poly's edge | the contact moved up to 0.1 um enclosure |
+| TV2.a and TV2.b on the drain riser | the riser's and the drain route's TopVia2 arrays overlapped | the riser's array stops short of the route |
+| LVS: Rpd reached vss only through the substrate | the new ring had no metal tie to vss | the ring's left side is stacked up to the vss plate above the gate lines |
+| M2.c1 at Rs1 | Rs1's terminal sat half outside the moved sr bus | Rs1 placed under the bus |
+| M4.b beside RB's gate link | the Metal4 link ended 0.03 um from an island of M1's gate | the link ends over the first islands |
+| LVS: Rpd on a net of its own with two Cdc cells | its Metal5 bridge ran above the shorter capacitor | the bridge reaches down to the plate |
