@@ -195,11 +195,11 @@ mp = mos("MP", 58.0, YP, gate_pads=("left", "right"))
 mn = mos("MN", 72.0, YP, gate_pads=("left",))
 mk = mos("MK", 78.0, YP, gate_pads=("left",))
 mr = mos("MR", 84.0, YP, gate_pads=("right",))
-ntap_x = mp["s"][2] + 1.6
+ntap_x = 55.4
 place(CELLS["ntap_unit"], ntap_x, YP)
-rect(NWELL, 58.0 - 0.31, YP - 0.31, ntap_x + 1.24, YP + 5.31)
+rect(NWELL, ntap_x - 0.24, YP - 0.31, mp["s"][2] + 0.31, YP + 5.31)
 metal(1, (ntap_x, mp["s"][1], ntap_x + 1.0, YP + 4.9))
-metal(1, (50.5, mp["s"][1], ntap_x + 1.0, mp["s"][3]))
+metal(1, (50.5, mp["s"][1], mp["s"][0] + 0.5, mp["s"][3]))
 stack((50.5, mp["s"][1], 54.5, mp["s"][3]), 1, 6)
 ptap_x = mr["s"][2] + 2.2
 place(CELLS["tap_unit"], ptap_x, YP)
@@ -244,17 +244,20 @@ metal(3, gc_column)
 vias(2, (gc_column[0], YC - 1.5, gc_column[2], YC - 0.5))
 gc_line = (gc_column[0], YP + 6.8, mk["g"]["left"][0] + 0.8, YP + 8.0)
 metal(2, gc_line)
+metal(2, (mn["d"][0] + 0.9, mn["d"][1], mn["d"][2] - 0.05, gc_line[3]))
 vias(2, (gc_column[0], gc_line[1], gc_column[2], gc_line[3]))
 metal(2, (mk["g"]["left"][0] - 0.4, mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, gc_line[3]))
 vias(1, (mk["g"]["left"][0], mk["g"]["left"][1], mk["g"]["left"][0] + 0.6, mk["g"]["left"][3]))
 
-# x: inverter input, keeper drain, R1 and C1
-metal(1, (mp["g"]["right"][0], mp["g"]["right"][1], mn["g"]["left"][2], mp["g"]["right"][3]))
-cx_tap = (mp["g"]["left"][0] + 0.05, mp["g"]["left"][1], mp["g"]["left"][0] + 0.9, mp["g"]["left"][3])
-stack(cx_tap, 1, 3)
+# n2: the last stage's gates, MP and MN, down from the control block on Metal4
+n2_drop = (70.75, mn["g"]["left"][1], 71.55, YP + 24.2)
+metal(1, (n2_drop[0], mn["g"]["left"][1], n2_drop[2], mp["g"]["right"][3]))
+stack((n2_drop[0], mn["g"]["left"][1], n2_drop[2], mn["g"]["left"][3]), 1, 4)
+metal(4, n2_drop)
+
+# x: keeper drain, R1 and C1, and on to the control block
 cx_y = (YP + 8.6, YP + 9.4)
-cx_line = (cx_tap[0], cx_y[0], mk["d"][2], cx_y[1])
-metal(3, (cx_tap[0], cx_tap[1], cx_tap[2], cx_y[1]))
+cx_line = (59.3, cx_y[0], mk["d"][2], cx_y[1])
 metal(3, cx_line)
 stack((mk["d"][0], mk["d"][1], mk["d"][2], mk["d"][3]), 2, 3)
 metal(3, (mk["d"][0], mk["d"][1], mk["d"][2], cx_y[1]))
@@ -276,7 +279,7 @@ metal(5, c1_vss)
 cf_top, cf_bottom = capacitor("CF", 78.0, YP + 14.0)
 r3_low, r3_high = resistor("R3", 63.0, YP + 35.0)
 rf_low, rf_high = resistor("RF", 68.0, YP + 35.0)
-gc_strap = (56.8, YP + 30.0, cf_top[0] + 1.0, YP + 32.5)
+gc_strap = (56.8, YP + 30.0, 66.0, YP + 32.5)
 metal(3, (gc_column[0], gc_strap[1], gc_strap[0] + 2.0, gc_strap[3]))
 stack((gc_strap[0], gc_strap[1], gc_strap[0] + 2.0, gc_strap[3]), 3, 6)
 metal(6, gc_strap)
@@ -288,10 +291,12 @@ stack(rf_vss, 1, 5)
 metal(5, (rf_vss[0], c1_bottom[3] - 0.6, rf_vss[2], rf_vss[3]))
 f_stack = (69.8, rf_high[1] - 1.6, 71.5, rf_high[3])
 stack(f_stack, 1, 5)
-f_strap = (f_stack[0], cf_bottom[3] - 0.5, cf_bottom[0] + 2.6, f_stack[3])
+# over C1's vss plate, so it reaches CF's plate from above
+f_strap = (f_stack[0], c1_bottom[3] + 0.6, cf_bottom[0] + 2.6, f_stack[3])
 metal(5, f_strap)
+metal(5, (cf_bottom[0] + 0.6, cf_bottom[3] - 0.5, f_strap[2], f_strap[3]))
 # f down to MS's gate
-f_drop = (ms["g"]["left"][0] - 0.7, ms["g"]["left"][1] - 0.2, cf_bottom[2], cf_bottom[1] + 0.4)
+f_drop = (cf_bottom[2] - 1.5, ms["g"]["left"][1] - 0.2, ms["g"]["left"][0] + 0.9, cf_bottom[1] + 0.4)
 metal(5, f_drop)
 stack((ms["g"]["left"][0], ms["g"]["left"][1], ms["g"]["left"][0] + 0.9, ms["g"]["left"][3]), 1, 5)
 
@@ -335,6 +340,142 @@ metal(6, (y_stack[0], y_stack[1], y_stack[2], c2_top[1] + 1.0))
 c2_vss = (99.0, vss_rail_p[1], 112.0, c2_bottom[1] + 0.6)
 # C2's plate reaches the rail through MNR's source stack
 metal(5, c2_vss)
+
+# control block between the timer row and C2: the driver's first two stages, the level hold and
+# MRF in the lower row, the pMOS and MN3 in the upper row
+YN = YP + 14.5
+YU = YP + 25.0
+mrf = mos("MRF", 93.0, YN, gate_pads=("left",))
+mn1 = mos("MN1", 100.5, YN, gate_pads=("left",))
+mn2 = mos("MN2", 105.5, YN, gate_pads=("left",))
+ptap_b = 108.5
+place(CELLS["tap_unit"], ptap_b, YN)
+md2 = mos("MD2", 119.5, YN, gate_pads=("left",))
+md1 = mos("MD1", 123.5, YN, gate_pads=("left",))
+mk2 = mos("MK2", 128.0, YN, gate_pads=("left",))
+mn3 = mos("MN3", 118.0, YU, gate_pads=("left",))
+mp3 = mos("MP3", 134.0, YU, gate_pads=("left",))
+mp1 = mos("MP1", 137.0, YU, gate_pads=("left",))
+mp2 = mos("MP2", 143.5, YU, gate_pads=("left",))
+ntap_b = 146.0
+place(CELLS["ntap_unit"], ntap_b, YU)
+rect(NWELL, mp3["s"][0] - 0.31, YU - 0.31, ntap_b + 1.24, YU + 5.31)
+
+# vss: the lower row's sources and MN3's, to C2's vss plate
+vss_b = (mrf["s"][0], mrf["s"][1], md2["s"][2], mrf["s"][3])
+metal(1, vss_b)
+metal(1, (ptap_b, vss_b[1], ptap_b + 1.0, YN + 4.9))
+stack((105.5, vss_b[1], 111.8, vss_b[3]), 1, 5)
+mn3_vss = (mn3["s"][0], mn3["s"][1] + 0.2, mn3["s"][0] + 3.0, mn3["s"][3])
+stack(mn3_vss, 1, 5)
+metal(5, (mn3_vss[0], mn3_vss[1], mn3_vss[2], c2_bottom[1] + 0.6))
+
+# vdd: the upper row's pMOS sources and the ntap, up to the vdd drop on TopMetal2
+vdd_b = (mp3["s"][0], mp3["s"][1], 153.5, mp3["s"][3])
+metal(1, vdd_b)
+metal(1, (ntap_b, vdd_b[1], ntap_b + 1.0, YU + 4.9))
+stack((147.8, YU - 3.2, 153.5, YU - 0.6), 1, 7)
+
+# h1, h2: the diodes under MK2, each gate on its drain, each drain on the next source by Metal2
+for device in (md2, md1):
+    pad = device["g"]["left"]
+    metal(1, (pad[0], pad[1], pad[0] + 0.5, device["d"][3]))
+    vias(1, (pad[0], device["d"][1], pad[0] + 0.5, device["d"][3]))
+    metal(2, (pad[0], device["d"][1], device["d"][2], device["d"][3]))
+for lower, upper in ((md2, md1), (md1, mk2)):
+    x0 = lower["d"][2] - 0.58
+    metal(2, (x0, upper["s"][1], lower["d"][2], lower["d"][3]))
+    metal(2, (x0, upper["s"][1], upper["s"][0] + 0.7, upper["s"][3]))
+    vias(1, (upper["s"][0], upper["s"][1], upper["s"][0] + 0.7, upper["s"][3]))
+
+# x: from the keeper's drain on Metal3 to MN1, MK2 and MP1
+tx = (mk["d"][0], YP + 11.0, mp1["g"]["left"][0] + 0.9, YP + 11.6)
+metal(3, (mk["d"][0], cx_y[0], mk["d"][0] + 0.8, tx[3]))
+metal(3, tx)
+stack((99.3, mn1["g"]["left"][1], 100.1, mn1["g"]["left"][3]), 1, 3)
+metal(3, (99.3, tx[1], 100.1, mn1["g"]["left"][3]))
+x_mk2 = (mk2["d"][0], tx[1], mk2["d"][2], mk2["d"][3])
+stack((mk2["d"][0], mk2["d"][1], mk2["d"][2], mk2["d"][3]), 2, 4)
+metal(4, x_mk2)
+vias(3, (x_mk2[0], tx[1], x_mk2[2], tx[3]))
+x_mp1 = (mp1["g"]["left"][0] + 0.1, tx[1], mp1["g"]["left"][0] + 0.9, mp1["g"]["left"][3])
+stack((x_mp1[0], mp1["g"]["left"][1], x_mp1[2], x_mp1[3]), 1, 4)
+metal(4, x_mp1)
+vias(3, (x_mp1[0], tx[1], x_mp1[2], tx[3]))
+
+# n1: first stage's drains, the second stage's gates and CF's top plate
+n1_low = (104.3, mn1["d"][1], 105.1, YP + 21.8)
+metal(2, (mn1["d"][0], mn1["d"][1], n1_low[2], mn1["d"][3]))
+metal(2, n1_low)
+vias(1, (104.3, mn2["g"]["left"][1], 105.1, mn2["g"]["left"][3]))
+metal(2, (96.6, mn1["d"][1] + 0.7, mn1["d"][0] + 0.2, mn1["d"][3]))
+cf_feed = (96.4, YN + 1.4, 98.6, YN + 3.4)
+stack(cf_feed, 2, 6)
+metal(6, (cf_top[2] - 1.0, cf_feed[1], cf_feed[2], cf_feed[3]))
+n1_track = (104.3, YP + 21.2, 141.9, YP + 21.8)
+metal(2, n1_track)
+n1_high = (141.3, n1_track[1], 141.9, mp1["d"][3])
+metal(2, n1_high)
+metal(2, (mp1["d"][2] - 0.2, mp1["d"][1], n1_high[2], mp1["d"][3]))
+metal(2, (n1_high[0], mp2["g"]["left"][1], mp2["d"][0] - 0.3, mp2["g"]["left"][3]))
+vias(1, (mp2["g"]["left"][0] + 0.05, mp2["g"]["left"][1], mp2["d"][0] - 0.3, mp2["g"]["left"][3]))
+
+# n2: second stage's drains to the last stage's gates
+n2_track = (105.6, YP + 21.0, mp2["d"][2], YP + 21.6)
+metal(3, n2_track)
+n2_riser = (105.6, mn2["d"][1], 106.4, n2_drop[3])
+stack((105.6, mn2["d"][1], 106.4, mn2["d"][3]), 2, 3)
+metal(3, n2_riser)
+vias(3, (105.6, n2_drop[3] - 0.8, 106.4, n2_drop[3]))
+metal(4, (n2_drop[0], n2_drop[3] - 0.8, 106.4, n2_drop[3]))
+n2_right = (mp2["d"][0], n2_track[1], mp2["d"][2], mp2["d"][3])
+metal(3, n2_right)
+vias(2, mp2["d"])
+
+# r2: MN3 and MP3 to MK2's gate
+r2_track = (mn3["d"][2] - 0.8, YP + 22.4, mp3["d"][0] + 0.8, YP + 23.0)
+metal(3, r2_track)
+for device in (mn3, mp3):
+    edge = device["d"][2] - 0.8 if device is mn3 else device["d"][0]
+    metal(3, (edge, r2_track[1], edge + 0.8, device["d"][3]))
+    vias(2, (edge, device["d"][1], edge + 0.8, device["d"][3]))
+r2_gate = (mk2["g"]["left"][0] + 0.1, mk2["g"]["left"][1], mk2["g"]["left"][0] + 0.9, r2_track[3])
+stack((r2_gate[0], r2_gate[1], r2_gate[2], mk2["g"]["left"][3]), 1, 4)
+metal(4, r2_gate)
+vias(3, (r2_gate[0], r2_track[1], r2_gate[2], r2_track[3]))
+
+# y: MN3's and MP3's gates from C2's riser
+y_mn3 = (mn3["g"]["left"][0] + 0.1, mn3["g"]["left"][1], mn3["g"]["left"][0] + 1.0, mn3["g"]["left"][3])
+stack(y_mn3, 1, 4)
+metal(4, (y_mn3[0], y_mn3[1], y_stack[0] + 0.5, y_mn3[3]))
+y_mp3 = (mp3["g"]["left"][0] + 0.05, mp3["g"]["left"][1], mp3["g"]["left"][0] + 0.9, mp3["g"]["left"][3])
+stack(y_mp3, 1, 4)
+metal(4, (y_stack[2] - 0.5, y_mp3[1], y_mp3[2], y_mp3[3]))
+# C2's riser is TopMetal1 alone up here
+stack((y_stack[0], y_mn3[1] - 0.2, y_stack[2], y_mp3[3] + 0.2), 4, 6)
+
+# k and f to MRF: k up from MR's drain on Metal4, f from CF's bottom plate on Metal5
+vias(3, mr["d"])
+metal(4, mr["d"])
+k_riser = (mr["d"][0] + 0.3, mr["d"][1], mr["d"][0] + 1.1, YP + 21.8)
+metal(4, k_riser)
+stack((mrf["d"][0], mrf["d"][1], mrf["d"][2], mrf["d"][3]), 2, 4)
+metal(4, (k_riser[0], YP + 21.0, mrf["d"][2], YP + 21.8))
+metal(4, (mrf["d"][0], mrf["d"][1], mrf["d"][2], YP + 21.8))
+f_gate = (cf_bottom[2] - 0.3, mrf["g"]["left"][1], mrf["g"]["left"][0] + 1.0, mrf["g"]["left"][3])
+stack(f_gate, 1, 5)
+metal(5, (f_gate[0], f_drop[3] - 0.4, f_gate[2], f_gate[3]))
+
+# RT right of C2, from the vdd drop to C2's top plate
+rt_low, rt_high = resistor("RT", 157.0, YP + 40.0)
+rt_y = (156.0, YP + 36.0, 158.2, rt_low[3])
+metal(1, rt_y)
+stack((rt_y[0], rt_y[1], rt_y[2], YP + 38.4), 1, 6)
+metal(6, (c2_top[2] - 0.6, rt_y[1], rt_y[2], YP + 38.4))
+rt_vdd = (160.0, YP + 34.0, 162.2, rt_high[3])
+metal(1, rt_vdd)
+stack((rt_vdd[0], rt_vdd[1], rt_vdd[2], YP + 36.2), 1, 7)
+metal(7, (vdd_east[0], YP + 34.0, rt_vdd[2], YP + 36.2))
 
 # esd path resistance from the drawn geometry (sheet and via values as kpex uses them)
 SHEET = {6: 0.018, 7: 0.011}
