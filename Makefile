@@ -11,7 +11,9 @@ VENV_PEX := .venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
+BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction rf_max
+# rf_max probes the extraction's own finger nets, which the schematic does not have
+EXTRACTED_ONLY := rf_max
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
 
 .PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
@@ -82,7 +84,7 @@ touchstone: extract
 # the same JOBS; its values go to build/schematic/spec/values.csv for make results
 schematic: $(VENV)
 	@mkdir -p build; status=0; \
-	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 -j $(JOBS) --out build/schematic > build/schematic.txt 2>&1 || status=$$?; \
+	signoff sim $(CONFIG) $(filter-out $(EXTRACTED_ONLY),$(BENCHES)) --schematic --samples 0 -j $(JOBS) --out build/schematic > build/schematic.txt 2>&1 || status=$$?; \
 	grep -v '^row ' build/schematic.txt; [ $$status -le 1 ]
 
 results: $(VENV)

@@ -89,6 +89,43 @@ The drawn cell ``core`` also brings out M1's gate (g1), the bias nets (vg1, vg2)
 inner nets (gc, x, y, r, k, f) as ports, so that the benches can probe them after extraction.
 Nothing outside the IP connects to them.
 
+Absolute maximum ratings
+------------------------
+
+The RF input is rated by the 5.8 GHz power at which a terminal voltage of M1 or M2 reaches 1.65 V,
+the gate-source limit that the SG13G2 Process Specification (Rev. 1.2, section 2.1) gives for
+the thin-oxide NMOS. Every pair of terminals is held to it, the bulk (vss) included. The power
+is the available power of a 50 ohm source on rfin, with vdd at the corner's supply. The IP is
+either biased (iref 200 uA) or powered down with iref open, as it is while its own transmitter
+sends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 12 12 14
+
+   * - parameter
+     - state
+     - max
+     - unit
+     - lowest at
+   * - RF input power, 5.8 GHz
+     - biased
+     - -22.5
+     - dBm
+     - ``ff_cold``
+   * - RF input power, 5.8 GHz
+     - iref open
+     - -0.8
+     - dBm
+     - ``ff_hot``
+
+At every corner the limit is set by M2's drain to vss, because the drain swings above the supply
+through LD. The gate oxide alone (gate to source, drain and bulk) reaches 1.65 V at -5.4 dBm
+biased and at +7.4 dBm with iref open, both at ``ff_hot``. The figures are the lowest of the five
+corners from ``signoff sim signoff/matchguard.toml rf_max --samples 0 -j 3`` (2026-12-23) on
+the extracted core, with the decap from its schematic. They are simulations of the kit's
+models, not a qualification. Each corner's figures are in doc/notes/rf-input-rating.md.
+
 Operating conditions
 --------------------
 
