@@ -110,21 +110,23 @@ sends.
      - lowest at
    * - RF input power, 5.8 GHz
      - biased
-     - -22.5
+     - -22.3
      - dBm
      - ``ff_cold``
    * - RF input power, 5.8 GHz
      - iref open
-     - -0.8
+     - -0.7
      - dBm
      - ``ff_hot``
 
 At every corner the limit is set by M2's drain to vss, because the drain swings above the supply
-through LD. The gate oxide alone (gate to source, drain and bulk) reaches 1.65 V at -5.4 dBm
+through LD. The gate oxide alone (gate to source, drain and bulk) reaches 1.65 V at -5.2 dBm
 biased and at +7.4 dBm with iref open, both at ``ff_hot``. The figures are the lowest of the five
-corners from ``signoff sim signoff/matchguard.toml rf_max --samples 0 -j 3`` (2026-12-23) on
-the extracted core, with the decap from its schematic. They are simulations of the kit's
-models, not a qualification. Each corner's figures are in doc/notes/rf-input-rating.md.
+corners from ``signoff sim signoff/matchguard.toml rf_max --samples 0 -j 3 --out build/rf_fast``
+(2026-12-23) on the extracted core, with the decap from its schematic. The bench ramps the tone
+at 0.46 dB/ns and reads the power where each pair first reaches 1.65 V, which lies up to 0.4 dB
+above a search at settled, fixed power. The figures are simulations of the kit's models, not a
+qualification. Each corner's figures are in the design note on the RF input rating.
 
 Operating conditions
 --------------------
