@@ -11,7 +11,7 @@ VENV_PEX := .venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction
+BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction powerdown wake sp_off
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
 
 .PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
