@@ -17,7 +17,7 @@ OUT_STRAPS = os.path.join(ROOT, "build", "gds", "core_straps.gds")
 OUT_INPUT = os.path.join(ROOT, "build", "gds", "core_input.gds")
 
 # devices of circuit/core.sp: MOS as finger width (um), fingers and l if not 0.13 um; rppd and
-# cap_cmim as w, l (um). MB is the bias cell's MP.
+# cap_cmim as w, l (um). MB and MBF are the bias cell's MP and MF.
 DEVICES = {
     "DT": {"cell": "diodevdd_4kv", "count": 5},
     "DB": {"cell": "diodevss_4kv", "count": 2},
@@ -27,6 +27,7 @@ DEVICES = {
     "MR1": {"type": "nmos", "wf": 1.83, "ng": 4},
     "MR2": {"type": "nmos", "wf": 2.5, "ng": 2},
     "MB": {"type": "pmos", "wf": 7.0, "ng": 2},
+    "MBF": {"type": "nmos", "wf": 5.0, "ng": 2},
     "MC": {"type": "nmos", "wf": 5.0, "ng": 480, "group": 15},
     "MP": {"type": "pmos", "wf": 5.0, "ng": 12},
     "MN": {"type": "nmos", "wf": 5.0, "ng": 2},

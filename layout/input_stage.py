@@ -184,7 +184,7 @@ def draw():
     plate = plates[0][1]
     metal(5, (rpd_high[0] - 0.1, min(rpd_high[1] - 0.1, plate[3] - 1.0), plate[0] + 0.3, rpd_high[3] + 0.1))
 
-    # bias pMOS (MB) and Rp left of the ring, under the vss plate
+    # bias pMOS (MB), its foot (MBF) and Rp left of the ring, under the vss plate
     mb = mos("MB", 44.0, 40.0, gate_pads=("left",))
     mb_ntap = 47.0
     place(CELLS["ntap_unit"], mb_ntap, 40.0)
@@ -195,14 +195,24 @@ def draw():
     vg2_west = (39.8, mb["s"][1], vg2_column[2], mb["s"][3])
     metal(3, vg2_west)
     stack((mb_ntap - 1.0, mb["s"][1], mb_ntap + 1.0, mb["s"][3]), 1, 3)
-    # drain to the vss plate above
-    stack((mb["d"][0] - 0.4, mb["d"][1], mb["d"][2] + 0.7, mb["d"][3] + 1.3), 2, 6)
-    # gate to vg1, under the pMOS
+    # foot (MBF) above, flipped so that its drain bus meets MB's
+    y_foot = mb["d"][3] + 1.2 + DEVICES["MBF"]["wf"] + 0.8
+    foot = mos("MBF", 44.0, y_foot, gate_pads=("left",), mirror=True)
+    metal(2, (mb["d"][0], mb["d"][1], mb["d"][2], foot["d"][3]))
+    # its source and ptap up to the vss plate
+    foot_tap = 47.0
+    place(CELLS["tap_unit"], foot_tap, y_foot - 5.0)
+    metal(1, (foot["s"][0], foot["s"][1], foot_tap + 1.0, foot["s"][3]))
+    metal(1, (foot_tap, y_foot - 4.9, foot_tap + 1.0, foot["s"][3]))
+    stack((foot["s"][0] - 0.4, foot["s"][1], foot["s"][2] + 0.7, foot["s"][1] + 2.5), 1, 6)
+
+    # both gates to vg1, under the pMOS
     vg1_west = (41.5, 36.0, vg1_column[2], 36.7)
     metal(2, vg1_west)
-    metal(2, (41.5, vg1_west[1], 42.1, mb["g"]["left"][3]))
-    metal(1, (41.5, mb["g"]["left"][1], mb["g"]["left"][2], mb["g"]["left"][3]))
-    vias(1, (41.5, mb["g"]["left"][1], 42.1, mb["g"]["left"][3]))
+    metal(2, (41.5, vg1_west[1], 42.1, foot["g"]["left"][3]))
+    for pad in (mb["g"]["left"], foot["g"]["left"]):
+        metal(1, (41.5, pad[1], pad[2], pad[3]))
+        vias(1, (41.5, pad[1], 42.1, pad[3]))
 
     rp_low, rp_high = resistor("Rp", 40.0, 45.0)
     stack(grow(rp_low, 0.1), 1, 3)

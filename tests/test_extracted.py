@@ -35,7 +35,9 @@ def test_input_pair_fingers(lines):
     # one instance with m gets one draw of the kit's dl for all its fingers: M1 goes at most four
     # to an instance, the replica one
     def fingers(gate):
-        found = [l for l in lines if l[0] in "Xx" and " sg13_lv_nmos " in l and l.split()[2] == gate]
+        # the bias foot, also on vg1, has its source on vss
+        found = [l for l in lines if l[0] in "Xx" and " sg13_lv_nmos " in l and l.split()[2] == gate
+                 and "vss" not in (l.split()[1], l.split()[3])]
         return [int(l.split("m=")[1].split()[0]) if " m=" in l else 1 for l in found]
     assert sum(fingers("g1_f")) == 120 and max(fingers("g1_f")) <= 4
     assert sum(fingers("vg2_f")) == 64

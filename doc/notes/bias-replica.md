@@ -21,7 +21,8 @@ All figures are from the schematic with estimated wire loads.
 | XRs1 | rppd, b 0 | 30 um | 0.5 um | | sr vss vss |
 | XRv1 | rppd, b 0 | 0.5 um | 10 um | | iref vg1 vss |
 | XRp | rppd, b 0 | 0.5 um | 19 um | | vddc vg2 vss |
-| XMP | sg13_lv_pmos | 14 um | 0.13 um | 2 | vss vg1 vg2 vg2 |
+| XMP | sg13_lv_pmos | 14 um | 0.13 um | 2 | pf vg1 vg2 vg2 |
+| XMF | sg13_lv_nmos, rfmode 0 | 10 um | 0.13 um | 2 | pf vg1 vss vss |
 | XCf | cap_cmim | 20 um | 20 um | | vg2 vss |
 
 MP's n-well is its own, tied to vg2. The cell's ports are unchanged (iref vg1 vg2 vddc vss).
@@ -36,6 +37,7 @@ MP's n-well is its own, tied to vg2. The cell's ports are unchanged (iref vg1 vg
 | XRv1 | Carries no DC current; with MR1's Cgs it filters iref's noise. |
 | XRp, XMP | Rp pulls vg2 up to vddc and MP holds it one pMOS Vsg above vg1, so vg2 follows MR1's Vgs over process and temperature and not vddc. At 1.08 V MP is off and vg2 sits at vddc, which leaves M1 0.10 V over Vdsat at ss, -40 C. At 1.32 V MP holds vg2 at 0.91 V at ff, 85 C, where MR2's Vds clears Vdsat by 20 mV. |
 | XMP | Wide, in weak inversion: Rp's current (20 to 43 uA at ff, 85 C) still doubles from 1.08 to 1.32 V and moves vg2 by 40 mV. |
+| XMF | Foot under MP on vg1, which cuts MP's branch when iref is open (doc/notes/powerdown.md). In operation it is in triode with pf under 14 mV, and vg2 moves by less than 0.5 mV. |
 | XCf | 0.6 pF; with Rp and MP it keeps vddc's noise off M2's gate, while Cg2 in the cascode takes RF. |
 
 ## Results

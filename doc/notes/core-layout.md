@@ -34,7 +34,7 @@ The cell is 269.2 um wide and 272.5 um high (x from -2.2 to 267.0 um, y from 0 t
 | beside the pair | | Rs1 (30 um wide) under the vss plate left of the ring, RB and Rv1 beside the ring's left side, Rpd right of it, Cg2 and Cf above on one vss plate |
 | Cdc | x 134 to 255, y 1.5 to 61 | two 59.5 um cap_cmim side by side, top plates (g1) joined on TopMetal1 and fed from M1's gate plate, bottom plates (g) joined on Metal5 and out to the g pad at the right edge |
 | output | x 104 to 267, y 65 to 84 | M2's drain up on TopMetal1 and 2 and along to the d pad at the right edge; Cout there, its bottom plate out to the rfout pad |
-| bias pMOS | x 40 to 48, y 38 to 66 | MB (the bias cell's MP) with its own ntap on vg2, Rp beside it, under the vss plate |
+| bias pMOS | x 40 to 48, y 38 to 66 | MB (the bias cell's MP) with its own ntap on vg2, its foot MBF (the bias cell's MF) above it with a ptap, Rp beside them, under the vss plate |
 | clamp driver | y 97 to 108, x 58 to 90 | MP with its ntap, MN, MK, MR and a ptap |
 | timer row | y 97 to 108, x 97 to 151 | MS, MNR, a ptap, then MT, an ntap, MPR and MPF in one n-well |
 | above the driver | x 57 to 96, y 112 to 185 | R1 (x 57.5), C1 and CF side by side at y 114, R3 and RF above C1 |
