@@ -57,7 +57,8 @@ The IP is the subcircuit ``matchguard`` (circuit/matchguard.sp).
      - Ground of the core, the clamp and D_B.
    * - iref
      - bias input
-     - Reference current into the pin, 200 uA; M1 carries 30 times iref.
+     - Reference current into the pin, 200 uA; M1 carries 30 times iref. Left open, it powers
+       the IP down (see Power-down).
 
 The subcircuit takes two parameters: ``lg`` (LG's inductance, 1.81 nH) and ``lgscale`` (a factor
 on LG, 1 by default, which the LG tolerance row sets to 0.85 and 1.15).
@@ -724,6 +725,127 @@ conversion is in doc/notes/touchstone-noise.md). The files are not committed.
 
 The NF for a 50 ohm source follows from the noise parameters, and the last column is the nf row
 of the sign-off run (the noise bench's .noise analysis), for comparison.
+
+Power-down
+----------
+
+The IP has no enable pin. The reference current is its enable: with iref open (high impedance,
+1 Gohm or more to vss) the replica carries no current, vg1 and M1's gate fall to about 20 mV, and
+M1 and M2 are off. A foot device under the cascode-gate follower MP, gated by vg1, opens MP's
+branch, so vg2 rises to vddc and Rp no longer carries current. vdd stays on, so the clamp
+remains armed and draws its rest leakage. Restoring the reference current wakes the IP. No
+sequencing against vdd is needed: the reference may be present before vdd rises, arrive after
+it, or be removed and restored with vdd on. While vdd is off, the pin rises to the reference
+source's compliance, which must stay within the supply range (the benches limit it to 0.15 V
+below a rail at vdd).
+
+The rows ``off_current`` (at most 15 uA drawn from vdd at 85 C and 1.32 V, clamp leakage
+included) and ``wake_time`` (M1's current within 1% of its final value inside 2 us, for each
+arrival order) are in the rows table above from the next sign-off run. The figures below come
+from ``signoff sim signoff/matchguard.toml powerdown wake sp_off mirror startup bias_loop sp noise
+--samples 0 -j 3 --out build/pd/foot_extracted`` on 2026-12-23, extracted core with the foot
+(decap as schematic, coils as Q = 10 models). At the off row's 85 C and 1.32 V the ss corners
+share one set of models, as do the ff corners, so ss_hot and ss_cold read the same, as do ff_hot
+and ff_cold.
+
+The off current is at most 7.9 uA against 15 uA. At ff the clamp's rest leakage is about 6.8 uA of it (device
+currents on the schematic) and M1's drain current 0.73 uA. Without the foot MP was fully on with
+iref open and the off current was 70 to 105 uA (doc/notes/powerdown.md).
+
+.. list-table:: Power-down and wake, extracted core
+   :header-rows: 1
+   :widths: 12 16 14 18 18 22
+
+   * - corner
+     - off current at 85 C, 1.32 V (uA)
+     - vg2 off (V)
+     - wake, iref before vdd (us)
+     - wake, iref 5 us after vdd (us)
+     - wake, iref restored after 20 us off (us)
+   * - ``tt``
+     - 1.72
+     - 1.320
+     - 1.316
+     - 0.658
+     - 0.620
+   * - ``ss_hot``
+     - 0.17
+     - 1.320
+     - 1.502
+     - 0.804
+     - 0.756
+   * - ``ss_cold``
+     - 0.17
+     - 1.320
+     - 1.518
+     - 0.824
+     - 0.736
+   * - ``ff_cold``
+     - 7.85
+     - 1.320
+     - 1.150
+     - 0.536
+     - 0.502
+   * - ``ff_hot``
+     - 7.85
+     - 1.320
+     - 1.134
+     - 0.530
+     - 0.520
+
+The off current is the mean of vdd's current over the last 1 us of a 200 us transient after a
+1 us supply ramp (powerdown bench). Every labelled net of the core is printed at the end with its
+change over that last microsecond, and none moved by more than 25 uV. In the off state g1 and
+vg1 sit at 18 to 25 mV, s at vss, d, vddc and vg2 at the rail, and the clamp's gc below 15 uV.
+The wake time is counted from iref's step, or from the start of the 1 us supply ramp when iref
+is there first, and the clamp's gate stays below 0.21 of the rail in every wake run (the clamp
+fires at half). The wake time with iref present before vdd is the start-up time.
+
+.. list-table:: S-parameters with iref open, 5.8 GHz, extracted core (sp_off bench)
+   :header-rows: 1
+   :widths: 12 16 16 16 20 20
+
+   * - corner
+     - S11 (dB)
+     - S12 (dB)
+     - S21 (dB)
+     - largest S11, 5.7 to 5.9 GHz (dB)
+     - largest S12, 5.7 to 5.9 GHz (dB)
+   * - ``tt``
+     - -1.41
+     - -22.5
+     - -22.5
+     - -1.31
+     - -22.2
+   * - ``ss_hot``
+     - -1.34
+     - -23.1
+     - -23.1
+     - -1.24
+     - -22.9
+   * - ``ss_cold``
+     - -1.38
+     - -22.9
+     - -22.9
+     - -1.28
+     - -22.7
+   * - ``ff_cold``
+     - -1.51
+     - -21.9
+     - -21.9
+     - -1.40
+     - -21.6
+   * - ``ff_hot``
+     - -1.45
+     - -22.1
+     - -22.1
+     - -1.34
+     - -21.7
+
+With the amplifier off the input is mismatched, and the reverse isolation equals the forward
+transfer, because the path is passive. On the schematic S12 is -52 to -54 dB. The extracted
+core's wiring couples g1 and g to d (3.6 and 1.4 fF), and these two capacitors alone bring the
+schematic to about -30 dB at tt.
 
 Layout
 ------
