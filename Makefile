@@ -11,10 +11,10 @@ VENV_PEX := .venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction rf_max powerdown wake sp_off supply_edge
+BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction rf_max powerdown wake sp_off supply_edge esd_powered
 # rf_max probes the extraction's own finger nets, which the schematic does not have
 EXTRACTED_ONLY := rf_max
-CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn
+CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn hbm_powered supply_edge esd_powered
 
 .PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
 

@@ -51,8 +51,8 @@ XMPF y  r  vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 * n1's edge through CF and RF pulls y low. n1 swings fully even in the short refirings that a
 * discharge's tail makes, where gc does not.
 XCF  n1  f  cap_cmim w=13u l=13u
-XRF  f   vss vss rppd w=0.5u l=48u b=3
-XMS  y  f  vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRF  f   vss vss rppd w=0.5u l=96u b=3
+XMS  y  f  vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * main device
 * 480 x 5 um: 1.48 V at 1.3 A (ss_hot); the leakage row caps W

@@ -47,7 +47,7 @@ DEVICES = {
     "MPR": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 5.0},
     "MNR": {"type": "nmos", "wf": 0.5, "ng": 1, "l": 20.0},
     "MPF": {"type": "pmos", "wf": 0.5, "ng": 1, "l": 2.0},
-    "MS": {"type": "nmos", "wf": 4.0, "ng": 1},
+    "MS": {"type": "nmos", "wf": 4.0, "ng": 2},
     "Cdc": {"type": "cmim", "w": 59.5, "l": 59.5, "count": 2},
     "Cout": {"type": "cmim", "w": 12.0, "l": 12.0},
     "Cg2": {"type": "cmim", "w": 40.0, "l": 40.0},
@@ -63,7 +63,7 @@ DEVICES = {
     # bent in four legs: l is one leg's length, as in the netlist
     "R1": {"type": "rppd", "w": 0.5, "l": 60.0, "b": 3},
     "R3": {"type": "rppd", "w": 0.5, "l": 48.0, "b": 3},
-    "RF": {"type": "rppd", "w": 0.5, "l": 48.0, "b": 3},
+    "RF": {"type": "rppd", "w": 0.5, "l": 96.0, "b": 3},
     "RT": {"type": "rppd", "w": 0.5, "l": 30.0, "b": 5},
 }
 
