@@ -28,12 +28,13 @@ XMRF k  f  vss vss sg13_lv_nmos w=20u l=0.13u ng=5
 * level hold
 * While r2 is high (about 1.6 times the hold after each firing), the clamp fires again whenever
 * the rail passes MK2 and two diodes (about 1.6 V), so the tail of a discharge into a floating
-* rail is drained. On a powered rail the hold still ends with r2.
+* rail is drained. On a powered rail the hold still ends with r2. The diodes are long: at 1 um by
+* 1 um the trip fell under 1.32 V at ff_wcs_hot and the clamp latched in a power-up ramp.
 XMP3 r2 y  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMN3 r2 y  vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 XMK2 x  r2 h1 vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMD1 h1 h1 h2 vss sg13_lv_nmos w=1u l=1u ng=1
-XMD2 h2 h2 vss vss sg13_lv_nmos w=1u l=1u ng=1
+XMD1 h1 h1 h2 vss sg13_lv_nmos w=0.5u l=4u ng=1
+XMD2 h2 h2 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * hold timer
 * RT charges y at a rate that follows the rail, and the release inverter trips near half the
@@ -48,8 +49,8 @@ XMNR r  y  vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 XMPF y  r  vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * re-arm
-* n1's edge through CF and RF pulls y low. n1 swings fully even in the short refirings that a
-* discharge's tail makes, where gc does not.
+* n1's edge through CF and RF (50 ns) pulls y low. n1 swings fully even in the short refirings
+* that a discharge's tail makes, where gc does not.
 XCF  n1  f  cap_cmim w=13u l=13u
 XRF  f   vss vss rppd w=0.5u l=96u b=3
 XMS  y  f  vss vss sg13_lv_nmos w=8u l=0.13u ng=2

@@ -297,16 +297,25 @@ redrawn; rows L1 to L7 and the lesser points carry the figures of the run after 
      - ESD into the powered IP from a supply that can't absorb it: the clamp never fires in
        hbm_powered, whose ideal supply swallows the discharge.
      - high
-     - Not done yet: the clamp's hold from a powered state, with the supply behind 1 to 20 ohm in
-       the bench.
-     - None yet; listed in signoff/pending.
-     - Open.
+     - A hold that works from a powered state: a three-stage driver, MRF holding the keeper from
+       the first ns, a stronger re-arm (MS 8 um, RF 200 kohm, CF on n1) and a level hold that
+       drains a discharge's tail; hbm_powered drives the rail through rsup.
+     - Rows hbm_powered_rail, hbm_powered_clamp_devices, hbm_powered_vgs and
+       hbm_powered_release at rsup 1, 5 and 20 ohm; esd_powered_pd, _ps, _nd and _ns (supply
+       behind 5 ohm); doc/notes/clamp-powered-hold.md.
+     - Met on the extraction: rail at most 1.98 V, clamp devices 1.98 V, M1 Vgs 3.79 V, and
+       M1 Vgs at most 3.97 V in the four powered pulses. The hold leaves a floating rail at 1.4
+       to 1.7 V, so hbm_repeat_rail is now unmet (2.59 V at ss_cold), open in signoff/pending.
    * - L4
      - A fast supply edge latches the clamp across a powered rail for 2 to 17 us.
      - high
-     - Not done yet: a hold that lets go within 1 us on a powered rail.
-     - None yet; listed in signoff/pending.
-     - Open.
+     - The hold's timer RT charges C2 at a rate that follows the rail, so the hold ends after 0.4
+       to 0.75 us whatever the supply's resistance; MN is weak, so the release is slow enough
+       not to fire the detector again.
+     - Rows supply_edge_on_time, supply_edge_vdd and hot_plug_release (10 and 100 ns edges
+       through 0, 5 and 20 ohm) on the supply_edge bench.
+     - Met on the extraction: on-time at most 0.75 us, vdd at least 1.01 V from 1 us after the
+       edge starts.
    * - L5
      - M1's source bus (2.3 ohm end to end) and the port access were neither drawn nor
        extracted; 0.6 ohm in M1's source puts the mirror ratio at 0.964 at ss_cold.
