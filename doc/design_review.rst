@@ -147,8 +147,10 @@ redrawn; rows L1 to L7 and the lesser points carry the figures of the run after 
      - Bench ``hbm`` (rows hbm_rail, hbm_clamp_devices), ``hbm_repeat`` (hbm_repeat_rail),
        ``hbm_powered`` (hbm_powered_release, hot_plug_release); signoff/crossings.toml at
        ss_bcs_cold; doc/notes/clamp-design.md.
-     - Met: rail 1.31 V at tt, 1.49 V at ss_hot; 1.14 to 1.44 V on the schematic at the five
-       corners and six crossings.
+     - Met on that clamp: rail 1.31 V at tt, 1.49 V at ss_hot; 1.14 to 1.44 V on the schematic
+       at the five corners and six crossings. Reopened by the hold of L4, which ends within 1 us:
+       hbm_rail 2.18 V at ff_cold and hbm_repeat_rail 2.78 V on the extraction, open in
+       signoff/pending (hot_plug_release now on the supply_edge bench).
    * - R2
      - I(M1)/iref spread from 52.3 to 62.3 (N = 60) over 20 seeds, sigma 4.7%.
      - medium
@@ -304,8 +306,10 @@ redrawn; rows L1 to L7 and the lesser points carry the figures of the run after 
        hbm_powered_release at rsup 1, 5 and 20 ohm; esd_powered_pd, _ps, _nd and _ns (supply
        behind 5 ohm); doc/notes/clamp-powered-hold.md.
      - Met on the extraction: rail at most 1.98 V, clamp devices 1.98 V, M1 Vgs 3.79 V, and
-       M1 Vgs at most 3.97 V in the four powered pulses. The hold leaves a floating rail at 1.4
-       to 1.7 V, so hbm_repeat_rail is now unmet (2.59 V at ss_cold), open in signoff/pending.
+       M1 Vgs at most 3.97 V in the four powered pulses. A hold this short leaves the unpowered
+       rows worse: hbm_rail 2.18 V at ff_cold and hbm_repeat_rail 2.78 V, both open in
+       signoff/pending with their attempts, and three crossing cases kept as rows of
+       signoff/crossings.toml.
    * - L4
      - A fast supply edge latches the clamp across a powered rail for 2 to 17 us.
      - high

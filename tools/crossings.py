@@ -22,10 +22,20 @@ FIGURES = [
     ("clamp", "hbm.rail_peak_v", None, 2.0),
     ("clamp", "hbm.clamp_dev_peak_v", None, 4.0),
     ("clamp", "hbm.vgs_peak_v", None, 4.0),
+    ("clamp", "hbm_powered.rail_peak_v", None, 2.0),
+    ("clamp", "hbm_powered.clamp_dev_peak_v", None, 4.0),
+    ("clamp", "hbm_powered.vgs_peak_v", None, 4.0),
+    ("clamp", "supply_edge.clamp_on_us", None, 1),
+    ("clamp", "supply_edge.vdd_min_v", 1.0, None),
+    ("esd_pair", "esd_powered.vgs_pd_v", None, 4.0),
+    ("esd_pair", "esd_powered.vgs_ps_v", None, 4.0),
+    ("esd_pair", "esd_powered.vgs_nd_v", None, 4.0),
+    ("esd_pair", "esd_powered.vgs_ns_v", None, 4.0),
     ("decap", "pdn.zvdd_max_ohm", None, 15),
 ]
 
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+# a bench whose rows set parameters prints one line a combination, "bench corner name=value: ..."
+LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
 def read(bench):
@@ -36,7 +46,7 @@ def read(bench):
     for line in path.read_text().splitlines():
         m = LINE.match(line)
         if m and m.group(1) == bench:
-            values[m.group(2)] = dict(kv.split("=", 1) for kv in m.group(3).split(", ") if "=" in kv)
+            values.setdefault(m.group(2), []).append(dict(kv.split("=", 1) for kv in m.group(3).split(", ") if "=" in kv))
     return values
 
 
@@ -52,12 +62,13 @@ def main():
         limit = f">= {low}" if high is None else f"<= {high}" if low is None else f"{low} to {high}"
         cells = []
         for corner in CORNERS:
-            text = values.get(corner, {}).get(name)
-            if text is None:
+            found = [float(v[name]) for v in values.get(corner, []) if name in v]
+            if not found:
                 missing += 1
                 cells.append("MISSING")
                 continue
-            value = float(text)
+            # the worst of the parameter combinations
+            value = min(found) if high is None else max(found)
             bad = (low is not None and value < low) or (high is not None and value > high)
             cells.append(f"{value:.4g}" + (" MISS" if bad else ""))
         print(f"| {block} | {figure} | {limit} | " + " | ".join(cells) + " |")

@@ -32,7 +32,7 @@ capacitance of the whole cell, and kpex resistance of the ESD path, the supply s
 net of M1 and M2), the decap as a schematic and the coils as Q = 10 models. The mismatch rows
 run on the same netlist, with the replica's fingers one instance each and M1's four to an
 instance (doc/notes/core-extraction.md). The "extracted" columns come from `signoff run
-signoff/matchguard.toml` on 2026-12-22 (20 mismatch seeds on the mismatch rows); signoff's own
+signoff/matchguard.toml` on 2026-12-23 (20 mismatch seeds on the mismatch rows); signoff's own
 table calls these rows "met on the schematic" because the decap is not drawn. The "schematic"
 columns come from `make schematic` (`signoff sim ... --schematic`, the core's schematic with no
 wire loads inside it) on the same day. The input network is solved on the extraction, so the
@@ -41,39 +41,50 @@ written by `python3 tools/results.py` (`make results`), which prints it to the t
 
 | row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |
 |---|---|---|---|---|---|
-| s21 | >= 11 dB | 14.58 | 13.75 (ss_hot) | 16.86 | 15.54 (ff_hot) |
-| nf | <= 4.3 dB | 2.402 | 2.934 (ss_hot) | 1.869 | 2.352 (ss_hot) |
-| s11 | <= -9 dB | -17.2 | -13.64 (ff_cold) | -5.843 | -5.344 (ff_hot) |
-| supply_rejection | >= 25 dB | 37.25 | 36.84 (ff_hot) | 40.35 | 39.91 (ff_hot) |
-| k | >= 1 | 1.587 | 1.569 (ff_cold) | 1.952 | 1.952 (tt) |
+| s21 | >= 11 dB | 14.58 | 13.74 (ss_hot) | 16.85 | 15.54 (ff_hot) |
+| nf | <= 4.3 dB | 2.404 | 2.935 (ss_hot) | 1.871 | 2.354 (ss_hot) |
+| s11 | <= -9 dB | -17.21 | -13.65 (ff_cold) | -5.859 | -5.363 (ff_hot) |
+| supply_rejection | >= 25 dB | 37.24 | 36.84 (ff_hot) | 40.34 | 39.9 (ff_hot) |
+| k | >= 1 | 1.588 | 1.571 (ff_cold) | 1.958 | 1.958 (tt) |
 | delta | <= 1 | 0.9859 | 0.987 (ss_hot) | 0.9856 | 0.9868 (ss_hot) |
-| esd_pd | <= 4.0 V | 2.145 | 2.197 (ss_cold) | 2.004 | 2.055 (ss_cold) |
-| esd_ps | <= 4.0 V | 3.418 | 3.568 (ss_hot) | 3.253 | 3.403 (ss_hot) |
-| esd_nd | <= 4.0 V | 3.249 | 3.308 (ss_cold) | 2.805 | 2.858 (ss_cold) |
-| esd_ns | <= 4.0 V | 3.253 | 3.311 (ss_cold) | 2.805 | 2.859 (ss_cold) |
-| clamp_leakage | <= 10 uA | 1.557 | 7.072 (ff_cold temp=85 vdd=1.32) | 1.559 | 7.08 (ff_cold temp=85 vdd=1.32) |
-| clamp_ramp | <= 1 mA | 0.02124 | 0.0339 (ff_cold) | 0.02193 | 0.03498 (ff_cold) |
+| esd_pd | <= 4.0 V | 2.142 | 2.195 (ss_cold) | 2.001 | 2.053 (ss_cold) |
+| esd_ps | <= 4.0 V | 3.411 | 3.561 (ss_hot) | 3.246 | 3.396 (ss_hot) |
+| esd_nd | <= 4.0 V | 3.246 | 3.305 (ss_cold) | 2.803 | 2.856 (ss_cold) |
+| esd_ns | <= 4.0 V | 3.252 | 3.31 (ss_cold) | 2.805 | 2.858 (ss_cold) |
+| clamp_leakage | <= 10 uA | 1.655 | 8.313 (ff_cold temp=85 vdd=1.32) | 1.658 | 8.335 (ff_cold temp=85 vdd=1.32) |
+| clamp_ramp | <= 1 mA | 0.01313 | 0.04775 (ff_hot) | 0.01146 | 0.0296 (ff_hot) |
 | power | <= 15 mW | 7.333 | 7.333 (tt) | 7.514 | 7.514 (tt) |
 | startup | <= 2 us | 1.343 | 1.524 (ss_cold) | 1.34 | 1.518 (ss_cold) |
 | function_tt | >= 11 dB | 14.41 | 14.41 (tt) | 16.91 | 16.91 (tt) |
 | function | >= 11 dB | 14.41 | 13.59 (ss_hot) | 16.91 | 15.67 (ff_hot) |
-| nf_mismatch | <= 4.3 dB | 2.362 to 2.443 (20 seeds) |  | not run |  |
-| s21_mismatch | >= 11 dB | 14.36 to 14.82 (20 seeds) |  | not run |  |
-| model_nf | <= 0.4 dB | 0.0399 | 0.0478 (ff_hot) | not run |  |
+| nf_mismatch | <= 4.3 dB | 2.37 to 2.457 (20 seeds) |  | not run |  |
+| s21_mismatch | >= 11 dB | 14.29 to 14.78 (20 seeds) |  | not run |  |
+| model_nf | <= 0.4 dB | 0.0415 | 0.0508 (ff_hot) | not run |  |
 | iip3 | >= -10 dBm (stretch) | -1.511 | -2.16 (ss_hot) | not run |  |
-| s11_model | <= -12 dB (stretch) | -15.18 | -12.78 (ff_cold) | not run |  |
-| bias_loop_overshoot | <= 10 % | 6.389e-09 | 1.129e-08 (ff_hot) | 7.031e-09 | 7.612e-09 (ss_hot) |
+| s11_model | <= -12 dB (stretch) | -15.17 | -12.78 (ff_cold) | not run |  |
+| bias_loop_overshoot | <= 10 % | 5.962e-09 | 1.37e-08 (ff_cold) | 5.816e-09 | 1.473e-08 (ss_cold) |
 | esd_dpantenna | <= 4.0 V (stretch) | 537.7 | 537.7 (tt) | 537.7 | 537.7 (tt) |
 | esd_dantenna | <= 4.0 V (stretch) | 1407 | 1407 (ss_cold) | 1407 | 1407 (ss_cold) |
 | mirror_ratio | >= 0.97 and <= 1.03 | 0.9856 to 0.9912 | 0.979 to 1.005 | 1.011 to 1.017 | 1.005 to 1.03 |
-| mirror_sigma | <= 0.05 | 0.03568 (sigma/mean, 20 seeds) |  | not run |  |
-| s11_lg_tolerance | <= -9 dB | -11.16 to -10.34 | -9.471 (ff_cold lgscale=1.15) | -8.362 to -4.122 | -3.752 (ff_hot lgscale=0.85) |
-| nf_gap | <= 0.35 dB | 0.4555 | 0.4555 (tt) | 0.5488 | 0.5488 (tt) |
-| hbm_rail | <= 2.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
-| hbm_clamp_devices | <= 4.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
-| hbm_powered_release | <= 1 uA | 0.01494 | 0.04978 (ss_cold) | 0.01861 | 0.04632 (ss_cold) |
-| hot_plug_release | <= 1 uA | 6.075e-05 | 0.0006351 (ss_hot) | 0.0003931 | 0.0003931 (tt) |
-| hbm_repeat_rail | <= 2.0 V | 1.313 | 1.487 (ss_hot) | 1.253 | 1.428 (ss_hot) |
+| mirror_sigma | <= 0.05 | 0.04294 (sigma/mean, 20 seeds) |  | not run |  |
+| s11_lg_tolerance | <= -9 dB | -11.16 to -10.34 | -9.473 (ff_cold lgscale=1.15) | -8.385 to -4.134 | -3.767 (ff_hot lgscale=0.85) |
+| nf_gap | <= 0.35 dB | 0.4547 | 0.4547 (tt) | 0.5465 | 0.5465 (tt) |
+| hbm_rail | <= 2.0 V | 1.893 | 2.18 (ff_cold) | 1.471 | 1.76 (ss_cold) |
+| hbm_clamp_devices | <= 4.0 V | 1.893 | 2.18 (ff_cold) | 1.471 | 1.76 (ss_cold) |
+| hbm_powered_rail | <= 2.0 V | 1.791 to 1.905 | 1.984 (ff_cold rsup=5) | 1.78 to 1.885 | 1.968 (ff_cold rsup=5) |
+| hbm_powered_clamp_devices | <= 4.0 V | 1.868 to 1.905 | 1.984 (ff_cold rsup=5) | 1.881 to 1.888 | 1.968 (ff_cold rsup=5) |
+| hbm_powered_vgs | <= 4.0 V | 3.525 to 3.563 | 3.79 (ss_cold rsup=1) | 3.428 to 3.502 | 3.715 (ss_cold rsup=1) |
+| hbm_powered_release | <= 1 uA | 0.01463 to 0.05396 | 0.7281 (ss_cold rsup=20) | 0.02565 to 0.0641 | 0.7291 (ss_cold rsup=20) |
+| supply_edge_on_time | <= 1 us | 0.501 to 0.6167 | 0.7448 (ss_hot rsup=20 trise=10n) | 0.4642 to 0.5647 | 0.6919 (ss_cold rsup=20 trise=10n) |
+| supply_edge_vdd | >= 1.0 V | 1.134 to 1.2 | 1.01 (ss_hot rsup=20 trise=100n) | 1.137 to 1.2 | 1.018 (ss_cold rsup=20 trise=10n) |
+| hot_plug_release | <= 1 uA | 0.0001795 to 0.0007155 | 0.0007155 (tt rsup=0 trise=10n) | 0.0001296 to 0.0004356 | 0.0008368 (ss_hot rsup=0 trise=10n) |
+| esd_powered_pd | <= 4.0 V | 3.762 | 3.814 (ss_cold) | 3.618 | 3.669 (ss_cold) |
+| esd_powered_ps | <= 4.0 V | 3.764 | 3.966 (ss_cold) | 3.604 | 3.806 (ss_cold) |
+| esd_powered_nd | <= 4.0 V | 2.662 | 2.667 (ss_cold) | 2.212 | 2.214 (ss_cold) |
+| esd_powered_ns | <= 4.0 V | 2.664 | 2.67 (ss_cold) | 2.212 | 2.215 (ss_cold) |
+| hbm_repeat_rail | <= 2.0 V | 2.602 | 2.775 (ff_cold) | not run |  |
+| off_current | <= 15 uA | 1.816 | 9.095 (ff_cold temp=85 vdd=1.32) | 1.819 | 9.171 (ff_cold temp=85 vdd=1.32) |
+| wake_time | <= 2 us | 0.62 to 1.316 | 1.518 (ss_cold tref=0) | 0.614 to 1.312 | 1.512 (ss_cold tref=0) |
 
 The project is judged by `signoff`, the sign-off tool that comes with the machine. The last line
 of each `signoff run` is its verdict:
@@ -86,16 +97,16 @@ of each `signoff run` is its verdict:
 | SIGNOFF FAIL | a check failed that `signoff/pending` does not hold (exit 1) |
 | SIGNOFF ERROR | the configuration can't be read (exit 2) |
 
-`make check` runs three configurations, with these verdicts on 2026-12-22:
+`make check` runs three configurations, with these verdicts on 2026-12-23:
 
 | configuration | what | verdict |
 |---|---|---|
 | signoff/core.toml | the drawn core alone: DRC, LVS, extraction, core_esd_ps, two layout faults | SIGNOFF PASS |
-| signoff/crossings.toml | the HBM case that failed at a crossing corner before the clamp's hold was redesigned | SIGNOFF PASS |
+| signoff/crossings.toml | the cases that failed at a crossing corner: the unpowered HBM discharge at ss_bcs_cold, and the powered discharges at ss_cold_hv | SIGNOFF OPEN |
 | signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults (the clamp's detector, Cg2 on M2's source) and the band-grid fault | SIGNOFF OPEN |
 
-`signoff/matchguard.toml` is not signed off. Each item of `signoff/pending`, which CI prints,
-carries its reason:
+`signoff/matchguard.toml` and `signoff/crossings.toml` are not signed off. Each item of
+`signoff/pending`, which CI prints, carries its reason:
 
 - the project's row nf_gap (NF within 0.35 dB of NFmin at tt), unmet at 0.455 dB after three
   recorded attempts (doc/notes/match-centring.md);
@@ -104,14 +115,15 @@ carries its reason:
 - two block budgets that no row holds (the pad net's capacitance and abs(v(vdd)/v(d)));
 - M1's fingers four to an instance in the extraction that the mismatch rows run on, which
   overstates the mirror's spread by about 5% against one instance a finger;
+- the unpowered HBM rows hbm_rail (2.18 V at ff_cold) and hbm_repeat_rail (2.78 V), which the
+  clamp's shorter hold for a powered rail (design review L3, L4) left unmet after recorded
+  attempts (doc/notes/clamp-powered-hold.md), and four crossing cases of the same hold;
 - one listed test miss (a strict xfail);
-- two parts not built: the clamp's hold from a powered state with its rows (design review L3
-  and L4), and the specification's later work, the direct SCR path.
+- one part not built: the specification's later work, the direct SCR path.
 
 The drawn core alone has zero DRC errors in the kit's KLayout deck, an LVS match against
 `circuit/core.sp`, its extraction, and the locked row `core_esd_ps` (the core with its coils and
-no decap) at every corner, and both layout faults are caught. The crossing case kept from
-`make crossings` passes. Every finding of the design reviews, with the test or run that covers
+no decap) at every corner, and both layout faults are caught. Every finding of the design reviews, with the test or run that covers
 it, is in doc/design_review.rst.
 
 | drawn core | value |
@@ -152,7 +164,7 @@ The top is the subcircuit `matchguard` in circuit/matchguard.sp.
 | rfout | RF output into 50 ohm, through Cout, with no DC on it |
 | vdd | supply, 1.08 to 1.32 V; the benches feed it through a 1 nH bond wire |
 | vss | ground |
-| iref | reference current into the IP, 200 uA; M1 carries 30 times it. The IP has no enable pin: leaving iref open (1 Gohm or more to vss) with vdd on powers it down, and restoring the current wakes it within 2 us (doc/datasheet.rst, Power-down). The off current at 85 C and 1.32 V is 0.17 to 7.9 uA against 15 uA on the extracted core (doc/notes/powerdown.md) |
+| iref | reference current into the IP, 200 uA; M1 carries 30 times it. The IP has no enable pin: leaving iref open (1 Gohm or more to vss) with vdd on powers it down, and restoring the current wakes it within 2 us (doc/datasheet.rst, Power-down). The off current at 85 C and 1.32 V is 0.18 to 9.1 uA against 15 uA on the extracted core, the clamp's leakage included (signoff run, 2026-12-23; doc/notes/powerdown.md) |
 | lg, lgscale | parameters: LG (1.81 nH) and the factor that moves it over its tolerance (1) |
 
 ## Set-up and commands

@@ -47,8 +47,9 @@ and hbm_powered reads at most 1.98 V on the extraction.
 
 The level hold leaves the floating rail at its trip, 1.4 to 1.7 V, after a discharge. A second
 discharge 20 us later starts from there, and the detector needs 0.4 to 0.85 V of rise before
-MP1 turns on, so the rail's first peak is 2.10 to 2.58 V on the extraction (tt, ss_hot, ss_cold,
-ff_cold). At ff_hot, leakage drains the rail between the discharges (1.25 V). The old clamp
+MP1 turns on, so the rail's first peak is 2.43 to 2.78 V on the extraction at tt, ss_hot, ss_cold and
+ff_cold. At ff_hot, leakage drains the rail between the discharges (1.98 V). With 1 um diodes in
+the level hold (below) it read 2.10 to 2.58 V. The old clamp
 drained the rail to 0.3 to 1.1 V, because its hold, slow at a low rail, lasted the whole discharge.
 The attempts below are recorded as run.
 
@@ -62,3 +63,23 @@ The attempts below are recorded as run.
 A trip that lies between the highest supply (1.32 V at ff_hot) and a level from which the
 detector's rise stays under 2.0 V (about 1.3 V at ss_cold) cannot be set by threshold stacks.
 Their spread over the corners is 1.34 to 1. The row stays in signoff/pending with its best figure.
+
+## Unmet: a first discharge at ff_cold (hbm), and the level hold's diodes
+
+The crossing runs found the clamp latched in a 1 us power-up ramp at ff_wcs_hot (1.2 A from
+the supply). There the level hold's trip falls under the highest supply. While y is still low
+after the ramp, the level path fires the clamp, each firing re-arms the hold, and r2 never
+falls. The diodes were made long to raise the trip. That raised it at ff_cold as well, where the
+hold's timer is shortest (0.27 us on the extraction). There the tail of the discharge rises in
+refirings that do not re-arm, and the floating rail reaches 2.18 V.
+
+| attempt | level hold's diodes | ramp at ff_wcs_hot | hbm at worst | run |
+|---|---|---|---|---|
+| 1 | two, 1 um by 1 um | latched, 1233 mA | 1.71 V (ss_cold), extracted | `signoff run signoff/matchguard.toml`; crossings on the extraction, `build/exp/cross` |
+| 2 | two, 0.5 um by 2 um | latched, 1233 mA | not run | crossings on the schematic, `build/exp/cs4` |
+| 3 | 1 um by 1 um and 0.5 um by 4 um | latched, 1233 mA | not run | crossings on the schematic, `build/exp/cs6` |
+| 4 | two, 0.5 um by 4 um (drawn) | 0.067 mA | 2.18 V (ff_cold), extracted | `signoff run signoff/matchguard.toml`, 2026-12-23 |
+
+The drawn clamp keeps attempt 4. A latch in a power-up is a failure in use, while the hbm figure
+at ff_cold leaves every clamp device under 4.0 V (2.18 V) and M1's Vgs at 3.19 V. Both rows stay
+in signoff/pending.

@@ -132,3 +132,10 @@ mirror ratio and S21 in the fifth digit. The bias loop's overshoot stays near 1e
 - A copy of a run's deck run by hand under build/ stopped on "Unable to find definition of model
   res_rppd", because signoff loads the kit's OSDI models from its own .spiceinit. The diagnostic
   copies take that .spiceinit from the run's spice folder.
+
+## With the redesigned clamp
+
+`signoff run signoff/matchguard.toml` on 2026-12-23, extracted core with the foot and the
+redesigned clamp: off current 1.82 uA at tt, 0.18 uA at ss and 9.10 uA at ff (the clamp's rest
+leakage there is 8.31 uA, up from about 6.8 uA with the wider driver). The wake times are the
+same as above to the printed digits, 1.518 us at worst.

@@ -150,3 +150,21 @@ None of the copies above were kept.
 
 The kit's rppd model warns "V(i1,c) voltage is greater than specified by vmax" for RB at the high
 steps, since RB carries the gate swing to vg1. It is a warning, and the runs completed.
+
+## Rerun on the core with the bias foot and the redesigned clamp
+
+`signoff sim signoff/matchguard.toml rf_max sp_off --samples 0 -j 6` on the extraction of
+2026-12-23 (bias foot, redesigned clamp). Biased, the figures are within 0.01 dB of the table
+above (-22.28 dBm at ff_cold). With iref open the foot holds vg2 at the rail, where it sat at
+0.45 to 0.56 V before, so M2's gate-drain pair reaches 1.65 V sooner.
+
+| corner | iref open, all pairs (dBm) | iref open, oxide only (dBm) |
+|---|---|---|
+| tt | +0.69 | +4.73 |
+| ss_hot | +2.60 | +5.68 |
+| ss_cold | +2.91 | +5.92 |
+| ff_cold | -2.09 | +3.94 |
+| ff_hot | -1.45 | +3.22 |
+
+The datasheet's absolute maximum ratings give these: -22.3 dBm biased and -2.1 dBm with iref
+open (ff_cold), and for the oxide alone -5.1 and +3.2 dBm (ff_hot).
