@@ -308,7 +308,7 @@ redrawn; rows L1 to L7 and the lesser points carry the figures of the run after 
      - Met on the extraction: rail at most 1.98 V, clamp devices 1.98 V, M1 Vgs 3.79 V, and
        M1 Vgs at most 3.97 V in the four powered pulses. A hold this short leaves the unpowered
        rows worse: hbm_rail 2.18 V at ff_cold and hbm_repeat_rail 2.78 V, both open in
-       signoff/pending with their attempts, and three crossing cases kept as rows of
+       signoff/pending with their attempts, and five crossing cases kept as rows of
        signoff/crossings.toml.
    * - L4
      - A fast supply edge latches the clamp across a powered rail for 2 to 17 us.

@@ -102,7 +102,7 @@ of each `signoff run` is its verdict:
 | configuration | what | verdict |
 |---|---|---|
 | signoff/core.toml | the drawn core alone: DRC, LVS, extraction, core_esd_ps, two layout faults | SIGNOFF PASS |
-| signoff/crossings.toml | the cases that failed at a crossing corner: the unpowered HBM discharge at ss_bcs_cold, and the powered discharges at ss_cold_hv | SIGNOFF OPEN |
+| signoff/crossings.toml | the cases that failed at a crossing corner: the unpowered HBM discharge at ss_bcs_cold and ss_bcs_hot, and the powered discharges at ss_cold_hv | SIGNOFF OPEN |
 | signoff/matchguard.toml | every locked row and the project's own rows, the two circuit faults (the clamp's detector, Cg2 on M2's source) and the band-grid fault | SIGNOFF OPEN |
 
 `signoff/matchguard.toml` and `signoff/crossings.toml` are not signed off. Each item of
@@ -117,7 +117,7 @@ of each `signoff run` is its verdict:
   overstates the mirror's spread by about 5% against one instance a finger;
 - the unpowered HBM rows hbm_rail (2.18 V at ff_cold) and hbm_repeat_rail (2.78 V), which the
   clamp's shorter hold for a powered rail (design review L3, L4) left unmet after recorded
-  attempts (doc/notes/clamp-powered-hold.md), and four crossing cases of the same hold;
+  attempts (doc/notes/clamp-powered-hold.md), and five crossing cases of the same hold;
 - one listed test miss (a strict xfail);
 - one part not built: the specification's later work, the direct SCR path.
 

@@ -100,7 +100,7 @@ coils as Q = 10 models):
 
 The crossing corners, from `signoff sim crossings/crossings.toml hbm_powered supply_edge
 esd_powered hbm ramp leakage --samples 0` on the same extraction, are within their limits except
-hbm at ss_bcs_cold (2.74 V), hbm_powered at ss_cold_hv (2.14 V at 20 ohm) and esd_powered's PS
+hbm at ss_bcs_cold and ss_bcs_hot (2.74 and 2.53 V), hbm_powered at ss_cold_hv (2.14 V at 20 ohm) and esd_powered's PS
 and PD pulses at ss_cold_hv (4.002 and 4.007 V), which are kept as rows of
 signoff/crossings.toml and listed in signoff/pending. The ramp at ff_wcs_hot reads 0.067 mA.
 

@@ -30,3 +30,30 @@ Every figure is within its limit. One case failed before the clamp's hold was re
 design review R1, doc/notes/clamp-design.md). It is kept as rows of signoff/crossings.toml,
 which CI runs: the HBM rail, the clamp devices and M1's Vgs at ss_bcs_cold. The replica mirror's
 lowest ratio, 0.986, is also at ss_bcs_cold.
+
+## The redesigned hold at the crossings (2026-12-23)
+
+The clamp's hold was redesigned for ESD into the powered IP and for supply edges (design review
+L3, L4; doc/notes/clamp-powered-hold.md). Its benches, and hbm, ramp and leakage again, were run at
+the six crossings on the extraction of 2026-12-23 with `signoff sim crossings/crossings.toml
+hbm_powered supply_edge esd_powered hbm ramp leakage --samples 0 -j 7`; the other benches of the
+table above were not rerun. A bench with parameters gives its worst combination.
+
+| block | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|
+| clamp | hbm_powered.rail_peak_v | <= 2.0 | 2.135 | 1.645 | 1.927 | 1.852 | 1.969 | 1.859 |
+| clamp | hbm_powered.vgs_peak_v | <= 4.0 | 3.922 | 3.284 | 3.661 | 3.551 | 3.624 | 3.436 |
+| clamp | supply_edge.clamp_on_us | <= 1 | 0.6271 | 0.543 | 0.5064 | 0.544 | 0.5979 | 0.7235 |
+| clamp | supply_edge.vdd_min_v | >= 1.0 | 1.303 | 1.067 | 1.07 | 1.069 | 1.301 | 1.3 |
+| esd_pair | esd_powered.vgs_pd_v | <= 4.0 | 4.007 | 3.5 | 3.714 | 3.601 | 3.92 | 3.817 |
+| esd_pair | esd_powered.vgs_ps_v | <= 4.0 | 4.002 | 3.531 | 3.862 | 3.817 | 3.748 | 3.665 |
+| esd_pair | esd_powered.vgs_nd_v | <= 4.0 | 2.616 | 2.698 | 2.623 | 2.618 | 2.695 | 2.695 |
+| esd_pair | esd_powered.vgs_ns_v | <= 4.0 | 2.619 | 2.7 | 2.626 | 2.621 | 2.697 | 2.697 |
+| clamp | hbm.rail_peak_v | <= 2.0 | 1.713 | 1.942 | 2.741 | 2.526 | 1.401 | 1.282 |
+| clamp | leakage.clamp_ua | <= 10 | 0.003181 | 7.078 | 0.001335 | 0.1425 | 0.05579 | 8.337 |
+| clamp | ramp.clamp_peak_ma | <= 1 | 0.01643 | 0.03732 | 0.01053 | 0.01011 | 0.02483 | 0.06701 |
+
+Five cases are over their limits: hbm at ss_bcs_cold and ss_bcs_hot, and hbm_powered's rail and
+the PS and PD pulses of esd_powered at ss_cold_hv. They are kept as rows of signoff/crossings.toml, which CI
+runs, and are listed in signoff/pending. With the level hold's first 1 um diodes the ramp latched
+at ff_wcs_hot (1233 mA); the drawn clamp reads 0.067 mA there.
