@@ -38,7 +38,7 @@ XMD2 h2 h2 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * hold timer
 * RT charges y at a rate that follows the rail, and the release inverter trips near half the
-* rail, so the hold (0.4 to 0.7 us) does not stretch when a supply's resistance holds the rail low.
+* rail, so the hold (0.4 to 0.75 us) does not stretch when a supply's resistance holds the rail low.
 XRT  vdd y  vss rppd w=0.5u l=30u b=5
 XMT  y  vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XC2  y   vss cap_cmim w=57u l=57u
