@@ -11,7 +11,7 @@ VENV_PEX := .venv-pex/bin/kpex
 CONFIG := signoff/matchguard.toml
 # the locked limits and the shared benches are included by the others, not run
 CONFIGS := $(filter-out %.limits.toml signoff/benches.toml,$(wildcard signoff/*.toml))
-BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction rf_max powerdown wake sp_off supply_edge esd_powered
+BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns leakage ramp startup function mirror bias_loop hbm hbm_powered hbm_repeat pdn esd_antenna_junction rf_max powerdown wake sp_off supply_edge esd_powered esd_tone esd_leakage
 # rf_max probes the extraction's own finger nets, which the schematic does not have
 EXTRACTED_ONLY := rf_max
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn hbm_powered supply_edge esd_powered
@@ -22,7 +22,7 @@ help:
 	@echo "make sim         every bench at tt on the extracted core, then figure, limit and margin"
 	@echo "make check       pytest, then signoff run on every configuration in signoff/"
 	@echo "make test        pytest on the extracted core"
-	@echo "make layout      build/gds/core.gds and its strap view"
+	@echo "make layout      build/gds/core.gds and its strap view, and build/gds/pnpn.gds"
 	@echo "make extract     build/extract/core.spice"
 	@echo "make datasheet   a fresh sign-off run, then doc/datasheet.rst's tables and doc/img's curves"
 	@echo "make touchstone  build/touchstone/matchguard_CORNER.s2p with noise parameters"
@@ -55,6 +55,7 @@ sim: extract
 
 layout: $(VENV)
 	python3 layout/core.py
+	python3 layout/pnpn.py
 
 extract: layout $(VENV_PEX)
 	python3 layout/extract.py

@@ -1,8 +1,9 @@
-esd_pd: positive 1.3 A ESD pulse into the RF pad, vdd at 0 V, vss floating
+esd_pd: positive ESD pulse of ipk (1.3 A locked, 2.67 A for 4 kV HBM) into the RF pad, vdd at 0 V, vss floating
 .include ../circuit/matchguard.sp
 
 Xdut pad rfout vddn vssn iref matchguard
-Ipulse 0 pad pulse(0 1.3 0 10n 10n 100n 1)
+.param ipk=1.3
+Ipulse 0 pad pulse(0 {ipk} 0 10n 10n 100n 1)
 Vvdd vddn 0 0
 Rvss vssn 0 1G
 Rout rfout 0 1G

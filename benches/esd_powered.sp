@@ -1,9 +1,9 @@
-esd_powered: the four 1.3 A ESD pulses into the pad of the powered IP, supply behind rsup
+esd_powered: the four ESD pulses of ipk (1.3 A locked, 2.67 A for 4 kV HBM) into the pad of the powered IP, supply behind rsup
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 
-* one pulse a run, 5 us after the supply ramp; a positive ipd or ind returns through the vdd pin
-.param rsup=5 ips=0 ins=0 ipd=0 ind=0
+* one pulse a run, 5 us after the supply ramp, chosen by the mode flags; pd and nd return through the vdd pin
+.param rsup=5 ipk=1.3 mps=0 mns=0 mpd=0 mnd=0
 Vsup src 0 pwl(0 0 1u {vdd})
 Rsup src sup {max(rsup, 1m)}
 Xbw  sup vdd bondwire
@@ -13,14 +13,14 @@ XMP2 iref pg src src sg13_lv_pmos w=8u l=0.5u ng=2
 RSET pg 0 4.9k
 Rl   rfout 0 50
 Xdut pad rfout vdd 0 iref matchguard
-Ivss 0 pad pulse(0 {ips-ins} 5u 10n 10n 100n 1)
-Ivdd sup pad pulse(0 {ipd-ind} 5u 10n 10n 100n 1)
+Ivss 0 pad pulse(0 {ipk*(mps-mns)} 5u 10n 10n 100n 1)
+Ivdd sup pad pulse(0 {ipk*(mpd-mnd)} 5u 10n 10n 100n 1)
 
 .control
 set num_threads=1
 save v(vdd) v(pad) v(xdut.g1) v(xdut.s)
 
-alterparam ips=1.3
+alterparam mps=1
 reset
 tran 0.1n 5.4u 0 0.2n
 let w = time gt 4.99e-6
@@ -31,11 +31,11 @@ set vgs_ps = $&vgs
 set rail_ps = $&rail
 set pad_ps = $&pad
 
-alterparam ips=0
-alterparam ins=0
-alterparam ipd=0
-alterparam ind=0
-alterparam ins=1.3
+alterparam mps=0
+alterparam mns=0
+alterparam mpd=0
+alterparam mnd=0
+alterparam mns=1
 reset
 tran 0.1n 5.4u 0 0.2n
 let w = time gt 4.99e-6
@@ -46,11 +46,11 @@ set vgs_ns = $&vgs
 set rail_ns = $&rail
 set pad_ns = $&pad
 
-alterparam ips=0
-alterparam ins=0
-alterparam ipd=0
-alterparam ind=0
-alterparam ipd=1.3
+alterparam mps=0
+alterparam mns=0
+alterparam mpd=0
+alterparam mnd=0
+alterparam mpd=1
 reset
 tran 0.1n 5.4u 0 0.2n
 let w = time gt 4.99e-6
@@ -61,11 +61,11 @@ set vgs_pd = $&vgs
 set rail_pd = $&rail
 set pad_pd = $&pad
 
-alterparam ips=0
-alterparam ins=0
-alterparam ipd=0
-alterparam ind=0
-alterparam ind=1.3
+alterparam mps=0
+alterparam mns=0
+alterparam mpd=0
+alterparam mnd=0
+alterparam mnd=1
 reset
 tran 0.1n 5.4u 0 0.2n
 let w = time gt 4.99e-6

@@ -1,11 +1,12 @@
-hbm: 2 kV HBM discharge into the RF pad, vss at 0 V, vdd floating
-* tester: 100 pF at 2 kV, 1.5 kohm, 7.5 uH (about 1.3 A peak); the charged capacitor is an
-* uncharged one behind a 2 kV step, so the run starts from a clean operating point
+hbm: HBM discharge of hbm volts (2 kV, and 4 kV for the 2.67 A rows) into the RF pad, vss at 0 V, vdd floating
+* tester: 100 pF, 1.5 kohm, 7.5 uH (about 1.3 A peak at 2 kV); the charged capacitor is an
+* uncharged one behind a step of hbm volts, so the run starts from a clean operating point
 .include ../circuit/matchguard.sp
 
 Xdut pad rfout vddn vssn iref matchguard
+.param hbm=2k
 * the 1 ns step has a breakpoint at 1 ns: a step at t = 0 stalls the first time step (ss_hot)
-Vhbm hv 0 pwl(0 0 1n 0 3n 2k)
+Vhbm hv 0 pwl(0 0 1n 0 3n {hbm})
 Chbm hv h1 100p
 Rhbm h1 h2 1.5k
 Lhbm h2 pad 7.5u

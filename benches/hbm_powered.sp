@@ -1,4 +1,4 @@
-hbm_powered: 2 kV HBM discharge into the pad of the powered IP, supply behind rsup
+hbm_powered: HBM discharge of hbm volts into the pad of the powered IP, supply behind rsup
 .include ../circuit/matchguard.sp
 .include parts/bondwire.sp
 

@@ -21,7 +21,8 @@ if "--m1" in sys.argv:
     sys.exit(0)
 
 
-# esd column at the pad edge: D_B at the bottom, D_T above
+# esd column at the pad edge: D_B at the bottom, D_T above. D_B grew from two cells to three for
+# 2.67 A, and the added cells go below y = 0, so the clamp and the rest keep their places.
 CELL_H, GAP = 37.05, 2.0
 XD = 2.5
 PAD_PIN = {"diodevdd_4kv": (-2.3, 7.735, 1.305, 29.295), "diodevss_4kv": (-2.31, 7.66, 1.295, 29.22)}
@@ -33,9 +34,10 @@ RAIL_FINGERS = {"diodevdd_4kv": [(3.715, 6.315), (12.715, 15.315), (21.715, 24.3
                 "diodevss_4kv": [(3.72, 6.33), (12.72, 15.33), (21.72, 24.33), (30.72, 33.33)]}
 diodes = [("DB", k) for k in range(DEVICES["DB"]["count"])] + [("DT", k) for k in range(DEVICES["DT"]["count"])]
 esd = {"pad": [], "vdd": [], "vss": [], "ring": []}
+DB_BELOW = DEVICES["DB"]["count"] - 2
 for index, (kind, k) in enumerate(diodes):
     cell = DEVICES[kind]["cell"]
-    y = index * (CELL_H + GAP)
+    y = round((index - DB_BELOW) * (CELL_H + GAP), 3)
     place(CELLS[cell], XD, y)
     pad = PAD_PIN[cell]
     rail = RAIL_PIN[cell]
@@ -61,9 +63,10 @@ for y in ring_dt[:-1]:
 
 # pad bar on TopMetal2 alone, the pins' stacks below it
 pads = [box for box, _ in esd["pad"]]
-# The bar spreads the pad current over five D_T. TopMetal1 under it added about 25 fF to the pad
-# net for 40 percent less resistance, which the ESD path's budget does not need.
-RFIN_BAR_W = 6.0
+# The bar spreads the pad current over five D_T and three D_B. It is widened to the left, over bare
+# substrate, since 2.67 A made its resistance count. TopMetal1 under it added about 25 fF to the pad
+# net for 40 percent less resistance.
+RFIN_BAR_W = 10.0
 rfin_bar = (pads[0][2] - RFIN_BAR_W, pads[0][1], pads[0][2], pads[-1][3])
 with strap_view():
     metal(7, rfin_bar)
@@ -133,7 +136,7 @@ taps(ring_x0 + 1.0, ring_y1 - 1.0, 5.0 * n_across, horizontal=True)
 # top-metal straps of the esd path
 vdd_spine = (XD + 11.86, esd["vdd"][0][0][1], 20.2, esd["vdd"][-1][0][3])
 vss_spine = (XC[1] + GROUP_W + 1.8, 0.0, XC[1] + GROUP_W + 7.8, clamp_top)
-vss_plate = (XD + 11.82, 0.0, vss_spine[2], ring_db[-1] + CELL_H)
+vss_plate = (XD + 11.82, ring_db[0], vss_spine[2], ring_db[-1] + CELL_H)
 with strap_view():
     metal(6, vdd_spine)
     metal(6, vss_spine)
@@ -142,12 +145,12 @@ with strap_view():
     # cascode's ring and capacitors.
     VSS_TM2 = [(vss_plate[0], 32.0), (34.0, 54.0)]
     for x0, x1 in VSS_TM2:
-        metal(7, (x0, 0.0, x1, clamp_top))
-    metal(6, (vss_plate[0], 0.0, 32.0, vss_plate[3]))
+        metal(7, (x0, vss_plate[1] if x0 == vss_plate[0] else 0.0, x1, clamp_top))
+    metal(6, (vss_plate[0], vss_plate[1], 32.0, vss_plate[3]))
     metal(6, (34.0, 0.0, 57.0, 30.0))
     metal(6, (34.0, 0.0, 54.0, vss_plate[3]))
     # both top metals joined over the D_B, where the vss label sits
-    vias(6, (esd["vss"][0][0][2] + 0.6, 0.5, 32.0, vss_plate[3] - 0.5))
+    vias(6, (esd["vss"][0][0][2] + 0.6, vss_plate[1] + 0.5, 32.0, vss_plate[3] - 0.5))
     vias(6, (34.0, 0.5, 54.0, vss_plate[3] - 0.5))
     # short bridges across the slot, every 40 um
     for y in range(10, int(clamp_top) - 10, 40):
@@ -506,11 +509,15 @@ def centre(box):
 
 
 n_dt = DEVICES["DT"]["count"]
-middle = len(esd["pad"]) - n_dt + n_dt // 2
+n_db = DEVICES["DB"]["count"]
+# The pad joins the bar between D_B and D_T: each group then has the shortest bar to its half of the
+# pulses (NS and ND through D_B, PS and PD through D_T).
+tap_y = (ring_db[-1] + CELL_H + ring_dt[0]) / 2
+rfin_tap = (rfin_bar[0], tap_y - 1.0, rfin_bar[2], tap_y + 1.0)
 
 
 # ports, each label on a pin shape; the esd nets are labelled at the diodes' end of their straps
-label(6, "rfin", esd["pad"][middle][0])
+label(7, "rfin", rfin_tap)
 label(6, "vdd", esd["vdd"][len(esd["vdd"]) // 2][0])
 label(7, "vss", esd["vss"][-1][0])
 for name in ("g", "s", "d", "rfout", "iref", "g1"):
@@ -526,7 +533,7 @@ label(3, "k", (k_line[0] + 2.5, k_line[1], k_line[0] + 5.5, k_line[3]))
 label(5, "f", (f_drop[0], f_drop[1] + 3.0, f_drop[2], f_drop[1] + 7.0))
 
 # strap ends: the ports where core has them, the diodes' pins and the clamp's buses
-label(6, "rfin", esd["pad"][middle][0], straps)
+label(7, "rfin", rfin_tap, straps)
 label(6, "vdd", esd["vdd"][len(esd["vdd"]) // 2][0], straps)
 label(7, "vss", esd["vss"][-1][0], straps)
 # a diode's comb meets its spine at every finger, so each finger carries a label of the pin
@@ -557,7 +564,7 @@ input_library.write_gds(OUT_INPUT)
 
 
 def esd_path():
-    dt_pads = esd["pad"][len(esd["pad"]) - n_dt:]
+    dt_pads = esd["pad"][n_db:]
     bar_r = SHEET[7] / RFIN_BAR_W
     stripe_w = BUS
     d_share = 1.0 / len(d_buses)
@@ -573,7 +580,7 @@ def esd_path():
     collect = XC[1] + GROUP_W - XC[0]
     return [
         ("pad bar to the five D_T (TopMetal2)",
-         strap(lambda y: bar_r, [(centre(esd["pad"][middle][0]), 1.0)], [(centre(b), 1.0 / n_dt) for b, _ in dt_pads], 0, 300)),
+         strap(lambda y: bar_r, [(tap_y, 1.0)], [(centre(b), 1.0 / n_dt) for b, _ in dt_pads], 0, 300)),
         ("D_T pad stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in dt_pads])),
         ("D_T vdd stacks (Via2 to TopVia1)", parallel([stack_resistance(c, (2, 3, 4, 5)) for _, c in esd["vdd"]])),
         ("vdd spine along the D_T (TopMetal1)",
@@ -589,11 +596,21 @@ def esd_path():
     ]
 
 
+def db_path():
+    db_pads = esd["pad"][:n_db]
+    return [
+        ("pad bar to the three D_B (TopMetal2)",
+         strap(lambda y: SHEET[7] / RFIN_BAR_W, [(centre(b), 1.0 / n_db) for b, _ in db_pads], [(tap_y, 1.0)], -200, 300)),
+        ("D_B pad stacks (Via2 to TopVia2)", parallel([stack_resistance(c, (2, 3, 4, 5, 6)) for _, c in db_pads])),
+        ("D_B vss stacks (Via2 to TopVia2)", parallel([stack_resistance(c, (2, 3, 4, 5, 6)) for _, c in esd["vss"]])),
+    ]
+
+
 if "--resistance" in sys.argv:
-    path = esd_path()
-    for name, value in path:
-        print(f"{name:52s} {1000 * value:7.1f} mohm")
-    print(f"{'esd path in all':52s} {1000 * sum(v for _, v in path):7.1f} mohm")
+    for title, path in (("esd path in all", esd_path()), ("D_B path in all", db_path())):
+        for name, value in path:
+            print(f"{name:52s} {1000 * value:7.1f} mohm")
+        print(f"{title:52s} {1000 * sum(v for _, v in path):7.1f} mohm")
     for name, value in input_stage.paths(geometry):
         print(f"{name:52s} {1000 * value:7.1f} mohm")
 

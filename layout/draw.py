@@ -20,7 +20,7 @@ OUT_INPUT = os.path.join(ROOT, "build", "gds", "core_input.gds")
 # cap_cmim as w, l (um). MB and MBF are the bias cell's MP and MF.
 DEVICES = {
     "DT": {"cell": "diodevdd_4kv", "count": 5},
-    "DB": {"cell": "diodevss_4kv", "count": 2},
+    "DB": {"cell": "diodevss_4kv", "count": 3},
     # short fingers, contacted at both ends, for a low gate resistance
     "M1": {"type": "nmos", "wf": 1.83, "ng": 120},
     "M2": {"type": "nmos", "wf": 2.5, "ng": 64},

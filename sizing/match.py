@@ -358,16 +358,17 @@ def cost(f: dict) -> float:
 
 # search
 
-def search(evaluate, start: dict, evals: int, m1_scale: float = 1.0) -> dict:
-    """Nelder-Mead on the logarithms of the values, then a restart from the best point."""
+def search(evaluate, start: dict, evals: int, m1_scale: float = 1.0, free: tuple = NAMES) -> dict:
+    """Nelder-Mead on the logarithms of the free values, then a restart from the best point; the
+    others stay at the start."""
     from scipy.optimize import minimize
     best = {"cost": math.inf}
-    x0 = np.log([start[n] for n in NAMES])
-    lo = np.log([BOUNDS[n][0] for n in NAMES])
-    hi = np.log([BOUNDS[n][1] for n in NAMES])
+    x0 = np.log([start[n] for n in free])
+    lo = np.log([BOUNDS[n][0] for n in free])
+    hi = np.log([BOUNDS[n][1] for n in free])
 
     def objective(x):
-        p = dict(zip(NAMES, np.exp(np.clip(x, lo, hi))), m1_scale=m1_scale)
+        p = {**start, **dict(zip(free, np.exp(np.clip(x, lo, hi)))), "m1_scale": m1_scale}
         f = evaluate(p)
         c = cost(f)
         if c < best["cost"]:
@@ -380,10 +381,10 @@ def search(evaluate, start: dict, evals: int, m1_scale: float = 1.0) -> dict:
         return c
 
     for step in (0.12, 0.05):
-        x = np.log([best["p"][n] for n in NAMES]) if "p" in best else x0
-        simplex = np.vstack([x] + [x + step * e for e in np.eye(len(NAMES))])
+        x = np.log([best["p"][n] for n in free]) if "p" in best else x0
+        simplex = np.vstack([x] + [x + step * e for e in np.eye(len(free))])
         budget = evals - evaluate.count
-        if budget <= len(NAMES) + 1:
+        if budget <= len(free) + 1:
             break
         minimize(objective, x, method="Nelder-Mead",
                  options={"initial_simplex": simplex, "maxfev": budget // 2 if step > 0.1 else budget,
@@ -453,7 +454,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--m1-scale", type=float, default=1.0,
                     help="M1's width times this; its current follows through the replica mirror")
     ap.add_argument("--evals", type=int, default=400, help="evaluations for the search")
+    ap.add_argument("--free", default=",".join(NAMES),
+                    help="the values searched, e.g. lg,ls,ld for the coils alone; the rest stay at the start")
     a = ap.parse_args(argv)
+    free = tuple(n.strip().lower() for n in a.free.split(","))
+    unknown = [n for n in free if n not in NAMES]
+    if unknown or not free:
+        print(f"match: unknown value in --free: {', '.join(unknown) or 'none given'}", file=sys.stderr)
+        return 2
     if not a.netlist.exists():
         print(f"match: no netlist at {a.netlist}", file=sys.stderr)
         return 2
@@ -467,7 +475,7 @@ def main(argv: list[str] | None = None) -> int:
                 f = evaluate({**parse_point(a.check), "m1_scale": a.m1_scale})
             else:
                 print(f"search from {a.start or 'attempt 4'}, at most {a.evals} evaluations", flush=True)
-                f = search(evaluate, parse_point(a.start), a.evals, a.m1_scale)
+                f = search(evaluate, parse_point(a.start), a.evals, a.m1_scale, free)
             report(f)
             if a.check is None:
                 print("\nrerun: python3 sizing/match.py --check "
