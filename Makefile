@@ -16,7 +16,7 @@ BENCHES := sp sp_lg noise touchstone supply model esd_pd esd_ps esd_nd esd_ns le
 EXTRACTED_ONLY := rf_max
 CROSSING_BENCHES := esd_ps esd_nd sp noise mirror startup leakage ramp hbm pdn hbm_powered supply_edge esd_powered
 
-.PHONY: help sim check test signoff datasheet touchstone linearity sizing crossings layout extract schematic results m1-compare clean
+.PHONY: help sim check test signoff datasheet touchstone linearity candidates sizing crossings layout extract schematic results m1-compare clean
 
 help:
 	@echo "make sim         every bench at tt on the extracted core, then figure, limit and margin"
@@ -27,6 +27,7 @@ help:
 	@echo "make datasheet   a fresh sign-off run, then doc/datasheet.rst's tables and doc/img's curves"
 	@echo "make touchstone  build/touchstone/matchguard_CORNER.s2p with noise parameters"
 	@echo "make linearity   two-tone IIP3 and P1dB on the transistors at tt, extracted and schematic"
+	@echo "make candidates  the 4 kV ESD candidates on the kit's cards at every corner, then their table"
 	@echo "make schematic   every bench on the core's schematic at every corner"
 	@echo "make results     the README's results table"
 	@echo "make crossings   each block's shortest bench at the six crossing corners"
@@ -104,6 +105,17 @@ linearity: extract
 	cat build/linearity/extracted.txt; \
 	signoff sim linearity/linearity.toml linearity compression --corner $(LINEARITY_CORNERS) --schematic --samples 0 -j 2 --out build/linearity/schematic > build/linearity/schematic.txt 2>&1 || status=1; \
 	cat build/linearity/schematic.txt; exit $$status
+
+# outside CI, about 4 minutes; the tables go into doc/notes/esd-4kv-candidates.md by hand. Aborted
+# points stay in the table as aborted, and the summary then exits 1.
+CANDIDATES := esd4kv/candidates.toml
+candidates: $(VENV)
+	@rm -rf build/candidates; mkdir -p build/candidates; status=0; \
+	signoff sim $(CANDIDATES) pair --samples 0 -j 3 --at n_t=4,5,6,7 --at n_b=2,3,4,5 --out build/candidates/pair > build/candidates/pair.txt 2>&1 || status=$$?; \
+	grep -c ': ngspice' build/candidates/pair.txt | sed 's/$$/ failed runs of pair/'; [ $$status -le 1 ] || { cat build/candidates/pair.txt; exit $$status; }; \
+	signoff sim $(CANDIDATES) npn_ps npn_pd --samples 0 -j 3 --at npn_m=1,2,5,10,20 --at chain=0,1,2,3 --at rb_sq=4,20 --out build/candidates/npn > build/candidates/npn.txt 2>&1 || status=$$?; \
+	grep -c ': ngspice' build/candidates/npn.txt | sed 's/$$/ failed runs of npn_ps and npn_pd/'; [ $$status -le 1 ] || { cat build/candidates/npn.txt; exit $$status; }; \
+	python3 tools/candidates.py $(CANDIDATES) build/candidates --plot doc/img/esd_candidates.png
 
 sizing: $(VENV)
 	cd sizing && python3 size.py
