@@ -4,9 +4,9 @@ core_esd_ps: positive 1.3 A ESD pulse into the RF pad of the drawn core, vss at 
 
 * the core with its three coils, no decap and no bond wire
 Xdut pad g s d rfout vddn vddc vssn iref g1 gc vg1 vg2 x y r k f core
-Xlg pad g coil l=1.81n
-Xls s vssn coil l=0.1n
-Xld vddc d coil l=2.13n
+Xlg pad g coil l=1.785n
+Xls s vssn coil l=0.123n
+Xld vddc d coil l=2.079n
 Ipulse 0 pad pulse(0 1.3 0 10n 10n 100n 1)
 Vvss vssn 0 0
 Rvdd vddn 0 1G

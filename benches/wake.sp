@@ -19,6 +19,8 @@ Roff iref 0 1G
 Rs   rfin 0 50
 Rl   rfout 0 50
 Xdut rfin rfout vdd 0 iref matchguard
+* abstol tightened tenfold: at ss_cold the time step collapsed in D_B just before iref's step
+.option abstol=1e-13
 
 .control
 set num_threads=1

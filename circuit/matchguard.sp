@@ -2,13 +2,13 @@
 .include core.sp
 .include decap.sp
 
-.subckt matchguard rfin rfout vdd vss iref lg=1.81n lgscale=1
+.subckt matchguard rfin rfout vdd vss iref lg=1.785n lgscale=1
 * input match; lgscale moves LG over its tolerance
 Xlg    rfin g coil l={lg*lgscale}
 * real part of the match
-Xls    s vss coil l=0.1n
+Xls    s vss coil l=0.123n
 * shunt arm of the output L-section
-Xld    vddc d coil l=2.13n
+Xld    vddc d coil l=2.079n
 Xcore  rfin g s d rfout vdd vddc vss iref g1 gc vg1 vg2 x y r k f core
 Xdecap vdd vddc vss decap
 

@@ -12,7 +12,7 @@ spec = importlib.util.spec_from_file_location("datasheet", ROOT / "tools/datashe
 ds = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ds)
 
-REGIONS = ("corners", "run", "rows", "esd", "hbm", "noise", "layout")
+REGIONS = ("corners", "run", "rows", "esd", "hbm", "esd4kv", "noise", "layout")
 
 ROWS = [
     {"name": "s21", "figure": "sp.s21_db", "min": 11, "unit": "dB", "about": "S21 at 5.8 GHz"},

@@ -293,6 +293,22 @@ def hbm_region(cfg, values) -> list[str]:
     return list_table(["row", "figure", "tt", "worst (where)", "limit"], rows, [16, 44, 10, 16, 10])
 
 
+def esd4kv_region(cfg, values, report, pending) -> list[str]:
+    items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
+    rows = []
+    for row in cfg["spec"]:
+        if not row["name"].startswith(("esd4kv_", "hbm4kv_")):
+            continue
+        found = values.get(row["name"], [])
+        state = status(row, found, items.get(row["name"]), pending)
+        cells = [typical(row, found), worst(row, found)] if found else [NOT_RUN, NOT_RUN]
+        rows.append([f"``{row['name']}``", rst(row["about"]), *cells, limit_text(row),
+                     state if state.startswith("met") else f"**{state}**"])
+    if not rows:
+        raise DatasheetError("signoff/matchguard.toml has no 2.67 A or 4 kV row")
+    return list_table(["row", "figure", "tt", "worst (where)", "limit", "status"], rows, [16, 40, 9, 15, 8, 12])
+
+
 def noise_region(cfg, values) -> list[str]:
     nf = dict(values.get("nf", []))
     rows = []
@@ -442,6 +458,25 @@ def esd_curves(cfg, values, bench: str, row: str, t_stop: float, title: str) -> 
     return png(fig)
 
 
+def esd4kv_curves(cfg) -> bytes:
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    for folder, label, colour in (("tt", "1.3 A", "C0"), ("tt_ipk_2.67", "2.67 A", "C3")):
+        w = waveform(RUN / "spec/esd_ps" / folder / "esd_ps.txt")
+        t = w["time"] * 1e9
+        keep = t <= 200
+        ax.plot(t[keep], w["v(pad)"][keep], colour, ls="--", lw=1, label=f"pad, {label}")
+        ax.plot(t[keep], w["vgs"][keep], colour, lw=1, label=f"M1 Vgs, {label}")
+    ax.axhline(4.0, color="k", lw=0.8, ls=":")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.set_xlim(0, 200)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("PS at tt: the locked 1.3 A pulse and the same shape at 2.67 A (esd_ps bench)", fontsize=9)
+    fig.tight_layout()
+    return png(fig)
+
+
 def layout_picture() -> bytes:
     img = Image.open(need(LAYOUT_PNG)).convert("RGB").quantize(colors=32, method=Image.Quantize.MEDIANCUT)
     out = io.BytesIO()
@@ -474,6 +509,7 @@ def main() -> int:
             "rows": rows_region(cfg, values, report, pending),
             "esd": esd_region(cfg, values),
             "hbm": hbm_region(cfg, values),
+            "esd4kv": esd4kv_region(cfg, values, report, pending),
             "noise": noise_region(cfg, values),
             "layout": layout_region(),
         }
@@ -485,6 +521,7 @@ def main() -> int:
                                      "PS: 1.3 A, 100 ns into rfin, vss at 0 V (esd_ps bench)"),
             "hbm.png": esd_curves(cfg, values, "hbm", "hbm_rail", 1500,
                                   "HBM 2 kV into rfin, vss at 0 V, unpowered (hbm bench)"),
+            "esd_4kv.png": esd4kv_curves(cfg),
             "core_layout.png": layout_picture(),
         }
     except (DatasheetError, KeyError, OSError, ValueError) as exc:

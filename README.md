@@ -165,7 +165,7 @@ The top is the subcircuit `matchguard` in circuit/matchguard.sp.
 | vdd | supply, 1.08 to 1.32 V; the benches feed it through a 1 nH bond wire |
 | vss | ground |
 | iref | reference current into the IP, 200 uA; M1 carries 30 times it. The IP has no enable pin: leaving iref open (1 Gohm or more to vss) with vdd on powers it down, and restoring the current wakes it within 2 us (doc/datasheet.rst, Power-down). The off current at 85 C and 1.32 V is 0.18 to 9.1 uA against 15 uA on the extracted core, the clamp's leakage included (signoff run, 2026-12-23; doc/notes/powerdown.md) |
-| lg, lgscale | parameters: LG (1.81 nH) and the factor that moves it over its tolerance (1) |
+| lg, lgscale | parameters: LG (1.785 nH) and the factor that moves it over its tolerance (1) |
 
 ## Set-up and commands
 
