@@ -1,9 +1,10 @@
 Design review
 =============
 
-matchguard was reviewed five times: the plan (F0 to F9), a second reading of the plan (C1 and
-C2), the first cut on the schematic (R1 to R9), the plan for the drawn core (P1 to P5) and the
-drawn and extracted core (L1 to L7, with three lesser points). The table below holds every
+matchguard was reviewed six times: the plan (F0 to F9), a second reading of the plan (C1 and
+C2), the first cut on the schematic (R1 to R9), the plan for the drawn core (P1 to P5), the
+drawn and extracted core (L1 to L7, with three lesser points) and the plan for the direct SCR
+path (S1 to S5). The table below holds every
 finding, with the model's row and its planted fault added. Each finding
 names the case that fails, its severity, the fix or the reason there is none, the test or run
 that covers it, and where it stands. No locked limit was eased.
@@ -16,7 +17,10 @@ Figures are from ``signoff run signoff/matchguard.toml`` and ``signoff run signo
 2026-12-22, with the core simulated from its own extraction (``make extract``) and the decap and
 coils as schematic and models, unless a row says otherwise. Rows F0 to P5 and the model's keep
 the figures of the run in which they were closed, on the core before its input stage was
-redrawn; rows L1 to L7 and the lesser points carry the figures of the run after the redraw. The crossing corners are those of
+redrawn; rows L1 to L7 and the lesser points carry the figures of the run after the redraw.
+Rows S1 to S5 carry the figures of ``signoff run signoff/matchguard.toml`` on 2026-12-23, after
+D_B grew to three cells, and of the candidates' runs outside CI (``make candidates`` and
+``signoff sim esd4kv/pnpn.toml pnpn_cut``, kit cards on the schematic). The crossing corners are those of
 ``make crossings``.
 
 .. list-table::
@@ -369,3 +373,52 @@ redrawn; rows L1 to L7 and the lesser points carry the figures of the run after 
        substrate is part of the input network the search solves; no shield was drawn.
      - The s11 and nf rows.
      - Met as stated.
+   * - S1
+     - The PNPN can't be drawn with the kit's pnp: pnpMPA's collector is its ptap ring, which the
+       kit's LVS ties to the substrate, so the node between the pnp's collector and the npn's
+       base is not a net.
+     - high
+     - The PNPN drawn alone (layout/pnpn.py, two pnpMPA and two npn13G2 with a separate
+       substrate tap) and put through the kit's LVS; it is not drawn in the product.
+     - ``signoff run signoff/pnpn.toml`` (LVS); the pnpn_cut bench of esd4kv/pnpn.toml, which
+       cuts a 20 mA trigger after 20 ns, at five corners; doc/notes/pnpn-lvs.md.
+     - Out of reach, open in signoff/pending (pnpn:lvs, direct_scr_path): LVS finds p and the
+       substrate shorted. On the cards the PNPN with p kept latches but holds 10.3 to 11.8 V at
+       2.67 A, and with the collector on vss 12.5 to 13.9 V.
+   * - S2
+     - 2.67 A and 100 fF don't fit the kit's bipolar cards.
+     - high
+     - Candidates measured first on single-cell benches at every corner, printing the pad voltage
+       at 2.67 A, the pad's C and G at 5.8 GHz and each bipolar's current per Nx; an aborted run
+       counts as failed.
+     - ``make candidates`` (esd4kv/candidates.toml, tools/candidates.py);
+       doc/notes/esd-4kv-candidates.md.
+     - Measured: a diode-triggered npn13G2 of one to ten devices aborts at 2.67 A in its
+       self-heating; twenty hold PS at 2.58 V but add 413 fF and 2.7 mS. No direct path is drawn,
+       and esd4kv_ps (5.67 V) and the other positive 2.67 A rows are open in signoff/pending.
+   * - S3
+     - NS and ND fail first at 2.67 A: two diodevss_4kv drop 4.97 V.
+     - high
+     - D_B is three diodevss_4kv, drawn below the ESD column, with the pad tapped between D_B and
+       D_T on a 10 um TopMetal2 bar (0.114 ohm to the D_B).
+     - Rows esd4kv_ns, esd4kv_nd, esd4kv_powered_ns and _nd; the fault esd_db_bar_narrow (the bar
+       under the D_B at 3 um) fails esd4kv_ns; doc/notes/esd-4kv-network.md.
+     - Met on the extraction: NS 3.88 V and ND 3.87 V at ss_cold, 3.25 V powered. The fault reads
+       4.13 V.
+   * - S4
+     - npn13G2's card models avalanche, so a take-over without the trigger could be mistaken for
+       one from the trigger.
+     - medium
+     - Take-over counted only from the trigger chain, with VCB inside the card's fitted range;
+       the candidates are run with the chain removed as well.
+     - The npn_ps bench with chain = 0; doc/notes/esd-4kv-candidates.md.
+     - Run: without the chain twenty devices turn on at 1.7 to 2.2 V at four corners and not at
+       ff_cold; not counted. No npn is drawn.
+   * - S5
+     - The RF budget counted the path's capacitance and not its loss.
+     - medium
+     - G ≤ 0.2 mS beside C ≤ 100 fF in the candidates' judgement; the input network re-solved on
+       the extraction, which holds the whole pad admittance.
+     - The candidates' 5.8 GHz admittance prints; rows nf_tt and nf_gap; sizing/match.py.
+     - D_B adds under 0.02 mS. The added 100 fF cost 0.2 dB of NF: nf_tt reads 2.60 dB against
+       2.3 dB after three recorded attempts, open in signoff/pending.

@@ -1,13 +1,10 @@
 """Drawing primitives, the kit's device cells and the device routines shared by the core's blocks."""
-import json
 import math
 import os
-import shutil
-import subprocess
-import sys
-import tempfile
 
 import gdstk
+
+from kit_gds import kit_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -180,29 +177,6 @@ def label(level, text, box, cell=top):
     x0, y0, x1, y1 = box
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=LABEL[level], datatype=2))
     cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[level], texttype=25))
-
-
-def kit_cells(requests):
-    """the kit's PCells, made under a python that has klayout"""
-    python = sys.executable
-    try:
-        import pya  # noqa: F401
-    except ImportError:
-        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    work = tempfile.mkdtemp()
-    try:
-        with open(os.path.join(work, "requests.json"), "w") as handle:
-            json.dump(requests, handle)
-        gds = os.path.join(work, "kit.gds")
-        # the kit's PCell library writes and deletes a module in the temporary folder as it loads,
-        # under a fixed name, so two builds at once (signoff's faults) break each other: give
-        # each build its own
-        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), handle.name, gds], check=True,
-                       env=dict(os.environ, TMPDIR=work))
-        cells = {c.name: c for c in gdstk.read_gds(gds).cells}
-    finally:
-        shutil.rmtree(work)
-    return cells
 
 
 def fixed_cells(names):

@@ -1,12 +1,9 @@
 """A small PNPN of the kit's pnpMPA and npn13G2, drawn alone for the kit's LVS (build/gds/pnpn.gds)."""
-import json
 import os
-import shutil
-import subprocess
-import sys
-import tempfile
 
 import gdstk
+
+from kit_gds import kit_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "pnpn.gds")
@@ -53,24 +50,9 @@ def label(level, text, box):
     top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[level], texttype=25))
 
 
-def kit_cells(requests):
-    """the kit's PCells, made under a python that has klayout (layout/kit_cells.py)"""
-    python = sys.executable
-    try:
-        import pya  # noqa: F401
-    except ImportError:
-        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    work = tempfile.mkdtemp()
-    try:
-        with open(os.path.join(work, "requests.json"), "w") as handle:
-            json.dump(requests, handle)
-        gds = os.path.join(work, "kit.gds")
-        # the PCell library writes a module of a fixed name into the temporary folder as it loads
-        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), handle.name, gds], check=True,
-                       env=dict(os.environ, TMPDIR=work))
-        cells = {c.name: c for c in gdstk.read_gds(gds).cells}
-    finally:
-        shutil.rmtree(work)
+def pnpn_cells(requests):
+    """the kit's PCells with their labels and pins removed, except the npn13G2's"""
+    cells = kit_cells(requests)
     # The npn13G2 keeps its texts on 63/0 and its emitter pin on 10/2: the kit's DRC deck finds
     # the device by them and exempts its base contact and contact bars from the plain rules.
     for name, cell in cells.items():
@@ -89,7 +71,7 @@ def place(cell, x, y, x_reflection=False):
 
 
 # small devices: this is a structure test of the kit's extraction, not the sized path
-CELLS = kit_cells([
+CELLS = pnpn_cells([
     ["pnp_unit", "pnpMPA", {"w": "0.7u", "l": "2u"}],
     ["npn_unit", "npn13G2", {"Nx": "2"}],
     ["tap_unit", "ptap1", {"w": "1u", "l": "1u"}],

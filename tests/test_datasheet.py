@@ -148,7 +148,7 @@ def test_committed_datasheet_parses_and_its_pictures_are_small():
     docutils.core.publish_doctree(text, source_path=str(ROOT / "doc/datasheet.rst"),
                                   settings_overrides={"halt_level": 2, "report_level": 2})
     pictures = re.findall(r"^\.\. figure:: (\S+)$", text, re.M)
-    assert len(pictures) == 5
+    assert len(pictures) == 7
     for p in pictures:
         path = ROOT / "doc" / p
         assert path.exists(), p

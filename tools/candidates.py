@@ -342,7 +342,13 @@ def plot(curve, path):
         axis.legend(fontsize=6, ncol=2)
     left.set_ylabel("pad peak at 2.67 A, worst corner (V)")
     fig.tight_layout()
-    fig.savefig(path, dpi=90)
+    # a 32-colour palette keeps the committed picture under 40 kB
+    import io
+    from PIL import Image
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=90)
+    image = Image.open(buffer).convert("RGB").quantize(colors=32, method=Image.Quantize.MEDIANCUT)
+    image.save(path, format="PNG", optimize=True)
 
 
 def main(argv=None):

@@ -22,6 +22,8 @@ From the project's root, with the venv on PATH and PDK_ROOT set:
 
 The cell is 269.2 um wide and 272.5 um high (x from -2.2 to 267.0 um, y from 0 to 272.5 um;
 73,358 um² from its bounding box). The pad edge is on the left.
+The third D_B of the 2.67 A rows sits below y = 0 and the pad bar grew to the left, so the cell
+is now 273.2 by 311.6 um (85,117 um², x from -6.2 and y from -39.05 um; doc/notes/esd-4kv-network.md).
 
 | block | place (um) | contents |
 |---|---|---|

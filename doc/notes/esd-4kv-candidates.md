@@ -206,21 +206,20 @@ points were not run.
 
 ## Choice
 
-D_B 4, D_T 5 and no npn. D_B 4 holds NS, and M1's gate in ND, at 3.03 V at the worst corner,
-about 1 V under 4 V. It adds 140 fF at the pad at the worst corner (132 fF at tt) and 0.04 mS. D_B 3
-meets the minimum count but leaves 3.68 V, only 0.3 V of margin. D_B 5 gains another 0.4 V for
-another 70 fF. D_T stays at 5 because PD is already 3.27 V and a larger D_T leaves PS above 4 V all
-the same.
+The figures above point at the double diode with D_B grown and no direct path. The npn meets
+neither side of its budget. Every point inside the admittance budget aborts in the card's
+self-heating at 2.67 A, and the one size that carries the pulse adds four times the capacitance
+and thirteen times the conductance allowed, at nearly four times the card's fitted current.
 
-The npn meets neither side of the budget. Every point inside the admittance budget aborts in the
-card's self-heating at 2.67 A, and the one size that carries the pulse adds four times the
-capacitance and thirteen times the conductance allowed, at nearly four times the card's fitted
-current.
+On the cards D_B 4 holds NS, and M1's gate in ND, at 3.03 V, about 1 V under 4 V, for 140 fF at
+the worst corner. D_B 3 leaves 3.68 V for 70 fF. D_T stays at 5, because PD is already 3.27 V and
+a larger D_T leaves PS above 4 V all the same. The network drawn is D_B 3: the noise figure was
+already short of its row, so the smaller cost was taken, and the extracted core holds NS at
+3.88 V with 0.12 V to spare (doc/notes/esd-4kv-network.md).
 
-Two figures stay unmet with this choice, and belong in signoff/pending once 4 kV becomes a row.
-PS at 2.67 A is 5.46 V at the worst corner (5.08 V at tt) because the clamp holds 2.26 V, and ND
-from the pad to vdd is 5.23 V. Both need a lower clamp drop at 2.67 A, which this sweep did not
-change.
+PS at 2.67 A stays unmet with any of these counts (5.46 V at the worst corner, 5.08 V at tt),
+because the clamp holds 2.26 V. It would need a lower clamp drop, which the clamp's leakage does
+not allow.
 
 ## Not run
 
@@ -228,10 +227,9 @@ change.
 - The npn with its self-heating off, and any npn other than Nx = 10.
 - Other trigger chains (dpantenna, diodevdd_4kv) and rb values beyond 1.1 and 5.3 kohm.
 - A larger clamp, and the clamp's own drop at 2.67 A against its size.
-- The whole IP (esd_ps, esd_ns, esd_pd, esd_nd, esd_powered) with the new counts, the extracted
-  core, and wiring resistance. At 2.67 A every 0.1 ohm of strap adds about 0.27 V.
-- The pad's own operating point: the AC runs hold the pad at 0 V, where the IP's pad floats
-  between 0.01 and 0.86 V over the corners.
+- Wiring resistance: at 2.67 A every 0.1 ohm of strap adds about 0.27 V. The whole IP with the
+  chosen counts was run on the extracted core afterwards (doc/notes/esd-4kv-network.md).
+- The pad's own operating point: the AC runs hold the pad at 0 V, as Rpd does in the IP.
 - S11, NF and the match with the added capacitance.
 
 ## Commands
@@ -242,5 +240,5 @@ change.
     signoff sim esd4kv/candidates.toml npn_ps npn_pd --samples 0 -j 3 --at npn_m=1,2,5,10,20 --at chain=0,1,2,3 --at rb_sq=4,20 --out build/candidates/npn
     python3 tools/candidates.py esd4kv/candidates.toml build/candidates --plot doc/img/esd_candidates.png
 
-The run above took 4 minutes on three cores: 480 runs, 143 of them aborted. The summary keeps
+The run above took 3 to 4 minutes on three cores: 480 runs, 143 of them aborted. The summary keeps
 the aborted points as "aborted" with their messages and exits 1 because of them.

@@ -82,9 +82,11 @@ added with this work; its attempts are the last three lines.
 | 5 | previous extraction, no gate resistance | 2.057, 0.125, 2.949 | 10.2, 9.5 | −9.67 | 2.33, 2.85 | 0.83 | 17.0 |
 | 6 | first draw of the new stage (Metal3 gate plate, 136 fF on g1) | 1.824, 0.130, 2.706 | 10.6, 9.9 | −10.57 | 2.41, 2.95 | 0.54 | 13.8 |
 | 7 | the present stage, Cdc drawn as two 59.5 um cells | 1.81, 0.10, 2.13 | 10.8, 8.8 | −9.47 (ff_cold, LG × 1.15) | 2.40, 2.93 | 0.455 | 14.58 |
+| 8 | D_B at three cells (about 100 fF more on the pad), coils alone re-solved | 1.785, 0.123, 2.079 | 10.8, 8.8 | −9.50 (ff_cold, LG × 1.15) | 2.60, 3.17 | 0.657 | 14.51 |
 
-Attempt 7's figures are those of `signoff run signoff/matchguard.toml` on 2026-12-22; 5 and 6
-are the search's own. The LG tolerance row is met, so it left signoff/pending. nf_gap stays there.
+Attempt 7's figures are those of `signoff run signoff/matchguard.toml` on 2026-12-22, and 8's of
+the same run on 2026-12-23 (doc/notes/esd-4kv-network.md, where a wider M1 is tried as well); 5
+and 6 are the search's own. The LG tolerance row is met, so it left signoff/pending. nf_gap stays there.
 The optimum source at tt is 28.7 + j23.8 ohm at the pad (Γopt 0.40 at 117°), and the pad's
 560 fF in shunt leaves the 50 ohm source about 22 ohm of real part where M1's noise optimum,
 seen past the pad, wants about 68 ohm. LG, LS and Cdc sit in series with the source and move
