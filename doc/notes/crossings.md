@@ -57,3 +57,12 @@ Five cases are over their limits: hbm at ss_bcs_cold and ss_bcs_hot, and hbm_pow
 the PS and PD pulses of esd_powered at ss_cold_hv. They are kept as rows of signoff/crossings.toml, which CI
 runs, and are listed in signoff/pending. With the level hold's first 1 um diodes the ramp latched
 at ff_wcs_hot (1233 mA); the drawn clamp reads 0.067 mA there.
+
+## With D_B at three cells
+
+After D_B grew to three diodevss_4kv (doc/notes/esd-4kv-network.md), the rows of
+signoff/crossings.toml were run again by CI (`signoff run signoff/crossings.toml`, 2026-12-23).
+The same five cases fail: hbm_rail 2.737 V at ss_bcs_cold, hbm_powered_rail 2.138 V at
+ss_cold_hv with the supply behind 20 ohm, and esd_powered at ss_cold_hv with PS 4.023 V and PD
+4.028 V (4.002 and 4.007 V before). The table above was not run again, and the 2.67 A rows were
+not run at the crossings.

@@ -71,8 +71,26 @@ to vss would not carry it. The three attempts at a lower positive path are the c
 | PNPN of pnpMPA and npn13G2 | 10.3 to 11.8 V with p kept, not extractable | 184 to 259 fF, about 1 mS | p is the substrate in the kit's LVS |
 
 The clamp's width is held by its leakage (8.3 of 10 uA at ff, 85 C), so it can't take the drop
-down either. The 4 kV rail rows fail on the same clamp: at the 4 kV peak the clamp alone holds
-about 2 V, and at ff_cold its hold ends before the discharge does, as for hbm_rail at 2 kV.
+down either.
+
+## The 4 kV rail rows
+
+The rail rows fail on the clamp. With the supply behind 20 ohm the clamp alone holds 2.18 V at
+the 4 kV peak (ss_hot), and in the unpowered discharge at ff_cold the hold ends before the
+discharge does, as for hbm_rail at 2 kV. Three changes were tried on a scratch copy of the
+extraction and of circuit/clamp.sp, with `signoff sim signoff/matchguard.toml hbm hbm_powered
+--at hbm=4k` and the leakage and supply_edge benches at their worst corners (2026-12-23). None
+is drawn.
+
+| attempt | hbm4kv_rail, worst | hbm4kv_powered_rail, worst | what it costs |
+|---|---|---|---|
+| drawn: MC 2400 um, RT 30 um | 2.67 V (ff_cold) | 2.18 V (ss_hot, 20 ohm) | |
+| MC 2880 um, the most its leakage allows | 3.03 V (ff_cold) | 2.07 V (ff_cold, 20 ohm) | clamp_leakage 9.85 uA against 10 uA; the larger gate shortens the unpowered hold |
+| RT 40 um, a hold a third longer | 2.31 V (ff_hot) | 2.18 V (ss_hot, 20 ohm) | supply_edge_vdd 0.946 V against 1.0 V, on-time 0.90 us |
+| both | 2.67 V (ff_cold) | 2.02 V (ff_cold, 5 ohm) | both of the above |
+
+A hold long enough for the 4 kV tail can't also end within 1 us on a powered rail, and a clamp
+wide enough to drop under 2 V at the peak leaks more than 10 uA, so both rows stay open.
 
 ## Noise
 
