@@ -55,6 +55,12 @@ Figures from `signoff run signoff/matchguard.toml` on 2026-12-23, extracted core
 | esd_tone_current | ≤ 10 uA | 1.47 uA (ss_cold) |
 | esd_pad_leakage | ≤ 1 uA | 4.4 pA |
 
+esd_tone_current takes the mean of the pad current less LG's over 58 periods after 30 ns. That
+mean also carries the displacement current of the pad's 665 fF wherever the window's two ends
+differ (a few mV of LG's settling gives about 1 uA), and its sign changed between the designs
+(−0.88 uA at tt with two D_B, +1.20 uA with three), so the figure gives the order of the
+rectified current and not its exact value. The tone swings the pad from −0.49 to +0.41 V at tt.
+
 The locked 1.3 A rows moved with the network: NS and ND fell from 3.31 to 2.42 V, PS rose from
 3.56 to 3.58 V and PD from 2.20 to 2.22 V (the pad tap moved away from the middle of D_T).
 
