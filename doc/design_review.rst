@@ -1,10 +1,10 @@
 Design review
 =============
 
-matchguard was reviewed six times: the plan (F0 to F9), a second reading of the plan (C1 and
+matchguard was reviewed seven times: the plan (F0 to F9), a second reading of the plan (C1 and
 C2), the first cut on the schematic (R1 to R9), the plan for the drawn core (P1 to P5), the
-drawn and extracted core (L1 to L7, with three lesser points) and the plan for the direct SCR
-path (S1 to S5). The table below holds every
+drawn and extracted core (L1 to L7, with three lesser points), the plan for the direct SCR
+path (S1 to S5) and the datasheet's conditions (D1). The table below holds every
 finding, with the model's row and its planted fault added. Each finding
 names the case that fails, its severity, the fix or the reason there is none, the test or run
 that covers it, and where it stands. No locked limit was eased.
@@ -422,3 +422,10 @@ D_B grew to three cells, and of the candidates' runs outside CI (``make candidat
      - The candidates' 5.8 GHz admittance prints; rows nf_tt and nf_gap; sizing/match.py.
      - D_B adds under 0.02 mS. The added 100 fF cost 0.2 dB of NF: nf_tt reads 2.60 dB against
        2.3 dB after three recorded attempts, open in signoff/pending.
+   * - D1
+     - Powered rows read as the IP at 200 uA, though their benches give about 100 uA; K given
+       with no ground inductance stated.
+     - low
+     - Conditions, ESD section and vss pin say both.
+     - esd_powered, hbm_powered, supply_edge and RF decks.
+     - Stated.

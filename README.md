@@ -37,7 +37,13 @@ table calls these rows "met on the schematic" because the decap is not drawn. Th
 columns come from `make schematic` (`signoff sim ... --schematic`, the core's schematic with no
 wire loads inside it) on the same day. The input network is solved on the extraction, so the
 schematic's S11 and S21 are off centre and say little. The worst corner is taken over tt, ss_hot, ss_cold, ff_cold and ff_hot. The table is
-written by `python3 tools/results.py` (`make results`), which prints it to the terminal.
+written by `python3 tools/results.py` (`make results`), which prints it to the terminal. The RF
+rows take vss as the ground of the 50 ohm ports with no inductance between them; inductance in
+series with vss adds to LS, and K falls below 1 with far less of it than one bond wire has. The
+powered rows (esd_powered_*, esd4kv_powered_*, hbm_powered_*, hbm4kv_powered_*, supply_edge_* and
+hot_plug_release) run with iref from a pMOS mirror set by 4.9 kohm, about 100 uA at 1.2 V rather
+than the operating 200 uA; at 200 uA esd_powered_ps exceeds 4.0 V at ss_cold and ss_hot and
+supply_edge_vdd falls below 1.0 V at ss_hot (doc/datasheet.rst, ESD).
 
 | row | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst |
 |---|---|---|---|---|---|
@@ -186,7 +192,7 @@ The top is the subcircuit `matchguard` in circuit/matchguard.sp.
 | rfin | RF input pad, 50 ohm, with the ESD diode pair on it; held at 0 V DC by Rpd through LG |
 | rfout | RF output into 50 ohm, through Cout, with no DC on it |
 | vdd | supply, 1.08 to 1.32 V; the benches feed it through a 1 nH bond wire |
-| vss | ground |
+| vss | ground, and the ground of the 50 ohm ports in every RF figure (doc/datasheet.rst, Pins) |
 | iref | reference current into the IP, 200 uA; M1 carries 30 times it. The IP has no enable pin: leaving iref open (1 Gohm or more to vss) with vdd on powers it down, and restoring the current wakes it within 2 us (doc/datasheet.rst, Power-down). The off current at 85 C and 1.32 V is 0.18 to 9.1 uA against 15 uA on the extracted core, the clamp's leakage included (signoff run, 2026-12-23; doc/notes/powerdown.md) |
 | lg, lgscale | parameters: LG (1.785 nH) and the factor that moves it over its tolerance (1) |
 
