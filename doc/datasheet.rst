@@ -249,13 +249,11 @@ column names the netlist:
 - model: the bench ``model``, which takes the parameters of the model (matchguard/model.py) from
   block simulations of the extracted core at each corner.
 
-The RF rows (s21, nf, s11, supply_rejection, k, delta and the rows of the same benches) drive
-rfin from a 50 ohm source through an ideal 100 nF capacitor into a 50 ohm load on rfout, with
-the supply through the 1 nH bond wire and iref at 200 uA. Every RF figure takes vss as the ground
-of the 50 ohm source and load, with no inductance between them. Inductance in series with vss
-adds to LS's 0.123 nH, and K falls below 1 with far less of it than one bond wire has (the sp
-deck with an inductor between vss and the ports' ground, extracted core, run outside the
-sign-off on 2026-12-23).
+Every RF figure (the rows s21, nf, s11, supply_rejection, k, delta and those on the same
+benches) takes vss as the ground of the 50 ohm source and load, with no inductance between them.
+Inductance in series with vss adds to LS's 0.123 nH, and K falls below 1 with far less of it
+than one bond wire has (the sp deck with an inductor between vss and the ports' ground,
+extracted core, run outside the sign-off on 2026-12-23).
 
 A row listed in signoff/pending is shown as unmet with its figure, and one whose bench the run
 does not have reads "not in this run". Stretch rows are printed and gate nothing.

@@ -423,9 +423,9 @@ D_B grew to three cells, and of the candidates' runs outside CI (``make candidat
      - D_B adds under 0.02 mS. The added 100 fF cost 0.2 dB of NF: nf_tt reads 2.60 dB against
        2.3 dB after three recorded attempts, open in signoff/pending.
    * - D1
-     - Powered rows read as the IP at 200 uA, though their benches give about 100 uA; K given
-       with no ground inductance stated.
+     - Powered rows read as the IP at 200 uA; their benches give about 100 uA. K stated
+       without ground inductance.
      - low
-     - Conditions, ESD section and vss pin say both.
-     - esd_powered, hbm_powered, supply_edge and RF decks.
+     - Conditions, ESD section, vss pin say both.
+     - esd_powered, supply_edge at 200 uA; sp with vss inductance.
      - Stated.
