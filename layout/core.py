@@ -235,7 +235,9 @@ for device in (mn, mr, ms, mnr):
 
 # vdd of the timer's pMOS: TopMetal2 down from the vdd rail
 metal(1, (mt["s"][0], mt["s"][1], mpf["s"][2], mt["s"][3]))
-metal(1, (ntap_t, mt["s"][1], ntap_t + 1.0, YP + 4.9))
+# the strap stops at the tap's own Metal1 on the right: MPR's gate pad is 0.28 um off, and
+# beside a line wider than 0.3 um over a run of more than 1 um Metal1 needs 0.22 um (M1.e)
+metal(1, (ntap_t, mt["s"][1], ntap_t + 0.92, YP + 4.9))
 vdd_east = (146.0, YP - 3.5, 154.0, vdd_rail[3])
 stack((vdd_east[0], vdd_east[1], vdd_east[2], mt["s"][3]), 1, 7)
 metal(7, vdd_east)
@@ -367,7 +369,8 @@ rect(NWELL, mp3["s"][0] - 0.31, YU - 0.31, ntap_b + 1.24, YU + 5.31)
 # vss: the lower row's sources and MN3's, to C2's vss plate
 vss_b = (mrf["s"][0], mrf["s"][1], md2["s"][2], mrf["s"][3])
 metal(1, vss_b)
-metal(1, (ptap_b, vss_b[1], ptap_b + 1.0, YN + 4.9))
+# flush with the tap's Metal1 on the right, 0.28 um from MD2's gate pad (M1.e)
+metal(1, (ptap_b, vss_b[1], ptap_b + 0.92, YN + 4.9))
 stack((105.5, vss_b[1], 111.8, vss_b[3]), 1, 5)
 mn3_vss = (mn3["s"][0], mn3["s"][1] + 0.2, mn3["s"][0] + 3.0, mn3["s"][3])
 stack(mn3_vss, 1, 5)
