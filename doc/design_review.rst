@@ -1,10 +1,11 @@
 Design review
 =============
 
-matchguard was reviewed seven times: the plan (F0 to F9), a second reading of the plan (C1 and
+matchguard was reviewed eight times: the plan (F0 to F9), a second reading of the plan (C1 and
 C2), the first cut on the schematic (R1 to R9), the plan for the drawn core (P1 to P5), the
 drawn and extracted core (L1 to L7, with three lesser points), the plan for the direct SCR
-path (S1 to S5) and the datasheet's conditions (D1). The table below holds every
+path (S1 to S5), the datasheet's conditions (D1) and the kit's rules beyond the sign-off's
+DRC (K1). The table below holds every
 finding, with the model's row and its planted fault added. Each finding
 names the case that fails, its severity, the fix or the reason there is none, the test or run
 that covers it, and where it stands. No locked limit was eased.
@@ -429,3 +430,9 @@ D_B grew to three cells, and of the candidates' runs outside CI (``make candidat
      - Conditions, ESD section, vss pin say both.
      - esd_powered, supply_edge at 200 uA; sp with vss inductance.
      - Stated.
+   * - K1
+     - M1.e: two tap straps 0.2 um from gate pads; the kit's deck does not fire it, so DRC read PASS.
+     - medium
+     - Straps end at the taps' Metal1, 0.28 um off (doc/notes/core-layout.md).
+     - KLayout space check outside CI, 2026-12-24; none in CI.
+     - Fixed; unguarded.

@@ -228,4 +228,4 @@ fails as it must.
 | M2.c1 at Rs1 | Rs1's terminal sat half outside the moved sr bus | Rs1 placed under the bus |
 | M4.b beside RB's gate link | the Metal4 link ended 0.03 um from an island of M1's gate | the link ends over the first islands |
 | LVS: Rpd on a net of its own with two Cdc cells | its Metal5 bridge ran above the shorter capacitor | the bridge reaches down to the plate |
-| M1.e beside the timer row's ntap and the control block's ptap | MPR's gate pad (1.02 um high) and MD2's with its link to the drain (1.82 um) sat 0.2 um from the taps' 1 um Metal1 straps, against 0.22 um beside a line wider than 0.3 um over a run of more than 1 um; the kit's deck as installed does not flag it | each strap stops at its tap's own Metal1 on that side, 0.28 um from the pad |
+| M1.e beside the timer row's ntap and the control block's ptap | MPR's gate pad (1.02 um high) and MD2's with its link to the drain (1.82 um) sat 0.2 um from the taps' 1 um Metal1 straps, against 0.22 um beside a line wider than 0.3 um over a run of more than 1 um | each strap stops at its tap's own Metal1 on that side, 0.28 um from the pad |
